@@ -1,0 +1,76 @@
+namespace eval ::solvind::kit {
+    variable kits [dict create]
+}
+
+# IHP SG13G2
+dict set ::solvind::kit::kits ihp-sg13g2 {
+    pdk ihp-sg13g2
+    models libs.tech/ngspice/models
+    osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
+    magicrc libs.tech/magic/ihp-sg13g2.magicrc
+    sections {
+        mos {file cornerMOSlv.lib choices {tt ss ff sf fs} format mos_%s}
+        res {file cornerRES.lib choices {typ bcs wcs} format res_%s}
+        cap {file cornerCAP.lib choices {typ bcs wcs} format cap_%s}
+        hbt {file cornerHBT.lib choices {typ bcs wcs} format hbt_%s}
+    }
+    devices {
+        nmos  {model sg13_lv_nmos pins {d g s b} class mos}
+        pmos  {model sg13_lv_pmos pins {d g s b} class mos}
+        rhigh {model rhigh pins {1 2 bn} class res}
+        rppd  {model rppd pins {1 2 bn} class res}
+        mim   {model cap_cmim pins {PLUS MINUS} class cap}
+        npn   {model npn13G2 pins {c b e bn} class hbt}
+    }
+}
+
+proc ::solvind::kit::names {} {
+    variable kits
+    return [lsort [dict keys $kits]]
+}
+
+proc ::solvind::kit::get {name} {
+    variable kits
+    if {![dict exists $kits $name]} {
+        ::solvind::fail "unknown kit '$name'; known kits: [join [names] {, }]"
+    }
+    return [dict get $kits $name]
+}
+
+proc ::solvind::kit::root {name} {
+    set kit [get $name]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        ::solvind::fail "PDK_ROOT is not set; kit $name is looked for under it"
+    }
+    set path [file join $::env(PDK_ROOT) [dict get $kit pdk]]
+    if {![file isdirectory $path]} {
+        ::solvind::fail "kit $name is not installed: no folder $path"
+    }
+    return $path
+}
+
+proc ::solvind::kit::device {name type} {
+    set devices [dict get [get $name] devices]
+    if {![dict exists $devices $type]} {
+        ::solvind::fail "kit $name has no device type '$type'; it has: [join [dict keys $devices] {, }]"
+    }
+    return [dict get $devices $type]
+}
+
+# Model library lines for one corner, for example {mos tt res wcs cap wcs}.
+proc ::solvind::kit::model_lines {name corner} {
+    set kit [get $name]
+    set folder [file join [root $name] [dict get $kit models]]
+    set lines {}
+    dict for {part choice} $corner {
+        if {![dict exists $kit sections $part]} {
+            ::solvind::fail "kit $name has no corner part '$part'"
+        }
+        set section [dict get $kit sections $part]
+        if {$choice ni [dict get $section choices]} {
+            ::solvind::fail "kit $name: $part corner '$choice' is not one of [join [dict get $section choices] {, }]"
+        }
+        lappend lines ".lib [file join $folder [dict get $section file]] [format [dict get $section format] $choice]"
+    }
+    return $lines
+}

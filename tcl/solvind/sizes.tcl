@@ -1,0 +1,88 @@
+namespace eval ::solvind::sizes {}
+
+# A sizes file is a Tcl script whose result is the sizes dict. It runs in a safe interpreter.
+proc ::solvind::sizes::load {path} {
+    set text [::solvind::read_file $path]
+    set interpreter [interp create -safe]
+    set status [catch {$interpreter eval $text} result]
+    interp delete $interpreter
+    if {$status} {
+        ::solvind::fail "sizes file $path: $result"
+    }
+    if {[catch {dict size $result}]} {
+        ::solvind::fail "sizes file $path: its result is not a dict"
+    }
+    check $result $path
+    return $result
+}
+
+proc ::solvind::sizes::number {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        ::solvind::fail "$what must be a positive number, not '$value'"
+    }
+}
+
+proc ::solvind::sizes::check {sizes where} {
+    foreach key {cell kit ports devices} {
+        if {![dict exists $sizes $key]} {
+            ::solvind::fail "$where: no '$key'"
+        }
+    }
+    set cell [dict get $sizes cell]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        ::solvind::fail "$where: cell name '$cell' is not a plain identifier"
+    }
+    set kit [dict get $sizes kit]
+    ::solvind::kit::get $kit
+    set ports [dict get $sizes ports]
+    if {[llength $ports] == 0} {
+        ::solvind::fail "$where: the cell has no ports"
+    }
+    if {[catch {dict size [dict get $sizes devices]}] || [dict size [dict get $sizes devices]] == 0} {
+        ::solvind::fail "$where: 'devices' must be a non-empty dict"
+    }
+    set used {}
+    dict for {name device} [dict get $sizes devices] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            ::solvind::fail "$where: device name '$name' must be lower case letters, digits and _"
+        }
+        if {[catch {dict size $device}] || ![dict exists $device type] || ![dict exists $device pins]} {
+            ::solvind::fail "$where: device $name needs a type and pins"
+        }
+        set kind [::solvind::kit::device $kit [dict get $device type]]
+        set pins [dict get $device pins]
+        if {[llength $pins] != [llength [dict get $kind pins]]} {
+            ::solvind::fail "$where: device $name ([dict get $device type]) has [llength $pins] pins, the kit's [dict get $kind model] has [llength [dict get $kind pins]]"
+        }
+        foreach net $pins {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                ::solvind::fail "$where: device $name has a bad net name '$net'"
+            }
+            lappend used $net
+        }
+        set keys [dict get {mos {w l ng} res {w l b} cap {w l} hbt {nx}} [dict get $kind class]]
+        foreach key $keys {
+            if {![dict exists $device $key]} {
+                ::solvind::fail "$where: device $name needs '$key'"
+            }
+        }
+        foreach key {w l} {
+            if {[dict exists $device $key]} {
+                number [dict get $device $key] "$where: $key of device $name"
+            }
+        }
+        foreach key {ng b nx} {
+            if {[dict exists $device $key]} {
+                set value [dict get $device $key]
+                if {![string is integer -strict $value] || $value < ($key eq "b" ? 0 : 1)} {
+                    ::solvind::fail "$where: $key of device $name must be a whole number, not '$value'"
+                }
+            }
+        }
+    }
+    foreach port $ports {
+        if {$port ni $used} {
+            ::solvind::fail "$where: port $port is on no device"
+        }
+    }
+}

@@ -1,0 +1,10 @@
+namespace eval ::solvind {
+    variable home [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $home]]
+}
+
+foreach part {util kit sizes netlist layout} {
+    source [file join $::solvind::home $part.tcl]
+}
+
+package provide solvind 0.1

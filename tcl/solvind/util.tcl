@@ -1,0 +1,32 @@
+namespace eval ::solvind {
+    namespace export fail
+}
+
+# Errors carry the code SOLVIND so that the command line can print them without a stack trace.
+proc ::solvind::fail {message} {
+    return -code error -errorcode {SOLVIND} $message
+}
+
+# Write a file under a temporary name and move it into place, so a failed step leaves no half file.
+proc ::solvind::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.part[pid]
+    set channel [open $temporary w]
+    if {[catch {puts -nonewline $channel $text} message]} {
+        close $channel
+        file delete $temporary
+        fail "cannot write $path: $message"
+    }
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc ::solvind::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
