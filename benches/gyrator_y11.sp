@@ -1,7 +1,7 @@
 gyrator_wk4n one-port Y11 bench
 
 * FIXTURE
-.param ibias = 50u
+.param ibias = 25u
 vdd vdd 0 {vdd}
 iref vdd ibias {ibias}
 vport drive 0 dc 0 ac 1

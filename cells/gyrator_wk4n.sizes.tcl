@@ -1,30 +1,47 @@
 # Weng-Kuo active inductor, 4 nH at 2.4 GHz, sized by hand (see doc/gyrator_wk4n.md)
-# Lengths and widths in um. Each mirror output is a whole number of units of mn0.
+# Widths and lengths in um. Every mirror output is a whole number of units of its reference.
 
-set unit_w 2
-set unit_l 2
+set nunit_w 2
+set nunit_l 1
+set punit_w 1.4
+set punit_l 0.3
+
+proc units {type pins count width length} {
+    list type $type pins $pins w [expr {$count * $width}] l $length ng $count
+}
 
 dict create \
     cell gyrator_wk4n \
     kit ihp-sg13g2 \
     topology wengkuo \
-    polarity pmos_input \
+    polarity nmos_input \
     ports {P VDD VSS IBIAS} \
-    currents {ibias 50e-6 j1 300e-6 j2 150e-6 j3 700e-6 jb3 50e-6} \
-    mirror {reference mn0 unit_w $unit_w unit_l $unit_l outputs {mj1 mj2 mj3 mj4}} \
+    currents {ibias 25e-6 j1 400e-6 j2 200e-6 j3 700e-6 jb3 25e-6} \
+    mirrors [dict create \
+        nbias [list reference mn0 outputs {mn1} unit_w $nunit_w unit_l $nunit_l] \
+        pbias [list reference mp0 outputs {mpj1 mpj2 mpj3 mpj4} unit_w $punit_w unit_l $punit_l] \
+    ] \
+    arrays {
+        pbias_x {mp0 1 mpj2 8}
+        pbias_main {mp0 1 mpj1 16 mpj3 28 mpj4 1}
+        nbias {mn0 1 mn1 2}
+    } \
     devices [dict create \
-        m1  {type pmos pins {n P VDD VDD} w 60 l 0.13 ng 8} \
-        m3  {type pmos pins {x vb3 n VDD} w 40 l 0.13 ng 8} \
-        m2  {type nmos pins {VDD g P VSS} w 40 l 0.13 ng 8} \
-        md  {type nmos pins {g g x VSS} w 2 l 1 ng 1} \
-        rls {type rhigh pins {VDD g VSS} w 0.5 l 36 b 0} \
-        cls {type mim pins {x g} w 26 l 26} \
-        mb3 {type pmos pins {vb3 vb3 VDD VDD} w 1 l 0.13 ng 1} \
-        cb3 {type mim pins {vb3 VDD} w 18 l 18} \
-        mn0 [list type nmos pins {IBIAS IBIAS VSS VSS} w $unit_w l $unit_l ng 1] \
-        mj1 [list type nmos pins {P IBIAS VSS VSS} w [expr {6 * $unit_w}] l $unit_l ng 6] \
-        mj2 [list type nmos pins {x IBIAS VSS VSS} w [expr {3 * $unit_w}] l $unit_l ng 3] \
-        mj3 [list type nmos pins {n IBIAS VSS VSS} w [expr {14 * $unit_w}] l $unit_l ng 14] \
-        mj4 [list type nmos pins {vb3 IBIAS VSS VSS} w [expr {1 * $unit_w}] l $unit_l ng 1] \
-        cib {type mim pins {IBIAS VSS} w 18 l 18} \
+        m1   {type nmos pins {n P VSS VSS} w 30 l 0.13 ng 6} \
+        m3   {type nmos pins {x vb3 n VSS} w 16 l 0.13 ng 4} \
+        m2   {type pmos pins {VSS g P P} w 60 l 0.13 ng 12} \
+        md   {type pmos pins {g g x VDD} w 3.4 l 0.18 ng 2} \
+        rls  {type rhigh pins {g VSS VSS} w 0.5 l 4.25 b 0} \
+        cls  {type mim pins {x g} w 18 l 18} \
+        mb3  {type nmos pins {vb3 vb3 vr VSS} w 1.8 l 0.13 ng 1} \
+        rb3  {type rppd pins {vr VSS VSS} w 0.5 l 26 b 0} \
+        cb3  {type mim pins {vb3 VSS} w 12 l 12} \
+        mn0  [units nmos {IBIAS IBIAS VSS VSS} 1 $nunit_w $nunit_l] \
+        mn1  [units nmos {pb IBIAS VSS VSS} 2 $nunit_w $nunit_l] \
+        mp0  [units pmos {pb pb VDD VDD} 2 $punit_w $punit_l] \
+        mpj1 [units pmos {P pb VDD VDD} 16 $punit_w $punit_l] \
+        mpj2 [units pmos {x pb VDD VDD} 8 $punit_w $punit_l] \
+        mpj3 [units pmos {n pb VDD VDD} 28 $punit_w $punit_l] \
+        mpj4 [units pmos {vb3 pb VDD VDD} 1 $punit_w $punit_l] \
+        cpb  {type mim pins {pb VDD} w 12 l 12} \
     ]

@@ -7,6 +7,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
     pdk ihp-sg13g2
     models libs.tech/ngspice/models
     osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
+    osdi_folder libs.tech/ngspice/osdi
     magicrc libs.tech/magic/ihp-sg13g2.magicrc
     sections {
         mos {file cornerMOSlv.lib choices {tt ss ff sf fs} format mos_%s}
@@ -71,6 +72,21 @@ proc ::solvind::kit::model_lines {name corner} {
             ::solvind::fail "kit $name: $part corner '$choice' is not one of [join [dict get $section choices] {, }]"
         }
         lappend lines ".lib [file join $folder [dict get $section file]] [format [dict get $section format] $choice]"
+    }
+    return $lines
+}
+
+# ngspice start-up lines that load the kit's compiled device models.
+proc ::solvind::kit::osdi_lines {name} {
+    set kit [get $name]
+    set folder [file join [root $name] [dict get $kit osdi_folder]]
+    set lines {}
+    foreach file [dict get $kit osdi] {
+        set path [file join $folder $file]
+        if {![file isfile $path]} {
+            ::solvind::fail "kit $name: no compiled model $path"
+        }
+        lappend lines "osdi '$path'"
     }
     return $lines
 }

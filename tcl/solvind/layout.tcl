@@ -1,5 +1,72 @@
 namespace eval ::solvind::layout {}
 
+# Draw the cell of a sizes file in Magic and write OUTDIR/CELL.gds. Magic runs
+# in OUTDIR/CELL.layout, which holds its script, log and the cells it saves.
 proc ::solvind::layout::run {sizesfile outdir} {
-    ::solvind::fail "layout is not written yet"
+    set sizes [::solvind::sizes::load $sizesfile]
+    set cell [dict get $sizes cell]
+    set kit [dict get $sizes kit]
+    set magicrc [file join [::solvind::kit::root $kit] [dict get [::solvind::kit::get $kit] magicrc]]
+    if {![file readable $magicrc]} {
+        ::solvind::fail "kit $kit has no Magic start-up file $magicrc"
+    }
+    foreach tool {magic klayout} {
+        if {[auto_execok $tool] eq ""} {
+            ::solvind::fail "$tool is not on PATH; the layout needs Magic to draw it and KLayout to finish its GDS"
+        }
+    }
+
+    set outdir [file normalize $outdir]
+    set folder [file join $outdir $cell.layout]
+    file delete -force $folder
+    file mkdir $folder
+    set drawn [file join $folder $cell.gds]
+    set marks [file join $folder $cell.marks]
+    set log [file join $folder magic.log]
+    set generator [file join $::solvind::home layout main.tcl]
+    set settings [dict create sizes [file normalize $sizesfile] gds $drawn marks $marks folder $folder]
+    ::solvind::write_file [file join $folder run.tcl] [join [list \
+        [list set ::solvind_layout $settings] \
+        "if {\[catch {source [list $generator]} message options\]} {" \
+        "    puts stderr \"LAYOUT FAILED: \$message\"" \
+        "    if {\[dict get \$options -errorcode\] ne {SOLVIND}} {puts stderr \$::errorInfo}" \
+        "    exit 1" \
+        "}" \
+        "exit 0" ""] \n]
+
+    # MAGIC
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc run.tcl < /dev/null >& $log} message options]
+    cd $here
+    set text [::solvind::read_file $log]
+    if {$status} {
+        if {[regexp -line {^LAYOUT FAILED: (.*)$} $text -> reason]} {
+            ::solvind::fail "layout of $sizesfile: $reason (log: $log)"
+        }
+        set code [dict get $options -errorcode]
+        switch [lindex $code 0] {
+            CHILDSTATUS {set why "exit status [lindex $code 2]"}
+            CHILDKILLED {set why "killed by [lindex $code 2]"}
+            default {set why [string trim $message]}
+        }
+        ::solvind::fail "magic failed on $sizesfile: $why (log: $log)"
+    }
+    if {![regexp -line {^LAYOUT DONE } $text] || ![file exists $drawn]} {
+        ::solvind::fail "magic wrote no GDS for $cell (log: $log)"
+    }
+
+    # IMPLANT MARKS
+    set target [file join $outdir $cell.gds]
+    set temporary $target.part[pid]
+    set script [file join $::solvind::home layout marks.py]
+    if {[catch {exec klayout -b -r $script -rd source=$drawn -rd marks=$marks -rd target=$temporary 2>@1} message]} {
+        file delete $temporary
+        ::solvind::fail "adding the implant marks to $cell failed: $message"
+    }
+    if {![file exists $temporary]} {
+        ::solvind::fail "adding the implant marks to $cell wrote no GDS"
+    }
+    file rename -force $temporary $target
+    return $target
 }

@@ -1,0 +1,97 @@
+Design review findings
+======================
+
+The architecture was reviewed once before design work started, and a second set of cases was raised later by reading the plan and the specification. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The npn13G2 model has an emitter resistance of 28.5 ohm over Nx, so at one emitter and 1 mA the terminal gm is 19 mS against 41 mS for IC/VT. The first plan gave S21 of 5.7 dB to 9.6 dB and S11 of -9.3 dB.
+     - critical
+     - Q1 gets 10 to 20 emitters, and the LUT stores the terminal gm, rb and re from a small-signal run.
+     - Open. The LUT test against a finite difference of IC, and the LNA schematic benches at three corners.
+   * - DR2
+     - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
+     - critical
+     - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. See doc/gyrator_wk4n.md.
+     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and eight sf and fs crossings, which fails below 50 mV of saturation margin for J2, M3 and M1. It runs in `make test`.
+   * - DR3
+     - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
+     - major
+     - For the hand-sized cell the capacitance at X was measured by simulation (10 fF at X adds about 0.7 nH at 2.4 GHz, typ) and the cell was sized against it. The sizer with the full capacitance from the LUT is not built yet.
+     - Open for the sizer's prediction report at 1 GHz and 2.4 GHz.
+   * - DR4
+     - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
+     - major
+     - AC-coupled follower gate biased near 1 V, and a capacitance breakdown from the sizer.
+     - Open. The LNA schematic S11 row at three corners.
+   * - DR5
+     - Below the band the load climbs towards Mb's output resistance, so S21 at 0.1 GHz exceeds the in-band gain and the band can start above 1.5 GHz. A measure on a missing edge voids the run.
+     - major
+     - Rdc bounds the load below the band. bw_ghz is computed in the control block with clamped edges, always printed, and 0 when 2.4 GHz lies outside the band.
+     - Open. Bench tests with a band touching each sweep end and with 2.4 GHz outside the band.
+   * - DR6
+     - A constant-gm reference scales as 1/(mu R^2), so at 85 C with bcs rppd the supply current reaches 12.4 mA to 13.6 mA. The locked slow corner hides it.
+     - critical
+     - Q1 is fed from a PTAT current and the MOS branches from a current that moves about 10 %. The standalone AI cell takes its bias as a reference current at IBIAS (25 uA from the bench fixture).
+     - Open for the LNA. The supply-current row over TUNE and the crossing at 85 C with bcs rppd.
+   * - DR7
+     - J2 and J3 fix M1's current, so halving M1's width cuts gm1 by only 20 % to 30 %, and in a shunt-peaked load the larger L widens the band.
+     - critical for the flow
+     - None to the design. The fault stays in the configuration, and if it is not caught it stays listed with this analysis.
+     - Open. The schematic run of the gm1_half patch in the LNA sizing work.
+   * - DR8
+     - Doubled Rf gives Rin of 88 ohm to 92 ohm, so S11 fails only at the slow corner.
+     - minor
+     - None to the design. The single-corner catch is recorded.
+     - Open. The schematic run of the rf_doubled patch at three corners.
+   * - DR9
+     - The plan used -1.8 mV/K for VBE, while the model gives about -0.9 mV/K.
+     - minor
+     - The plan was corrected. Mb's headroom is still checked at -40 C and 1.14 V.
+     - Open. The op bench at the crossings.
+   * - DR10
+     - The CI budget equalled the 60-minute limit on two cores, with no items.
+     - major
+     - The budget is itemised and measured each time CI changes, on eight cores and pinned to two.
+     - The CI time in each closing note that changes CI.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification. Each was checked by the shortest simulation that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule or fix
+     - Status
+   * - 1
+     - The wake bench takes its settled current from the end of its own run, so an LNA whose reference never starts meets the wake-time row, and VDD rising with PD low is never simulated.
+     - The wake bench takes its settled value from the healthy enabled operating point, prints a failing t_on unless the run ends within 5 % of it, and adds a run with VDD ramping while PD is low.
+     - Not built yet. Listed in signoff/pending under the wake-time row.
+   * - 2
+     - The stability row is computed only at TUNE = 0.6 V, while the user may set 0.3 V to 0.9 V.
+     - mu_min is the least over TUNE of 0.3 V, 0.6 V and 0.9 V, and the wake transient runs at the same values and fails on sustained oscillation at RFOUT or the AI port.
+     - Not built yet. Listed in signoff/pending under the stability row.
+   * - 3
+     - At ff, 85 C, 1.26 V and rppd 10 % low the supply current sums to about 10.1 mA at TUNE = 0.6 V, and no corner or listed crossing runs that point.
+     - The nominal currents are set so that the sum stays under 10 mA there with TUNE at 0.9 V, and that crossing is added and run on the schematic.
+     - Not built yet. Listed in signoff/pending under the supply-current row.
+   * - 4
+     - With a PMOS input device, an NMOS follower and a divider that moves the follower's gate by a fifth of X's swing, X moves by five times the NMOS-PMOS threshold skew. The sf and fs corners were to run only after layout.
+     - The divider form was simulated with ideal bias: X ranged from -0.29 V to 0.51 V over sf and fs at -40 C, which confirmed the case. The cell now closes its DC loop through a PMOS diode level shifter of unit DC transfer, whose drop cancels the follower's, and sf and fs run on the cell at both temperatures and both supply ends.
+     - Fixed. The headroom study in `make test` runs the ten crossings with limits for J2, M3 and M1.

@@ -1,0 +1,3 @@
+dict create cell broken kit ihp-sg13g2 ports {D G VSS} devices {
+    m1 {type nmos pins {D G VSS VSS} w wide l 0.13 ng 1}
+}

@@ -1,0 +1,1 @@
+a title and nothing else
