@@ -23,8 +23,9 @@ dict create \
     ] \
     arrays {
         pbias_x {mp0 1 mpj2 8}
-        pbias_main {mp0 1 mpj1 16 mpj3 28 mpj4 1}
-        nbias {mn0 1 mn1 2}
+        pbias_n {mp0 1 mpj3 28}
+        pbias_p {mp0 1 mpj1 16 mpj4 1}
+        nbias {mn0 1 mn1 3}
     } \
     devices [dict create \
         m1   {type nmos pins {n P VSS VSS} w 30 l 0.13 ng 6} \
@@ -37,8 +38,8 @@ dict create \
         rb3  {type rppd pins {vr VSS VSS} w 0.5 l 26 b 0} \
         cb3  {type mim pins {vb3 VSS} w 12 l 12} \
         mn0  [units nmos {IBIAS IBIAS VSS VSS} 1 $nunit_w $nunit_l] \
-        mn1  [units nmos {pb IBIAS VSS VSS} 2 $nunit_w $nunit_l] \
-        mp0  [units pmos {pb pb VDD VDD} 2 $punit_w $punit_l] \
+        mn1  [units nmos {pb IBIAS VSS VSS} 3 $nunit_w $nunit_l] \
+        mp0  [units pmos {pb pb VDD VDD} 3 $punit_w $punit_l] \
         mpj1 [units pmos {P pb VDD VDD} 16 $punit_w $punit_l] \
         mpj2 [units pmos {x pb VDD VDD} 8 $punit_w $punit_l] \
         mpj3 [units pmos {n pb VDD VDD} 28 $punit_w $punit_l] \

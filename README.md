@@ -1,6 +1,6 @@
 # Solvind
 
-Solvind sizes CMOS gyrator active inductors on IHP SG13G2 from their closed-form equations, writes their SPICE netlists, draws their layouts with Magic and signs them off. It is a Tcl package run in tclsh, and its layout part runs inside Magic. The first cell is gyrator_wk4n, a Weng-Kuo active inductor of 4 nH at 2.4 GHz with a level shifter that lets it run from 1.2 V. It is the load of the wideband LNA lna_wlan24 that follows.
+Solvind sizes CMOS gyrator active inductors on IHP SG13G2 from their closed-form equations, writes their SPICE netlists, draws their layouts with Magic and signs them off. It is a Tcl package run in tclsh, and its layout part runs inside Magic. The first cell is gyrator_wk4n, a Weng-Kuo active inductor of 4 nH at 2.4 GHz with a level shifter that lets it run from 1.2 V. It is the load of the wideband LNA lna_wlan24 that follows. doc/gyrator_wk4n.md describes the cell and doc/design_review.rst keeps the review findings.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` builds the netlist and layout of gyrator_wk4n into build/gyrator_wk4n/ and runs its y11 bench at the typical corner. `make test` runs every test under tests/, rebuilds the cell from source and runs every sign-off run.
+`make` builds the netlist and layout of gyrator_wk4n into build/gyrator_wk4n/, runs the headroom study over the sf and fs crossings, and runs its y11 bench at the typical corner. `make test` runs every test under tests/, rebuilds the cell from source, runs the headroom study, which fails when a margin falls below its limit, and runs every sign-off run.
 
 The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH, tclsh with tcllib, and PDK_ROOT naming a folder that holds ihp-sg13g2. .ci/run installs the Debian packages and checks that the rest is there.
 
@@ -24,6 +24,6 @@ The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH,
 | P | inout | the inductive port |
 | VDD | supply | 1.2 V, 1.14 V to 1.26 V |
 | VSS | ground | |
-| IBIAS | input | reference current in, 50 uA |
+| IBIAS | input | reference current in, 25 uA |
 
-The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which both the netlist writer and the layout generator read. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance and the supply current.
+The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which both the netlist writer and the layout generator read. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance and the supply current. benches/gyrator_headroom.sp prints the saturation margins of J2, M3 and M1 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
