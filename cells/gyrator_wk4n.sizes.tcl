@@ -16,22 +16,22 @@ dict create \
     topology wengkuo \
     polarity nmos_input \
     ports {P VDD VSS IBIAS} \
-    currents {ibias 25e-6 j1 400e-6 j2 200e-6 j3 700e-6 jb3 25e-6} \
+    currents {ibias 25e-6 j1 400e-6 j2 200e-6 j3 675e-6 jb3 25e-6} \
     mirrors [dict create \
         nbias [list reference mn0 outputs {mn1} unit_w $nunit_w unit_l $nunit_l] \
         pbias [list reference mp0 outputs {mpj1 mpj2 mpj3 mpj4} unit_w $punit_w unit_l $punit_l] \
     ] \
     arrays {
         pbias_x {mp0 1 mpj2 8}
-        pbias_n {mp0 1 mpj3 28}
+        pbias_n {mp0 1 mpj3 27}
         pbias_p {mp0 1 mpj1 16 mpj4 1}
         nbias {mn0 1 mn1 3}
     } \
     devices [dict create \
-        m1   {type nmos pins {n P VSS VSS} w 30 l 0.13 ng 6} \
+        m1   {type nmos pins {n P VSS VSS} w 33 l 0.13 ng 6} \
         m3   {type nmos pins {x vb3 n VSS} w 16 l 0.13 ng 4} \
         m2   {type pmos pins {VSS g P P} w 60 l 0.13 ng 12} \
-        md   {type pmos pins {g g x VDD} w 3.4 l 0.18 ng 2} \
+        md   {type pmos pins {g g x VDD} w 2.0 l 0.2 ng 2} \
         rls  {type rhigh pins {g VSS VSS} w 0.5 l 4.25 b 0} \
         cls  {type mim pins {x g} w 18 l 18} \
         mb3  {type nmos pins {vb3 vb3 vr VSS} w 1.8 l 0.13 ng 1} \
@@ -42,7 +42,7 @@ dict create \
         mp0  [units pmos {pb pb VDD VDD} 3 $punit_w $punit_l] \
         mpj1 [units pmos {P pb VDD VDD} 16 $punit_w $punit_l] \
         mpj2 [units pmos {x pb VDD VDD} 8 $punit_w $punit_l] \
-        mpj3 [units pmos {n pb VDD VDD} 28 $punit_w $punit_l] \
+        mpj3 [units pmos {n pb VDD VDD} 27 $punit_w $punit_l] \
         mpj4 [units pmos {vb3 pb VDD VDD} 1 $punit_w $punit_l] \
         cpb  {type mim pins {pb VDD} w 12 l 12} \
     ]

@@ -1,502 +1,176 @@
-# Runs inside Magic. Two rows of blocks face a routing channel: p-channel
-# devices above in one n-well, n-channel devices and the mirror below, upside
-# down. Resistors go where the rows are shorter. The MIM capacitors lie over
-# everything.
+# Runs inside Magic. The lower band holds the RF core: pbias_p and pbias_n at
+# the left, then m1 and m3 stacked in one column with pbias_x upside down on
+# m3, md beside pbias_x in its n-well, m2 in its own n-well under md, rls and
+# then cls with nothing under it. n and P stay inside the core; the quiet nets
+# leave it on Metal4 feeders to a spine of Metal3 lines at the left, which
+# rises to a channel of Metal4 tracks. Above the channel sit the n-channel
+# mirror, mb3 and rb3 under cb3, and cpb beside them.
 
 namespace eval ::solvind::layout {
-    variable track 300
+    variable gap 600
+    variable pitch 600
     variable rail 400
-    variable space 250
-    variable block_gap 600
-    variable well_gap 1500
-    variable cap_gap 600
-    variable tab_zone 1380
-    variable shelf_gap 840
 }
 
-# DEVICES
-
-proc ::solvind::layout::classify {sizes} {
-    set kit [dict get $sizes kit]
-    set devices [dict get $sizes devices]
-    set mirrored {}
-    set plan ""
-    if {[dict exists $sizes mirror]} {
-        set plan [mirror_plan $sizes]
-        foreach member [dict get $plan members] {
-            lappend mirrored [lindex $member 0]
-        }
-    }
-    set found [dict create top {} bottom {} resistors {} lengths {} capacitors {} plan $plan]
-    set substrate {}
-    set well {}
-    if {$plan ne ""} {
-        lappend substrate [dict get $plan body]
-    }
-    dict for {name device} $devices {
-        set class [dict get [::solvind::kit::device $kit [dict get $device type]] class]
-        switch $class {
-            mos {
-                if {$name in $mirrored} continue
-                set body [lindex [dict get $device pins] 3]
-                if {[dict get $device type] eq "pmos"} {
-                    dict lappend found top $name
-                    lappend well $body
-                } else {
-                    dict lappend found bottom $name
-                    lappend substrate $body
-                }
-            }
-            res {
-                dict lappend found resistors $name
-                dict set found lengths $name [dict get $device l]
-                lappend substrate [lindex [dict get $device pins] 2]
-            }
-            cap {
-                dict lappend found capacitors $name
-            }
-            default {
-                ::solvind::fail "device $name: the layout generator draws no [dict get $device type]"
-            }
-        }
-    }
-    set substrate [lsort -unique $substrate]
-    set well [lsort -unique $well]
-    if {[llength $substrate] > 1} {
-        ::solvind::fail "n-channel bodies and resistor bulks must share one substrate net, not [join $substrate {, }]"
-    }
-    if {[llength $well] > 1} {
-        ::solvind::fail "p-channel bodies must share one n-well net, not [join $well {, }]"
-    }
-    dict set found substrate [lindex $substrate 0]
-    dict set found well [lindex $well 0]
-    return $found
+proc ::solvind::layout::snap {value} {
+    return [expr {5 * round($value / 5.0)}]
 }
 
-proc ::solvind::layout::block_width {block} {
+proc ::solvind::layout::width_of {block} {
     lassign [dict get $block bbox] x1 y1 x2 y2
     return [expr {$x2 - $x1}]
 }
 
-proc ::solvind::layout::block_height {block} {
+proc ::solvind::layout::height_of {block} {
     lassign [dict get $block bbox] x1 y1 x2 y2
-    return [expr {$y2 - [dict get $block edge]}]
+    return [expr {$y2 - $y1}]
 }
 
-# FLOORPLAN CHOICE
+# PLACEMENT
 
-# Blocks of each row, in order: {top {names} bottom {names}}.
-proc ::solvind::layout::rows {found blocks resistors} {
-    set rows [dict create top [dict get $found top] \
-        bottom [concat [dict get $found bottom] [expr {[dict get $found plan] eq "" ? {} : {Mirror}}]]]
-    foreach name $resistors {
-        set top [row_width [concat [dict get $rows top] [list $name]] $blocks]
-        set bottom [row_width [concat [dict get $rows bottom] [list $name]] $blocks]
-        dict lappend rows [expr {$top <= $bottom ? "top" : "bottom"}] $name
+# Place a block with the lower left of its box at (x, y), upside down when flip
+# is set, and return it with its pins and its Metal3 and Metal4 moved to the top cell.
+proc ::solvind::layout::put {block x y {flip 0}} {
+    lassign [dict get $block bbox] x1 y1 x2 y2
+    if {$flip} {
+        place [dict get $block cell] $x1 $y2 $x $y v
+    } else {
+        place [dict get $block cell] $x1 $y1 $x $y
     }
-    return $rows
-}
-
-# Left edge of each block in a row, {name x ...}; p-channel blocks keep their
-# n-well clear of the blocks that follow them.
-proc ::solvind::layout::row_places {names blocks} {
-    variable block_gap
-    variable well_gap
-    set x 0
-    set previous ""
-    set places {}
-    foreach name $names {
-        set block [dict get $blocks $name]
-        if {$previous eq "pmos" && [dict get $block type] ne "pmos"} {
-            incr x $well_gap
-        }
-        lappend places $name $x
-        set x [expr {$x + [block_width $block] + $block_gap}]
-        set previous [dict get $block type]
+    set transform [list $x $y $x1 $y1 $y2 $flip]
+    dict set block transform $transform
+    set moved {}
+    foreach {role pin} [dict get $block pins] {
+        set net [lindex $pin 0]
+        lappend moved $role [concat [list $net] [moved_rect [lrange $pin 1 end] $transform]]
     }
-    return $places
-}
-
-proc ::solvind::layout::row_width {names blocks} {
-    set width 0
-    dict for {name x} [row_places $names $blocks] {
-        set width [expr {$x + [block_width [dict get $blocks $name]]}]
-    }
-    return $width
-}
-
-# Nets of each half of the channel, in track order from the rows inwards.
-proc ::solvind::layout::channel_nets {found blocks rows} {
-    set nets [dict create top {} bottom {}]
-    foreach side {top bottom} {
-        foreach name [dict get $rows $side] {
-            foreach pin [dict get [dict get $blocks $name] pins] {
-                set net [lindex $pin 0]
-                if {$net ni [dict get $nets $side]} {dict lappend nets $side $net}
-            }
-        }
-    }
-    set rail [dict create top [dict get $found well] bottom [dict get $found substrate]]
-    if {[llength [dict get $rows top]] == 0} {dict set rail top ""}
-    foreach side {top bottom} {
-        set net [dict get $rail $side]
-        if {$net ne "" && $net ni [dict get $nets $side]} {dict lappend nets $side $net}
-    }
-    foreach name [dict get $found capacitors] {
-        foreach net [list [dict get $blocks $name top] [dict get $blocks $name bottom]] {
-            if {$net ni [dict get $nets top] && $net ni [dict get $nets bottom]} {
-                dict lappend nets bottom $net
-            }
-        }
-    }
-    set shared {}
-    foreach net [dict get $nets top] {
-        if {$net in [dict get $nets bottom]} {lappend shared $net}
-    }
-    set shared [lsort $shared]
-
-    # Nets that cross to the other half sit next to it, so their links are short.
-    set order [dict create]
-    foreach side {top bottom} {
-        set railnet [dict get $rail $side]
-        set alone {}
-        set inner {}
-        foreach net [lsort [dict get $nets $side]] {
-            if {$net eq $railnet} continue
-            if {$net in $shared} {lappend inner $net} else {lappend alone $net}
-        }
-        dict set order $side [concat [expr {$railnet eq "" ? {} : [list $railnet]}] $alone $inner]
-    }
-    return [dict create order $order rail $rail shared $shared]
-}
-
-proc ::solvind::layout::channel_height {nets} {
-    variable track
-    variable rail
-    variable space
-    set height 600
-    foreach side {top bottom} {
-        foreach net [dict get $nets order $side] {
-            incr height [expr {($net eq [dict get $nets rail $side] ? $rail : $track) + $space}]
-        }
-    }
-    return $height
-}
-
-# Capacitors packed bottom-left under a skyline no wider than width, tallest
-# first. Each one's footprint holds its plate, the tab zone under it and the gaps
-# to its neighbours. Returns {width height places {{name x y} ...}} with x, y the
-# lower left of each plate.
-proc ::solvind::layout::pack {blocks names width} {
-    variable cap_gap
-    variable tab_zone
-    variable shelf_gap
-    set sorted [lsort -command [list ::solvind::layout::taller $blocks] $names]
-    foreach name $sorted {
-        set width [expr {max($width, [block_width [dict get $blocks $name]])}]
-    }
-    set skyline [list [list 0 [expr {$width + $cap_gap}] 0]]
-    set places {}
-    set right 0
-    set top 0
-    foreach name $sorted {
-        set block [dict get $blocks $name]
-        set w [expr {[block_width $block] + $cap_gap}]
-        set h [expr {[block_height $block] + $tab_zone + $shelf_gap}]
-        set best ""
-        foreach segment $skyline {
-            set x [lindex $segment 0]
-            if {$x + $w > $width + $cap_gap} continue
-            set y 0
-            foreach other $skyline {
-                lassign $other x1 x2 level
-                if {$x1 < $x + $w && $x < $x2} {
-                    set y [expr {max($y, $level)}]
+    dict set block pins $moved
+    set layers [read_mag [dict get $block cell].mag]
+    foreach {layer kind} {metal3 m3 metal4 m4} {
+        if {![dict exists $layers $layer]} continue
+        foreach rect [joined [dict get $layers $layer]] {
+            lassign [moved_rect [concat [list $kind] $rect] $transform] kind r1 r2 r3 r4
+            set owner ""
+            foreach {role pin} $moved {
+                lassign $pin net pin_layer p1 p2 p3 p4
+                if {$pin_layer eq $kind && $p1 < $r3 && $r1 < $p3 && $p2 < $r4 && $r2 < $p4} {
+                    set owner $net
                 }
             }
-            if {$best eq "" || $y < [lindex $best 1]} {
-                set best [list $x $y]
-            }
+            reserve $kind $owner $r1 $r2 $r3 $r4
         }
-        lassign $best x y
-        lappend places [list $name $x [expr {$y + $tab_zone}]]
-        set skyline [raise $skyline $x [expr {$x + $w}] [expr {$y + $h}]]
-        set right [expr {max($right, $x + $w - $cap_gap)}]
-        set top [expr {max($top, $y + $h - $shelf_gap)}]
     }
-    return [dict create width $right height $top places $places]
+    return $block
 }
 
-# The skyline with the span from x1 to x2 raised to level.
-proc ::solvind::layout::raise {skyline x1 x2 level} {
-    set raised {}
-    foreach segment $skyline {
-        lassign $segment a b y
-        if {$b <= $x1 || $a >= $x2} {
-            lappend raised $segment
-            continue
-        }
-        if {$a < $x1} {lappend raised [list $a $x1 $y]}
-        if {$b > $x2} {lappend raised [list $x2 $b $y]}
+proc ::solvind::layout::moved_rect {rect transform} {
+    lassign $rect layer a1 b1 a2 b2
+    lassign $transform x y x1 y1 y2 flip
+    set c1 [expr {$x + $a1 - $x1}]
+    set c2 [expr {$x + $a2 - $x1}]
+    if {$flip} {
+        set d1 [expr {$y + $y2 - $b2}]
+        set d2 [expr {$y + $y2 - $b1}]
+    } else {
+        set d1 [expr {$y + $b1 - $y1}]
+        set d2 [expr {$y + $b2 - $y1}]
     }
-    lappend raised [list $x1 $x2 $level]
-    return [lsort -integer -index 0 $raised]
+    return [list $layer $c1 $d1 $c2 $d2]
 }
 
-proc ::solvind::layout::taller {blocks a b} {
-    set ha [block_height [dict get $blocks $a]]
-    set hb [block_height [dict get $blocks $b]]
-    if {$ha != $hb} {return [expr {$ha > $hb ? -1 : 1}]}
-    return [string compare $a $b]
+proc ::solvind::layout::pin {block role} {
+    return [dict get [dict get $block pins] $role]
 }
 
-proc ::solvind::layout::shortest {found} {
-    set lengths [dict values [dict get $found lengths]]
-    return [expr {[llength $lengths] ? [tcl::mathfunc::min {*}$lengths] : 0.0}]
+# A point of a pin, by fractions of its width and height.
+proc ::solvind::layout::spot {pin {fx 0.5} {fy 0.5}} {
+    lassign $pin net layer x1 y1 x2 y2
+    return [list [snap [expr {$x1 + $fx * ($x2 - $x1)}]] [snap [expr {$y1 + $fy * ($y2 - $y1)}]]]
 }
 
-# The smallest bounding box over mirror rows, resistor folds and capacitor
-# packing widths. A folded resistor and a mirror of more than two rows must save
-# a percent or two to be chosen.
-proc ::solvind::layout::choose {found make_blocks} {
-    variable cap_gap
-    set best ""
-    foreach mirror_rows {1 2 3 4} {
-        if {[dict get $found plan] eq "" && $mirror_rows > 1} break
-        foreach segments {1 3 5} {
-            if {$segments > 1 && [shortest $found] / $segments < 4.0} break
-            set blocks [{*}$make_blocks $mirror_rows $segments]
-            set rows [rows $found $blocks [dict get $found resistors]]
-            set width 0
-            set height [channel_height [channel_nets $found $blocks $rows]]
-            foreach side {top bottom} {
-                set width [expr {max($width, [row_width [dict get $rows $side] $blocks])}]
-                set tallest 0
-                foreach name [dict get $rows $side] {
-                    set tallest [expr {max($tallest, [block_height [dict get $blocks $name]])}]
-                }
-                incr height $tallest
-            }
-            set caps [dict get $found capacitors]
-            set sum 0
-            foreach name $caps {
-                incr sum [expr {[block_width [dict get $blocks $name]] + $cap_gap}]
-            }
-            for {set limit $width} {$limit < max($width, $sum) + 1000} {incr limit 1000} {
-                set packed [pack $blocks $caps $limit]
-                set area [expr {double(max($width, [dict get $packed width])) * max($height, [dict get $packed height])}]
-                set cost [expr {$area * (1 + 0.01 * ($segments - 1) + 0.02 * ($mirror_rows > 2))}]
-                if {$best eq "" || $cost < [dict get $best cost]} {
-                    set best [dict create area $area cost $cost mirror_rows $mirror_rows segments $segments \
-                        limit $limit rows $rows]
-                }
-            }
-        }
-    }
-    return $best
+# ROUTING
+
+proc ::solvind::layout::hwire {layer net x1 x2 y width} {
+    set half [expr {$width / 2}]
+    wire $layer $net [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-# DRAWING
-
-# Place the rows, draw the channel and route every pin; returns the marks for
-# the implants that Magic leaves out of the GDS. Each row routes into its own
-# half of the channel, one Metal2 track per net, so that the Metal3 stubs of the
-# two rows never meet head on; a net used by both rows crosses between its two
-# tracks on Metal3 wherever that is free.
-proc ::solvind::layout::draw {cell sizes found blocks choice} {
-    variable track
-    variable rail
-    variable space
-    variable stub
-    variable shapes
-    set shapes {}
-    set rows [dict get $choice rows]
-    set nets [channel_nets $found $blocks $rows]
-    set order [dict get $nets order]
-    set rails [dict get $nets rail]
-    edit $cell
-
-    # HEIGHTS
-    set bottom_height 0
-    foreach name [dict get $rows bottom] {
-        set bottom_height [expr {max($bottom_height, [block_height [dict get $blocks $name]])}]
-    }
-    set row_b $bottom_height
-    set y [expr {$row_b + 300}]
-    set tracks [dict create top {} bottom {}]
-    foreach net [dict get $order bottom] {
-        set size [expr {$net eq [dict get $rails bottom] ? $rail : $track}]
-        dict set tracks bottom $net [list $y [expr {$y + $size}]]
-        set y [expr {$y + $size + $space}]
-    }
-    foreach net [lreverse [dict get $order top]] {
-        set size [expr {$net eq [dict get $rails top] ? $rail : $track}]
-        dict set tracks top $net [list $y [expr {$y + $size}]]
-        set y [expr {$y + $size + $space}]
-    }
-    set row_t [expr {$y + 300}]
-
-    # BLOCKS
-    set pins {}
-    set marks {}
-    set spans [dict create top {} bottom {}]
-    foreach side {top bottom} {
-        dict for {name x} [row_places [dict get $rows $side] $blocks] {
-            set block [dict get $blocks $name]
-            lassign [dict get $block bbox] x1 y1 x2 y2
-            set edge [dict get $block edge]
-            if {$side eq "top"} {
-                place [dict get $block cell] $x1 $edge $x $row_t
-                set transform [list $x $x1 $row_t $edge 1]
-            } else {
-                place [dict get $block cell] $x1 $edge $x $row_b v
-                set transform [list $x $x1 $row_b $edge -1]
-            }
-            foreach pin [dict get $block pins] {
-                lassign $pin net pin_x
-                lappend pins [list $side $net [expr {$x + $pin_x - $x1}]]
-            }
-            if {[dict exists $block marks]} {
-                foreach mark [dict get $block marks] {
-                    lappend marks [transformed $mark $transform]
-                }
-            }
-            dict lappend spans $side [list [dict get $block type] $x [expr {$x + $x2 - $x1}] \
-                [expr {$row_t + [block_height $block]}]]
-        }
-    }
-    set width 0
-    foreach span [concat [dict get $spans top] [dict get $spans bottom]] {
-        set width [expr {max($width, [lindex $span 2])}]
-    }
-
-    # TAP STRIPS
-    set reach [dict create]
-    set substrate [dict get $rails bottom]
-    if {$substrate ne "" && [llength [dict get $spans bottom]]} {
-        set first [lindex [dict get $spans bottom] 0 1]
-        set last [lindex [dict get $spans bottom] end 2]
-        lassign [dict get $tracks bottom $substrate] y1 y2
-        tap_strip psd psc $first $y1 $last $y2
-        dict set reach [list bottom $substrate] [list $first $last]
-    }
-    set well [dict get $rails top]
-    if {$well ne ""} {
-        set first ""
-        foreach span [dict get $spans top] {
-            lassign $span type x1 x2 top
-            if {$type ne "pmos"} continue
-            if {$first eq ""} {
-                set first $x1
-                set well_top $top
-            }
-            set last $x2
-            set well_top [expr {max($well_top, $top)}]
-        }
-        lassign [dict get $tracks top $well] y1 y2
-        tap_strip nsd nsc $first $y1 $last $y2
-        rect nwell [expr {$first - 300}] [expr {$y1 - 300}] [expr {$last + 300}] $well_top
-        dict set reach [list top $well] [list $first $last]
-    }
-
-    # STUBS
-    set half [expr {$stub / 2}]
-    foreach pin $pins {
-        lassign $pin side net x
-        lassign [dict get $tracks $side $net] y1 y2
-        set middle [expr {($y1 + $y2) / 2}]
-        if {$side eq "top"} {
-            wire m3 $net [expr {$x - $half}] [expr {$middle - 150}] [expr {$x + $half}] $row_t
-        } else {
-            wire m3 $net [expr {$x - $half}] $row_b [expr {$x + $half}] [expr {$middle + 150}]
-        }
-        cut via2 $x $middle
-        dict lappend reach [list $side $net] $x
-    }
-
-    # LINKS ACROSS THE CHANNEL
-    foreach net [dict get $nets shared] {
-        lassign [dict get $tracks top $net] t1 t2
-        lassign [dict get $tracks bottom $net] b1 b2
-        set low [expr {($b1 + $b2) / 2}]
-        set high [expr {($t1 + $t2) / 2}]
-        set wanted [lmap pin $pins {expr {[lindex $pin 1] eq $net ? [lindex $pin 2] : [continue]}}]
-        set x [free_column m3 $net $wanted [expr {$low - 150}] [expr {$high + 150}] 0 $width]
-        wire m3 $net [expr {$x - $half}] [expr {$low - 150}] [expr {$x + $half}] [expr {$high + 150}]
-        cut via2 $x $low
-        cut via2 $x $high
-        dict lappend reach [list top $net] $x
-        dict lappend reach [list bottom $net] $x
-    }
-
-    # CAPACITORS
-    set device_top $row_t
-    foreach span [dict get $spans top] {
-        set device_top [expr {max($device_top, [lindex $span 3])}]
-    }
-    set packed [pack $blocks [dict get $found capacitors] [dict get $choice limit]]
-    set lift [expr {($device_top - [dict get $packed height]) / 2 / 5 * 5}]
-    set extent [expr {max($width, [dict get $packed width])}]
-    foreach place [dict get $packed places] {
-        lassign $place name x y
-        set block [dict get $blocks $name]
-        lassign [dict get $block bbox] x1 y1 x2 y2
-        set plate [list $x [expr {$y + $lift}] [expr {$x + $x2 - $x1}] [expr {$y + $lift + $y2 - $y1}]]
-        place [dict get $block cell] $x1 $y1 $x [expr {$y + $lift}]
-        reserve m5 [dict get $block bottom] {*}$plate
-        lassign [dict get $block mim] mim_x1 mim_y1 mim_x2 mim_y2
-        set mim [list [expr {$x + $mim_x1 - $x1}] [expr {$y + $lift + $mim_y1 - $y1}] \
-            [expr {$x + $mim_x2 - $x1}] [expr {$y + $lift + $mim_y2 - $y1}]]
-        # The top plate is the MIM less 0.2 um all round.
-        lassign $mim left bottom right top
-        reserve m6 [dict get $block top] [expr {$left + 200}] [expr {$bottom + 200}] [expr {$right - 200}] [expr {$top - 200}]
-        dict set blocks $name placed [concat $plate $mim]
-    }
-    foreach name [dict get $found capacitors] {
-        set block [dict get $blocks $name]
-        foreach terminal {top bottom} {
-            set net [dict get $block $terminal]
-            lassign [drop $name $terminal $net [dict get $block placed] $tracks $pins $extent] side x
-            dict lappend reach [list $side $net] $x
-        }
-    }
-
-    # TRACKS
-    dict for {key xs} $reach {
-        lassign $key side net
-        lassign [dict get $tracks $side $net] y1 y2
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 300}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 300}]
-        rect m2 $x1 $y1 $x2 $y2
-        dict set tracks $side $net [list $y1 $y2 $x1 $x2]
-    }
-
-    # PORTS
-    set index 0
-    foreach port [dict get $sizes ports] {
-        incr index
-        set side [expr {[dict exists $tracks bottom $port] && [llength [dict get $tracks bottom $port]] == 4 ? "bottom" : "top"}]
-        if {![dict exists $tracks $side $port] || [llength [dict get $tracks $side $port]] != 4} {
-            ::solvind::fail "port $port has no track in the channel"
-        }
-        lassign [dict get $tracks $side $port] y1 y2 x1 x2
-        port_label $port m2 $x1 $y1 $x2 $y2 $index
-    }
-    return $marks
+proc ::solvind::layout::vwire {layer net x y1 y2 width} {
+    set half [expr {$width / 2}]
+    wire $layer $net [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-proc ::solvind::layout::transformed {mark transform} {
-    lassign $mark layer x1 y1 x2 y2
-    lassign $transform x origin_x y origin_y sign
-    set a [expr {$x + $x1 - $origin_x}]
-    set b [expr {$x + $x2 - $origin_x}]
-    set c [expr {$y + $sign * ($y1 - $origin_y)}]
-    set d [expr {$y + $sign * ($y2 - $origin_y)}]
-    return [list $layer $a [expr {min($c, $d)}] $b [expr {max($c, $d)}]]
+# A via stack whose pads are recorded with their net.
+proc ::solvind::layout::stack {net from to x y} {
+    variable metals
+    via_stack $from $to $x $y
+    set low [lsearch -exact $metals $from]
+    set high [lsearch -exact $metals $to]
+    for {set index $low} {$index <= $high} {incr index} {
+        set size [expr {[lindex $metals $index] eq "m5" && $index < $high ? 620 : 400}]
+        set half [expr {$size / 2}]
+        reserve [lindex $metals $index] $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
-# A tap strip under a rail: diffusion, contacts and Metal1 stitched to the rail's Metal2.
-proc ::solvind::layout::tap_strip {diffusion contact x1 y1 x2 y2} {
+proc ::solvind::layout::clear {layer net x1 y1 x2 y2} {
+    return [free $layer $net $x1 $y1 $x2 $y2 250 any]
+}
+
+# From a pin at (x, y) on layer up to Metal3, then on Metal4 to the net's spine
+# line, at the free height nearest y.
+proc ::solvind::layout::feed {net layer x y spine} {
+    set line [dict get $spine $net]
+    for {set step 0} {$step < 6000} {incr step 50} {
+        foreach level [list [expr {$y + $step}] [expr {$y - $step}]] {
+            if {![clear m3 $net [expr {$x - 200}] [expr {min($y, $level) - 200}] [expr {$x + 200}] [expr {max($y, $level) + 200}]]} continue
+            if {![clear m4 $net [expr {$line - 200}] [expr {$level - 200}] [expr {$x + 200}] [expr {$level + 200}]]} continue
+            if {$layer ne "m3"} {stack $net $layer m3 $x $y}
+            vwire m3 $net $x $y $level 300
+            stack $net m3 m4 $x $level
+            hwire m4 $net $line $x $level 300
+            stack $net m3 m4 $line $level
+            return $level
+        }
+    }
+    ::solvind::fail "no free feeder for net $net from ([microns $x], [microns $y]) um"
+}
+
+# From a pin at (x, y) down on Metal3 to the net's channel track, at the free x
+# nearest x within reach.
+proc ::solvind::layout::drop_to {net layer x y tracks {reach 3000}} {
+    set track [dict get $tracks $net]
+    for {set step 0} {$step <= $reach} {incr step 50} {
+        foreach column [list [expr {$x + $step}] [expr {$x - $step}]] {
+            if {![clear m3 $net [expr {$column - 150}] [expr {$track}] [expr {$column + 150}] [expr {$y + 150}]]} continue
+
+            if {$column != $x && ![clear m3 $net [expr {min($x, $column) - 200}] [expr {$y - 200}] [expr {max($x, $column) + 200}] [expr {$y + 200}]]} continue
+            if {$layer ne "m3"} {stack $net $layer m3 $x $y}
+            if {$column != $x} {hwire m3 $net $x $column $y 300}
+            vwire m3 $net $column $y $track 300
+            cut via3 $column $track
+            return $column
+        }
+    }
+    ::solvind::fail "no free way down to the $net track from ([microns $x], [microns $y]) um"
+}
+
+# Diode connection of a mos block: its gate pad up on Metal2 to its top bar.
+proc ::solvind::layout::diode {block} {
+    lassign [pin $block gate] net layer gx1 gy1 gx2 gy2
+    lassign [pin $block top] top_net layer tx1 ty1 tx2 ty2
+    set gx [expr {($gx1 + $gx2) / 2}]
+    set gy [expr {($gy1 + $gy2) / 2}]
+    set ty [expr {($ty1 + $ty2) / 2}]
+    set tx [expr {$gx < $tx1 ? $tx1 + 100 : $tx2 - 100}]
+    stack $net m1 m2 $gx $gy
+    vwire m2 $net $gx $gy $ty 300
+    hwire m2 $net $gx $tx $ty 300
+    return [list $gx $gy]
+}
+
+# A tap strip: diffusion, contacts and Metal1 stitched to a Metal2 rail.
+proc ::solvind::layout::tap_strip {diffusion contact net x1 y1 x2 y2} {
     rect $diffusion $x1 [expr {$y1 + 20}] $x2 [expr {$y2 - 20}]
     rect $contact [expr {$x1 + 100}] [expr {$y1 + 100}] [expr {$x2 - 100}] [expr {$y2 - 100}]
     rect m1 [expr {$x1 + 100}] [expr {$y1 + 50}] [expr {$x2 - 100}] [expr {$y2 - 50}]
@@ -504,168 +178,405 @@ proc ::solvind::layout::tap_strip {diffusion contact x1 y1 x2 y2} {
     for {set x [expr {$x1 + 400}]} {$x <= $x2 - 400} {incr x 1000} {
         cut via1 $x $middle
     }
-    rect m2 $x1 $y1 $x2 $y2
-}
-
-# The free x nearest to any wanted one for a vertical wire from y1 to y2.
-proc ::solvind::layout::free_column {layer net wanted y1 y2 low high} {
-    variable stub
-    variable space
-    set half [expr {$stub / 2}]
-    foreach x $wanted {
-        if {[free $layer $net [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $space]} {
-            return $x
-        }
-    }
-    # Away from the pins, keep clear of the net's own wires too, so that no two cuts crowd.
-    set centre [expr {[llength $wanted] ? [tcl::mathop::+ {*}$wanted] / [llength $wanted] / 5 * 5 : ($low + $high) / 2 / 5 * 5}]
-    for {set step 0} {$step < $high - $low} {incr step 50} {
-        foreach x [list [expr {$centre + $step}] [expr {$centre - $step}]] {
-            if {$x - $half < $low || $x + $half > $high} continue
-            if {[free $layer "" [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $space]} {
-                return $x
-            }
-        }
-    }
-    ::solvind::fail "no free column for net $net between y $y1 and $y2 nm"
-}
-
-# A capacitor terminal's way down: the bottom plate through Via4 on the plate
-# itself, the top plate through a TopMetal1 tab below the plate to a TopVia1 and
-# Via4 clear of the Metal5 plate. Either then runs on Metal4 to its track, with
-# a jog along the track where the Metal3 above it is taken. Returns {side x}.
-proc ::solvind::layout::drop {name terminal net placed tracks pins width} {
-    variable space
-    lassign $placed plate_x1 plate_y1 plate_x2 plate_y2 mim_x1 mim_y1 mim_x2 mim_y2
-
-    # SIDES, NEAREST FIRST
-    set sides {}
-    foreach side {top bottom} {
-        if {![dict exists $tracks $side $net]} continue
-        lassign [dict get $tracks $side $net] y1 y2
-        set y [expr {($y1 + $y2) / 2}]
-        lappend sides [list $side $y [expr {$y < $plate_y1 ? $plate_y1 - $y : ($y > $plate_y2 ? $y - $plate_y2 : 0)}]]
-    }
-    set sides [lsort -integer -index 2 $sides]
-
-    # DROP POINTS
-    if {$terminal eq "top"} {
-        set low [expr {$mim_x1 + 1020}]
-        set high [expr {$mim_x2 - 1020}]
-        if {$low > $high} {
-            set low [expr {($mim_x1 + $mim_x2) / 2 / 5 * 5}]
-            set high $low
-        }
-    } else {
-        set low [expr {$plate_x1 + 400}]
-        set high [expr {$plate_x2 - 400}]
-    }
-    set wanted [lmap pin $pins {expr {[lindex $pin 1] eq $net && [lindex $pin 2] >= $low && [lindex $pin 2] <= $high ? [lindex $pin 2] : [continue]}}]
-    set centre [expr {[llength $wanted] ? [tcl::mathop::+ {*}$wanted] / [llength $wanted] / 5 * 5 : ($low + $high) / 2 / 5 * 5}]
-
-    foreach side $sides {
-        lassign $side land_side land_y
-        if {$terminal eq "top"} {
-            set drop_y [expr {$plate_y1 - 560}]
-        } else {
-            set drop_y [expr {min(max($land_y, $plate_y1 + 300), $plate_y2 - 300)}]
-        }
-        set y1 [expr {min($land_y, $drop_y) - 200}]
-        set y2 [expr {max($land_y, $drop_y) + 200}]
-        for {set step 0} {$step <= $high - $low} {incr step 50} {
-            foreach x [list [expr {$centre + $step}] [expr {$centre - $step}]] {
-                if {$x < $low || $x > $high} continue
-                if {![free m4 "" [expr {$x - 200}] $y1 [expr {$x + 200}] $y2 $space]} continue
-                if {$terminal eq "top"} {
-                    if {![free m5 $net [expr {$x - 310}] [expr {$drop_y - 310}] [expr {$x + 310}] [expr {$drop_y + 310}] 250 any]} continue
-                    if {![free m6 $net [expr {$x - 820}] [expr {$drop_y - 820}] [expr {$x + 820}] [expr {$mim_y1 + 600}] 1640 any]} continue
-                }
-                set land_x [landing $x $land_y $width]
-                if {$land_x eq ""} continue
-
-                # WAY DOWN
-                cut via2 $land_x $land_y
-                wire m3 $net [expr {$land_x - 200}] [expr {$land_y - 200}] [expr {$land_x + 200}] [expr {$land_y + 200}]
-                cut via3 $land_x $land_y
-                wire m4 $net [expr {min($x, $land_x) - 200}] [expr {$land_y - 200}] [expr {max($x, $land_x) + 200}] [expr {$land_y + 200}]
-                wire m4 $net [expr {$x - 200}] $y1 [expr {$x + 200}] $y2
-                if {$terminal eq "top"} {
-                    via_stack m4 m6 $x $drop_y
-                    wire m6 $net [expr {$x - 820}] [expr {$drop_y - 820}] [expr {$x + 820}] [expr {$mim_y1 + 600}]
-                    reserve m5 $net [expr {$x - 310}] [expr {$drop_y - 310}] [expr {$x + 310}] [expr {$drop_y + 310}]
-                } else {
-                    via_stack m4 m5 $x $drop_y
-                }
-                return [list $land_side $land_x]
-            }
-        }
-    }
-    ::solvind::fail "capacitor $name: no free way down for its $terminal plate ($net)"
-}
-
-# The x nearest to x on the track at y where Metal3 is free for a landing and
-# Metal4 for the jog to it, or "".
-proc ::solvind::layout::landing {x y width} {
-    variable space
-    for {set step 0} {$step <= $width} {incr step 50} {
-        foreach land [list [expr {$x + $step}] [expr {$x - $step}]] {
-            if {$land < 300 || $land > $width - 300} continue
-            if {![free m3 "" [expr {$land - 200}] [expr {$y - 200}] [expr {$land + 200}] [expr {$y + 200}] $space]} continue
-            if {![free m4 "" [expr {min($x, $land) - 200}] [expr {$y - 200}] [expr {max($x, $land) + 200}] [expr {$y + 200}] $space]} continue
-            return $land
-        }
-    }
-    return ""
+    wire m2 $net $x1 $y1 $x2 $y2
 }
 
 # BUILD
 
 proc ::solvind::layout::generate {sizes} {
-    variable blocks_made
+    variable shapes
+    variable gap
+    variable pitch
+    variable rail
+    variable implants
+    set shapes {}
     set cell [dict get $sizes cell]
     set devices [dict get $sizes devices]
-    set found [classify $sizes]
-    set blocks_made [dict create]
-    set choice [choose $found [list ::solvind::layout::blocks_for $cell $devices $found]]
-    set blocks [blocks_for $cell $devices $found [dict get $choice mirror_rows] [dict get $choice segments]]
-    set marks [draw $cell $sizes $found $blocks $choice]
-    set grid {}
-    if {[dict exists $blocks Mirror]} {
-        set grid [dict get $blocks Mirror grid]
+    foreach key {topology polarity mirrors arrays} {
+        if {![dict exists $sizes $key]} {
+            ::solvind::fail "the layout needs '$key' in the sizes"
+        }
     }
-    return [dict create choice $choice marks $marks grid $grid]
-}
+    if {[dict get $sizes topology] ne "wengkuo" || [dict get $sizes polarity] ne "nmos_input"} {
+        ::solvind::fail "the layout draws the nmos_input wengkuo cell, not [dict get $sizes polarity] [dict get $sizes topology]"
+    }
+    set wanted {m1 nmos m3 nmos m2 pmos md pmos rls rhigh cls mim mb3 nmos rb3 rppd cb3 mim cpb mim}
+    foreach {name type} $wanted {
+        if {![dict exists $devices $name]} {
+            ::solvind::fail "the layout needs device $name ($type)"
+        }
+        if {[dict get $devices $name type] ne $type} {
+            ::solvind::fail "device $name is [dict get $devices $name type], the layout draws it as $type"
+        }
+    }
+    foreach array {pbias_x pbias_n pbias_p nbias} {
+        if {![dict exists $sizes arrays $array]} {
+            ::solvind::fail "the layout needs array $array"
+        }
+    }
+    check_arrays $sizes
+    set known [concat [dict keys $wanted] [lsort -unique [concat {*}[lmap {array members} [dict get $sizes arrays] {dict keys $members}]]]]
+    foreach name [dict keys $devices] {
+        if {$name ni $known} {
+            ::solvind::fail "device $name has no place in the layout"
+        }
+    }
+    set x_net [lindex [dict get $devices cls pins] 0]
+    set g_net [lindex [dict get $devices cls pins] 1]
+    set marks {}
 
-# The blocks for one choice, each drawn once.
-proc ::solvind::layout::blocks_for {cell devices found mirror_rows segments} {
-    variable blocks_made
-    set blocks [dict create]
-    foreach name [concat [dict get $found top] [dict get $found bottom]] {
-        if {![dict exists $blocks_made $name]} {
-            dict set blocks_made $name [mos_block $cell $name [dict get $devices $name]]
-        }
-        dict set blocks $name [dict get $blocks_made $name]
+    # BLOCKS
+    set m1 [mos_block $cell m1 [dict get $devices m1] odd both]
+    set m3 [mos_block $cell m3 [dict get $devices m3] odd left]
+    set m2 [mos_block $cell m2 [dict get $devices m2] even right]
+    set md [mos_block $cell md [dict get $devices md] odd right]
+    set mb3 [mos_block $cell mb3 [dict get $devices mb3] odd left]
+    set x_plan [array_plan $sizes pbias_x]
+    set pbias_x [mirror_block ${cell}_pbias_x $x_plan 1]
+    set n_plan [array_plan $sizes pbias_n]
+    set pbias_n [mirror_block ${cell}_pbias_n $n_plan 2]
+    set p_plan [array_plan $sizes pbias_p]
+    set pbias_p [mirror_block ${cell}_pbias_p $p_plan 2]
+    set nbias_plan [array_plan $sizes nbias]
+    set nbias [array_block ${cell}_nbias $nbias_plan 1 0 {} {}]
+    set rb3 [resistor_block $cell rb3 [dict get $devices rb3] 3]
+    set cb3 [capacitor_block $cell cb3 [dict get $devices cb3]]
+    set cpb [capacitor_block $cell cpb [dict get $devices cpb]]
+    set cls [capacitor_block $cell cls [dict get $devices cls]]
+    set rls_device [dict get $devices rls]
+    if {[dict get $rls_device b] != 0} {
+        ::solvind::fail "device rls: b = [dict get $rls_device b]; only straight resistors (b 0) are drawn"
     }
-    foreach name [dict get $found capacitors] {
-        if {![dict exists $blocks_made $name]} {
-            dict set blocks_made $name [capacitor_block $cell $name [dict get $devices $name]]
-        }
-        dict set blocks $name [dict get $blocks_made $name]
+    set rls_kit [kit_cell ${cell}_rls rhigh [list w [dict get $rls_device w] l [dict get $rls_device l] \
+        m 1 nx 1 guard 0 bar 0 vias 1 snake 0 doports 1]]
+
+    # SPINE
+    set vss [dict get $nbias_plan rail]
+    set vdd [dict get $x_plan rail]
+    set pb [dict get $x_plan gate]
+    set port [lindex [dict get $devices m1 pins] 1]
+    set n_net [lindex [dict get $devices m1 pins] 0]
+    set vb3 [lindex [dict get $devices m3 pins] 1]
+    set vr [lindex [dict get $devices mb3 pins] 2]
+    set spine_nets [list $vss $vdd $pb $vb3]
+    set spine [dict create]
+    foreach net $spine_nets {
+        dict set spine $net [expr {450 + [dict size $spine] * $pitch}]
     }
-    foreach name [dict get $found resistors] {
-        set key $name/$segments
-        if {![dict exists $blocks_made $key]} {
-            dict set blocks_made $key [resistor_block $cell $name [dict get $devices $name] $segments]
-        }
-        dict set blocks $name [dict get $blocks_made $key]
+    set column_left [expr {450 + [llength $spine_nets] * $pitch + $gap}]
+
+    edit $cell
+
+    # LOWER BAND
+    # VSS rail with its substrate taps along the bottom. pbias_p and pbias_n
+    # stand left of m1 and m3, pbias_n's n track in line with the bars that join
+    # m1's drain to m3's source, and pbias_x lies upside down on m3 with its x
+    # track on m3's drain bar.
+    set rail_top $rail
+    set core_left $column_left
+    set pbias_p [put $pbias_p $core_left [expr {$rail_top + 600}]]
+    set pbias_n [put $pbias_n $core_left [expr {$rail_top + 600 + [height_of $pbias_p]}]]
+    # The n track meets m3's source bar below m3's gate pad, whose via stack
+    # needs the Metal2 space above it.
+    lassign [pin $pbias_n track] net layer k1 k2 k3 k4
+    set m1_x [snap [expr {$core_left + [width_of $pbias_n] + 1200}]]
+    lassign [pin $m1 top] net layer n1 n2 n3 n4
+    set m1 [put $m1 $m1_x [expr {$k4 + 160 - ($n2 - [lindex [dict get $m1 bbox] 1])}]]
+    set m1_width [width_of $m1]
+    lassign [pin $m1 top] net layer n1 n2 n3 n4
+    lassign [pin $m3 bottom] net layer j1 j2 j3 j4
+    set m3_x [snap [expr {($n1 + $n3) / 2.0 - (($j1 + $j3) / 2.0 - [lindex [dict get $m3 bbox] 0])}]]
+    set m3 [put $m3 $m3_x [expr {$n2 - ([lindex [pin $m3 bottom] 3] - [lindex [dict get $m3 bbox] 1])}]]
+    wire m2 $n_net $k3 $k2 [expr {$n1 + 200}] $k4
+    lassign [pin $m3 top] top_net layer t1 t2 t3 t4
+    lassign [pin $pbias_x track] xnet layer p1 p2 p3 p4
+    lassign [dict get $pbias_x bbox] b1 b2 b3 b4
+    set pbias_x_x [snap [expr {($t1 + $t3) / 2.0 - (($p1 + $p3) / 2.0 - $b1)}]]
+    # The x track overlaps m3's drain bar by 0.2 um and keeps the array's
+    # n-well clear of m3's diffusion.
+    set pbias_x_y [expr {$t2 + 300 - ($b4 - $p4)}]
+    set pbias_x [put $pbias_x $pbias_x_x $pbias_x_y 1]
+    lassign [pin $pbias_x track] xnet layer x1 x2 x3 x4
+    set x_y [expr {($x2 + $x4) / 2}]
+
+    # P from pbias_p's track to m1's left gate pad; m1's gate strap carries
+    # it to the right pad.
+    lassign [pin $pbias_p track] net layer q1 q2 q3 q4
+    lassign [pin $m1 gate] net layer g1 g2 g3 g4
+    set p_y [expr {($q2 + $q4) / 2}]
+    set pad_x [expr {($g1 + $g3) / 2}]
+    set pad_y [expr {($g2 + $g4) / 2}]
+    wire m2 $port $q3 $q2 [expr {$pad_x + 200}] $q4
+    stack $port m1 m2 $pad_x $pad_y
+    vwire m2 $port $pad_x $p_y $pad_y 400
+
+    # md beside the array, its x bar in line with the array's x track.
+    set md_x [expr {$pbias_x_x + [width_of $pbias_x] + 400}]
+    lassign [pin $md bottom] net layer q1 q2 q3 q4
+    set md [put $md $md_x [expr {$x2 - ($q2 - [lindex [dict get $md bbox] 1])}]]
+    lassign [pin $md bottom] net layer d1 d2 d3 d4
+    wire m2 $x_net $x3 $x2 [expr {$d1 + 100}] $x4
+    lassign [diode $md] g_x g_y
+    lassign [dict get $md bbox] e1 e2 e3 e4
+
+    # One n-well for the array and md.
+    set md_layers [read_mag [dict get $md cell]_device.mag]
+    set md_well [lindex [dict get $md_layers nwell] 0]
+    lassign [moved_rect [concat nwell $md_well] [dict get $md transform]] layer w1 w2 w3 w4
+    rect nwell [expr {$md_x - 500}] $w2 $w3 [expr {max($w4, $pbias_x_y + [height_of $pbias_x])}]
+
+    # m2 upside down under md, its gate pad under md's.
+    lassign [pin $m2 gate] net layer r1 r2 r3 r4
+    lassign [dict get $m2 bbox] b1 b2 b3 b4
+    set m2_x [expr {$g_x - (($r1 + $r3) / 2 - $b1)}]
+    set m2_y [expr {$x2 - 1000 - ($b4 - $b2)}]
+    set column_right [expr {max($m1_x + $m1_width, $m3_x + [width_of $m3])}]
+    set m2_x [expr {max($m2_x, $column_right + 700)}]
+    set m2 [put $m2 $m2_x $m2_y 1]
+    lassign [pin $m2 gate] net layer r1 r2 r3 r4
+    set gate2_x [expr {($r1 + $r3) / 2}]
+    set gate2_y [expr {($r2 + $r4) / 2}]
+    stack $g_net m1 m2 $gate2_x $gate2_y
+    vwire m2 $g_net $g_x $gate2_y $g_y 300
+    hwire m2 $g_net $g_x $gate2_x $gate2_y 300
+
+    # m2's own n-well and its taps on P, under its source bar.
+    lassign [pin $m2 top] p_net layer s1 s2 s3 s4
+    set m2_layers [read_mag [dict get $m2 cell]_device.mag]
+    lassign [moved_rect [concat nwell [lindex [dict get $m2_layers nwell] 0]] [dict get $m2 transform]] layer v1 v2 v3 v4
+    set strip_top [expr {$s2 - 500}]
+    tap_strip nsd nsc $p_net $v1 [expr {$strip_top - 400}] $v3 $strip_top
+    wire m2 $p_net $s1 $strip_top $s3 $s2
+    rect nwell [expr {$v1 - 300}] [expr {$strip_top - 700}] [expr {$v3 + 300}] $v2
+    if {$strip_top - 1000 < $rail_top + 600} {
+        ::solvind::fail "m2 and its taps do not fit above the VSS rail"
     }
-    # Device names are lower case, so the mirror's key and cells cannot clash with them.
-    if {[dict get $found plan] ne ""} {
-        set key Mirror/$mirror_rows
-        if {![dict exists $blocks_made $key]} {
-            dict set blocks_made $key [mirror_block ${cell}_Mirror$mirror_rows [dict get $found plan] $mirror_rows]
+    lassign [pin $m1 gate_right] net layer g1 g2 g3 g4
+    set right_pad_x [expr {($g1 + $g3) / 2}]
+    set right_pad_y [expr {($g2 + $g4) / 2}]
+    stack $port m1 m2 $right_pad_x $right_pad_y
+    vwire m2 $port $right_pad_x $right_pad_y [expr {($s2 + $s4) / 2}] 400
+    hwire m2 $port $right_pad_x $s1 [expr {($s2 + $s4) / 2}] 400
+
+    # rls upright beside m2's gate pad, from g down to the VSS rail.
+    lassign [dict get $rls_kit bbox] k1 k2 k3 k4
+    set rls_x [expr {max($v3 + 300, $g_x + 200, $gate2_x + 200) + 600 - $k1}]
+    set rls_top [expr {$gate2_y + 200}]
+    place ${cell}_rls 0 $k4 $rls_x $rls_top
+    set heads [centres [dict get $rls_kit layers via1] y]
+    set head_top [expr {$rls_top - $k4 + [lindex $heads end]}]
+    set head_bottom [expr {$rls_top - $k4 + [lindex $heads 0]}]
+    hwire m2 $g_net $g_x $rls_x $gate2_y 300
+    vwire m2 $g_net $rls_x $gate2_y $head_top 360
+    vwire m2 $vss $rls_x $head_bottom [expr {$rail_top - 200}] 360
+    set poly ""
+    foreach layer {poly polycont xpolyres ppolyres npolyres} {
+        if {![dict exists $rls_kit layers $layer]} continue
+        foreach rect [dict get $rls_kit layers $layer] {
+            set poly [union_bbox $poly $rect]
         }
-        dict set blocks Mirror [dict get $blocks_made $key]
     }
-    return $blocks
+    lassign $poly o1 o2 o3 o4
+    foreach layer [dict get $implants rhigh] {
+        lappend marks [list $layer [expr {$rls_x + $o1 - 180}] [expr {$rls_top - $k4 + $o2 - 180}] \
+            [expr {$rls_x + $o3 + 180}] [expr {$rls_top - $k4 + $o4 + 180}]]
+    }
+    set rls_right [expr {$rls_x + max($k3, $o3 + 180)}]
+
+    # cls: g on its bottom plate beside rls, x through a TopMetal1 tab at its top left.
+    lassign [dict get $cls bbox] c1 c2 c3 c4
+    set cls_x [expr {$rls_right + 900}]
+    set cls_y [expr {max($rail_top + 300, $x_y + 2000 - ($c4 - $c2))}]
+    place [dict get $cls cell] $c1 $c2 $cls_x $cls_y
+    lassign [dict get $cls mim] m_1 m_2 m_3 m_4
+    set mim_x1 [expr {$cls_x + $m_1 - $c1}]
+    set mim_y2 [expr {$cls_y + $m_4 - $c2}]
+    reserve m5 $g_net $cls_x $cls_y [expr {$cls_x + $c3 - $c1}] [expr {$cls_y + $c4 - $c2}]
+    set plate_via [expr {$cls_x + 400}]
+    stack $g_net m4 m5 $plate_via $gate2_y
+    stack $g_net m2 m4 [expr {$rls_x}] $gate2_y
+    hwire m4 $g_net $rls_x $plate_via $gate2_y 300
+    set tab_x [expr {$cls_x - 560}]
+    set mim_y1 [expr {$cls_y + $m_2 - $c2}]
+    set tab_y [expr {min(max($x_y, $mim_y1 + 1000), $mim_y2 - 1000)}]
+    set x_drop [expr {$d1 + 300}]
+    stack $x_net m2 m4 $x_drop $x_y
+    hwire m4 $x_net $x_drop $tab_x $x_y 300
+    vwire m4 $x_net $tab_x $x_y $tab_y 400
+    via_stack m4 m6 $tab_x $tab_y
+    rect m6 [expr {$tab_x - 820}] [expr {$tab_y - 820}] [expr {$mim_x1 + 1700}] [expr {$tab_y + 820}]
+    set lower_right [expr {$cls_x + $c3 - $c1}]
+    set lower_top [expr {max($cls_y + $c4 - $c2, $pbias_x_y + [height_of $pbias_x], $core_left == 0 ? 0 : $rail_top + 600 + [height_of $pbias_p] + [height_of $pbias_n])}]
+
+    # VSS rail, with m1's source bar and m2's drain bar on it.
+    tap_strip psd psc $vss [expr {[dict get $spine $vss] - 200}] 0 [expr {$cls_x - 600}] $rail_top
+    lassign [pin $m1 bottom] net layer a1 a2 a3 a4
+    wire m2 $vss $a1 [expr {$rail_top - 100}] $a3 $a2
+    lassign [pin $m2 bottom] net layer f1 f2 f3 f4
+    set vss_x [expr {min($f1, $s1) - 500}]
+    hwire m2 $vss $vss_x $f1 [expr {($f2 + $f4) / 2}] 400
+    stack $vss m2 m3 $vss_x [expr {($f2 + $f4) / 2}]
+    vwire m3 $vss $vss_x [expr {($f2 + $f4) / 2}] 200 300
+    stack $vss m2 m3 $vss_x 200
+    stack $vss m2 m3 [dict get $spine $vss] 200
+
+    # FEEDERS
+    set feeds [dict create]
+    lassign [pin $m3 gate] net layer g1 g2 g3 g4
+    dict lappend feeds $vb3 [feed $vb3 m1 [expr {($g1 + $g3) / 2}] [expr {($g2 + $g4) / 2}] $spine]
+    foreach block [list $pbias_p $pbias_n $pbias_x] {
+        foreach role [list gate rail $vb3] {
+            if {![dict exists [dict get $block pins] $role]} continue
+            lassign [spot [pin $block $role]] px py
+            set net [lindex [pin $block $role] 0]
+            dict lappend feeds $net [feed $net m3 $px $py $spine]
+        }
+    }
+
+    # CHANNEL
+    set channel_nets [concat $spine_nets [list [dict get $nbias_plan gate] $vr]]
+    set y [expr {$lower_top + 800}]
+    set tracks [dict create]
+    foreach net $channel_nets {
+        dict set tracks $net $y
+        incr y $pitch
+    }
+    set upper [expr {$y + 300}]
+    dict for {net line} $spine {
+        set low [tcl::mathfunc::min {*}[expr {[dict exists $feeds $net] ? [dict get $feeds $net] : 200}]]
+        vwire m3 $net $line $low [dict get $tracks $net] 300
+        stack $net m3 m4 $line [dict get $tracks $net]
+    }
+    set reach [dict create]
+    dict for {net line} $spine {
+        dict lappend reach $net $line
+    }
+
+    # UPPER BAND
+    # mb3 and rb3 on the channel with a clear column for the n-channel mirror's
+    # trunks, and that mirror above them.
+    set trunk_column 2400
+    set right_width [expr {max([width_of $nbias], $trunk_column + [width_of $mb3] + $gap + [width_of $rb3])}]
+    set right_x $column_left
+    set x [expr {$right_x + $trunk_column}]
+    set mb3 [put $mb3 $x [expr {$upper + 300}]]
+    set x [expr {$x + [width_of $mb3] + $gap}]
+    lassign [dict get $rb3 bbox] r1 r2 r3 r4
+    set rb3_y [expr {$upper + 300}]
+    place [dict get $rb3 cell] $r1 [dict get $rb3 edge] $x $rb3_y
+    foreach mark [dict get $rb3 marks] {
+        lassign $mark layer u1 u2 u3 u4
+        lappend marks [list $layer [expr {$x + $u1 - $r1}] [expr {$rb3_y + $u2 - [dict get $rb3 edge]}] \
+            [expr {$x + $u3 - $r1}] [expr {$rb3_y + $u4 - [dict get $rb3 edge]}]]
+    }
+    set shelf [expr {$upper + 300 + max([height_of $mb3], $r4 - [dict get $rb3 edge]) + $gap}]
+    set nbias [put $nbias $right_x $shelf]
+    set upper_top [expr {$shelf + [height_of $nbias]}]
+
+    # Upper pins down to the channel.
+    foreach block [list $nbias] {
+        foreach {role pin} [dict get $block pins] {
+            lassign [spot $pin 0.5 0.5] px py
+            dict lappend reach [lindex $pin 0] [drop_to [lindex $pin 0] m3 $px $py $tracks]
+        }
+    }
+    lassign [diode $mb3] bx by
+    dict lappend reach $vb3 [drop_to $vb3 m2 $bx $by $tracks]
+    lassign [pin $mb3 bottom] net layer u1 u2 u3 u4
+    hwire m2 $vr [expr {$u3 - 150}] [expr {$u3 + 450}] [expr {($u2 + $u4) / 2}] 300
+    dict lappend reach $vr [drop_to $vr m2 [expr {$u3 + 450}] [expr {($u2 + $u4) / 2}] $tracks]
+    foreach pin [dict get $rb3 pins] {
+        lassign $pin net px
+        set px [expr {$x + $px - $r1}]
+        dict lappend reach $net [drop_to $net m3 $px [expr {$rb3_y + 150}] $tracks]
+    }
+
+    # CAPACITORS OVER THE UPPER BAND
+    # cb3 lies over the n-channel mirror, mb3 and rb3, and cpb beside it; each
+    # plate lands on a trunk of its net where one passes under it, or else
+    # drops on Metal3 to its track.
+    set plate_y [expr {$upper + 1600}]
+    foreach block [list $cpb $cb3] cx [list [expr {$right_x + max($right_width, [width_of $cb3]) + $gap}] $right_x] {
+        lassign [dict get $block bbox] c1 c2 c3 c4
+        place [dict get $block cell] $c1 $c2 $cx $plate_y
+        lassign [dict get $block mim] m_1 m_2 m_3 m_4
+        set plate [list $cx $plate_y [expr {$cx + $c3 - $c1}] [expr {$plate_y + $c4 - $c2}]]
+        reserve m5 [dict get $block bottom] {*}$plate
+        foreach terminal {bottom top} {
+            set net [dict get $block $terminal]
+            if {$terminal eq "bottom"} {
+                set y [expr {$plate_y + 300}]
+                set low [expr {$cx + 400}]
+                set high [expr {$cx + $c3 - $c1 - 400}]
+                set to m5
+            } else {
+                set y [expr {$plate_y - 560}]
+                set low [expr {$cx + $m_1 - $c1 + 1100}]
+                set high [expr {$cx + $m_3 - $c1 - 1100}]
+                set to m6
+            }
+            set done 0
+            for {set px $low} {$px <= $high && !$done} {incr px 50} {
+                if {![clear m4 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]]} continue
+                set landed 0
+                foreach shape $shapes {
+                    lassign $shape layer owner a1 b1 a2 b2
+                    if {$layer eq "m3" && $owner eq $net && $a1 <= $px - 150 && $px + 150 <= $a2 && $b1 <= $y - 200 && $y + 200 <= $b2} {
+                        set landed 1
+                        break
+                    }
+                }
+                if {!$landed} {
+                    if {![clear m3 $net [expr {$px - 200}] [dict get $tracks $net] [expr {$px + 200}] [expr {$y + 200}]]} continue
+                }
+                via_stack m3 $to $px $y
+                reserve m3 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]
+                reserve m4 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]
+                if {$terminal eq "top"} {
+                    rect m6 [expr {$px - 820}] [expr {$y - 820}] [expr {$px + 820}] [expr {$plate_y + $m_2 - $c2 + 1200}]
+                }
+                if {!$landed} {
+                    dict lappend reach $net [drop_to $net m3 $px $y $tracks 0]
+                }
+                set done 1
+            }
+            if {!$done} {
+                ::solvind::fail "capacitor [dict get $block cell]: no way down for its $terminal plate ($net)"
+            }
+        }
+        set upper_top [expr {max($upper_top, [lindex $plate 3])}]
+    }
+
+    # TRACKS
+    set labels [dict create]
+    dict for {net xs} $reach {
+        set track [dict get $tracks $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 200}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 200, $x1 + 600)}]
+        wire m4 $net $x1 [expr {$track - 150}] $x2 [expr {$track + 150}]
+        dict set labels $net [list m4 $x1 [expr {$track - 150}] $x2 [expr {$track + 150}]]
+    }
+
+    # LABELS
+    dict set labels $port [lrange [pin $pbias_p track] 1 end]
+    set index 0
+    foreach port [dict get $sizes ports] {
+        incr index
+        if {![dict exists $labels $port]} {
+            ::solvind::fail "port $port has no track in the channel"
+        }
+        port_label $port {*}[dict get $labels $port] $index
+    }
+    foreach {net layer x1 y1 x2 y2} [list \
+        $x_net m2 $x3 $x2 [expr {$d1 + 100}] $x4 \
+        $g_net m2 [expr {$g_x - 150}] [expr {min($gate2_y, $g_y)}] [expr {$g_x + 150}] [expr {max($gate2_y, $g_y)}] \
+        {*}[pin $pbias_n track] \
+        {*}[concat [list $vb3] [dict get $labels $vb3]] \
+        {*}[concat [list $pb] [dict get $labels $pb]]] {
+        select_box $x1 $y1 $x2 $y2
+        label $net c $layer
+    }
+
+    set grids [dict create pbias_x [dict get $pbias_x grid] pbias_n [dict get $pbias_n grid] pbias_p [dict get $pbias_p grid] nbias [dict get $nbias grid]]
+    return [dict create marks $marks grids $grids]
 }

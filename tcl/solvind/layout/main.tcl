@@ -36,11 +36,10 @@ foreach mark [dict get $result marks] {
 ::solvind::write_file [dict get $::solvind_layout marks] [join [concat $lines {{}}] \n]
 
 # REPORT
-set choice [dict get $result choice]
-if {[llength [dict get $result grid]]} {
-    puts "MIRROR IN [dict get $choice mirror_rows] ROWS (- for a dummy; each row also has a dummy at both ends)"
-    foreach row [dict get $result grid] {
+dict for {array grid} [dict get $result grids] {
+    puts "ARRAY $array (- for a dummy; each row also has a dummy at both ends)"
+    foreach row $grid {
         puts "  [join [lmap name $row {expr {$name eq {} ? {-} : $name}}]]"
     }
 }
-puts "LAYOUT DONE $cell: resistors in [dict get $choice segments] segments"
+puts "LAYOUT DONE $cell"
