@@ -785,8 +785,9 @@ proc ::solvind::layout::mirror_block {prefix plan rows} {
 
 # Straight segments of the kit's resistor laid on their side, stacked and joined
 # end to end on Metal2 into one series string. An odd number of segments puts the
-# two ends at opposite sides. The block carries the implant marks that Magic
-# leaves out of its GDS.
+# two ends at opposite sides. Pins are {net x head_y}, each end's Metal3 stub
+# running from its head down past the bottom edge. The block carries the
+# implant marks that Magic leaves out of its GDS.
 proc ::solvind::layout::resistor_block {prefix name device segments} {
     variable stub
     variable implants
@@ -865,7 +866,7 @@ proc ::solvind::layout::resistor_block {prefix name device segments} {
         set head_y [lindex $end 1]
         via_stack m2 m3 $x $head_y
         rect m3 [expr {$x - $stub / 2}] $bottom [expr {$x + $stub / 2}] $head_y
-        lappend pins [list $net $x]
+        lappend pins [list $net $x $head_y]
     }
     save $cell
     # The marks reach past the drawn cell; neighbours keep clear of them too.

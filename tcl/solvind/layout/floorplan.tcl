@@ -1,10 +1,10 @@
-# Runs inside Magic. The lower band holds the RF core: pbias_p and pbias_n at
-# the left, then m1 and m3 stacked in one column with pbias_x upside down on
-# m3, md beside pbias_x in its n-well, m2 in its own n-well under md, rls and
-# then cls with nothing under it. n and P stay inside the core; the quiet nets
-# leave it on Metal4 feeders to a spine of Metal3 lines at the left, which
-# rises to a channel of Metal4 tracks. Above the channel sit the n-channel
-# mirror, mb3 and rb3 under cb3, and cpb beside them.
+# Runs inside Magic. The lower band holds nbias and pbias_p under pbias_n at
+# the left, then the RF core: m1 and m3 stacked in one column with pbias_x
+# upside down on m3, md beside pbias_x in its n-well, m2 in its own n-well
+# under md, and rls. n and P stay inside the core. cls lies on the core's right
+# end, with cb3 and cpb beside it and mb3 and rb3 under them. The quiet nets
+# reach a spine of Metal3 lines at the left on Metal4 feeders, which keep out
+# from under every MIM plate.
 
 namespace eval ::solvind::layout {
     variable gap 600
@@ -118,12 +118,20 @@ proc ::solvind::layout::clear {layer net x1 y1 x2 y2} {
 }
 
 # From a pin at (x, y) on layer up to Metal3, then on Metal4 to the net's spine
-# line, at the free height nearest y.
+# line, at the free height nearest y that stays above the bottom edge. The
+# Metal3 wire is checked at its own width and the via pads at theirs, so that
+# a feeder may leave a trunk that has another net's trunk a pitch away.
 proc ::solvind::layout::feed {net layer x y spine} {
+    if {![dict exists $spine $net]} {
+        ::solvind::fail "net $net has no line in the spine ([join [dict keys $spine] {, }])"
+    }
     set line [dict get $spine $net]
     for {set step 0} {$step < 6000} {incr step 50} {
         foreach level [list [expr {$y + $step}] [expr {$y - $step}]] {
-            if {![clear m3 $net [expr {$x - 200}] [expr {min($y, $level) - 200}] [expr {$x + 200}] [expr {max($y, $level) + 200}]]} continue
+            if {$level < 200} continue
+            if {![clear m3 $net [expr {$x - 150}] [expr {min($y, $level) - 150}] [expr {$x + 150}] [expr {max($y, $level) + 150}]]} continue
+            if {![clear m3 $net [expr {$x - 200}] [expr {$level - 200}] [expr {$x + 200}] [expr {$level + 200}]]} continue
+            if {$layer ne "m3" && ![clear m3 $net [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]]} continue
             if {![clear m4 $net [expr {$line - 200}] [expr {$level - 200}] [expr {$x + 200}] [expr {$level + 200}]]} continue
             if {$layer ne "m3"} {stack $net $layer m3 $x $y}
             vwire m3 $net $x $y $level 300
@@ -136,23 +144,18 @@ proc ::solvind::layout::feed {net layer x y spine} {
     ::solvind::fail "no free feeder for net $net from ([microns $x], [microns $y]) um"
 }
 
-# From a pin at (x, y) down on Metal3 to the net's channel track, at the free x
-# nearest x within reach.
-proc ::solvind::layout::drop_to {net layer x y tracks {reach 3000}} {
-    set track [dict get $tracks $net]
-    for {set step 0} {$step <= $reach} {incr step 50} {
-        foreach column [list [expr {$x + $step}] [expr {$x - $step}]] {
-            if {![clear m3 $net [expr {$column - 150}] [expr {$track}] [expr {$column + 150}] [expr {$y + 150}]]} continue
-
-            if {$column != $x && ![clear m3 $net [expr {min($x, $column) - 200}] [expr {$y - 200}] [expr {max($x, $column) + 200}] [expr {$y + 200}]]} continue
-            if {$layer ne "m3"} {stack $net $layer m3 $x $y}
-            if {$column != $x} {hwire m3 $net $x $column $y 300}
-            vwire m3 $net $column $y $track 300
-            cut via3 $column $track
-            return $column
-        }
+# Keep every later feeder's Metal3 and Metal4 out of a box, such as the
+# footprint of a MIM plate.
+proc ::solvind::layout::keep_out {x1 y1 x2 y2} {
+    foreach layer {m3 m4} {
+        reserve $layer "" $x1 $y1 $x2 $y2
     }
-    ::solvind::fail "no free way down to the $net track from ([microns $x], [microns $y]) um"
+}
+
+proc ::solvind::layout::shifted {rect shift} {
+    lassign $rect x1 y1 x2 y2
+    lassign $shift dx dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 # Diode connection of a mos block: its gate pad up on Metal2 to its top bar.
@@ -268,14 +271,22 @@ proc ::solvind::layout::generate {sizes} {
     edit $cell
 
     # LOWER BAND
-    # VSS rail with its substrate taps along the bottom. pbias_p and pbias_n
-    # stand left of m1 and m3, pbias_n's n track in line with the bars that join
-    # m1's drain to m3's source, and pbias_x lies upside down on m3 with its x
-    # track on m3's drain bar.
+    # VSS rail with its substrate taps along the bottom. nbias and pbias_p stand
+    # side by side under pbias_n, pbias_p at the right so that P reaches m1's
+    # gate pad across the gap. pbias_n's n track is in line with the bars that
+    # join m1's drain to m3's source, and pbias_x lies upside down on m3 with
+    # its x track on m3's drain bar.
     set rail_top $rail
     set core_left $column_left
-    set pbias_p [put $pbias_p $core_left [expr {$rail_top + 600}]]
-    set pbias_n [put $pbias_n $core_left [expr {$rail_top + 600 + [height_of $pbias_p]}]]
+    set row_y [expr {$rail_top + 600}]
+    set row_height [expr {max([height_of $pbias_p], [height_of $nbias])}]
+    set pbias_n [put $pbias_n $core_left [expr {$row_y + $row_height}]]
+    set pbias_p_x [expr {$core_left + [width_of $pbias_n] - [width_of $pbias_p]}]
+    if {$pbias_p_x < $core_left + [width_of $nbias] + 2 * $gap} {
+        ::solvind::fail "arrays nbias ([microns [width_of $nbias]] um) and pbias_p ([microns [width_of $pbias_p]] um) do not fit side by side under pbias_n ([microns [width_of $pbias_n]] um)"
+    }
+    set pbias_p [put $pbias_p $pbias_p_x $row_y]
+    set nbias [put $nbias $core_left $row_y]
     # The n track meets m3's source bar below m3's gate pad, whose via stack
     # needs the Metal2 space above it.
     lassign [pin $pbias_n track] net layer k1 k2 k3 k4
@@ -317,13 +328,16 @@ proc ::solvind::layout::generate {sizes} {
     lassign [pin $md bottom] net layer d1 d2 d3 d4
     wire m2 $x_net $x3 $x2 [expr {$d1 + 100}] $x4
     lassign [diode $md] g_x g_y
+    lassign [pin $md top] net layer h1 h2 h3 h4
+    set md_bar_y [expr {($h2 + $h4) / 2}]
     lassign [dict get $md bbox] e1 e2 e3 e4
 
     # One n-well for the array and md.
     set md_layers [read_mag [dict get $md cell]_device.mag]
     set md_well [lindex [dict get $md_layers nwell] 0]
     lassign [moved_rect [concat nwell $md_well] [dict get $md transform]] layer w1 w2 w3 w4
-    rect nwell [expr {$md_x - 500}] $w2 $w3 [expr {max($w4, $pbias_x_y + [height_of $pbias_x])}]
+    set well_top [expr {max($w4, $pbias_x_y + [height_of $pbias_x])}]
+    rect nwell [expr {$md_x - 500}] $w2 $w3 $well_top
 
     # m2 upside down under md, its gate pad under md's.
     lassign [pin $m2 gate] net layer r1 r2 r3 r4
@@ -338,7 +352,6 @@ proc ::solvind::layout::generate {sizes} {
     set gate2_y [expr {($r2 + $r4) / 2}]
     stack $g_net m1 m2 $gate2_x $gate2_y
     vwire m2 $g_net $g_x $gate2_y $g_y 300
-    hwire m2 $g_net $g_x $gate2_x $gate2_y 300
 
     # m2's own n-well and its taps on P, under its source bar.
     lassign [pin $m2 top] p_net layer s1 s2 s3 s4
@@ -366,7 +379,9 @@ proc ::solvind::layout::generate {sizes} {
     set heads [centres [dict get $rls_kit layers via1] y]
     set head_top [expr {$rls_top - $k4 + [lindex $heads end]}]
     set head_bottom [expr {$rls_top - $k4 + [lindex $heads 0]}]
-    hwire m2 $g_net $g_x $rls_x $gate2_y 300
+    # The g bar at m2's gate is as tall as the gate's via pad and starts flush
+    # with the wire from md, so that the three leave no notch between them.
+    wire m2 $g_net [expr {$g_x - 150}] [expr {$gate2_y - 200}] [expr {$rls_x + 180}] [expr {$gate2_y + 200}]
     vwire m2 $g_net $rls_x $gate2_y $head_top 360
     vwire m2 $vss $rls_x $head_bottom [expr {$rail_top - 200}] 360
     set poly ""
@@ -381,35 +396,11 @@ proc ::solvind::layout::generate {sizes} {
         lappend marks [list $layer [expr {$rls_x + $o1 - 180}] [expr {$rls_top - $k4 + $o2 - 180}] \
             [expr {$rls_x + $o3 + 180}] [expr {$rls_top - $k4 + $o4 + 180}]]
     }
-    set rls_right [expr {$rls_x + max($k3, $o3 + 180)}]
-
-    # cls: g on its bottom plate beside rls, x through a TopMetal1 tab at its top left.
-    lassign [dict get $cls bbox] c1 c2 c3 c4
-    set cls_x [expr {$rls_right + 900}]
-    set cls_y [expr {max($rail_top + 300, $x_y + 2000 - ($c4 - $c2))}]
-    place [dict get $cls cell] $c1 $c2 $cls_x $cls_y
-    lassign [dict get $cls mim] m_1 m_2 m_3 m_4
-    set mim_x1 [expr {$cls_x + $m_1 - $c1}]
-    set mim_y2 [expr {$cls_y + $m_4 - $c2}]
-    reserve m5 $g_net $cls_x $cls_y [expr {$cls_x + $c3 - $c1}] [expr {$cls_y + $c4 - $c2}]
-    set plate_via [expr {$cls_x + 400}]
-    stack $g_net m4 m5 $plate_via $gate2_y
-    stack $g_net m2 m4 [expr {$rls_x}] $gate2_y
-    hwire m4 $g_net $rls_x $plate_via $gate2_y 300
-    set tab_x [expr {$cls_x - 560}]
-    set mim_y1 [expr {$cls_y + $m_2 - $c2}]
-    set tab_y [expr {min(max($x_y, $mim_y1 + 1000), $mim_y2 - 1000)}]
-    set x_drop [expr {$d1 + 300}]
-    stack $x_net m2 m4 $x_drop $x_y
-    hwire m4 $x_net $x_drop $tab_x $x_y 300
-    vwire m4 $x_net $tab_x $x_y $tab_y 400
-    via_stack m4 m6 $tab_x $tab_y
-    rect m6 [expr {$tab_x - 820}] [expr {$tab_y - 820}] [expr {$mim_x1 + 1700}] [expr {$tab_y + 820}]
-    set lower_right [expr {$cls_x + $c3 - $c1}]
-    set lower_top [expr {max($cls_y + $c4 - $c2, $pbias_x_y + [height_of $pbias_x], $core_left == 0 ? 0 : $rail_top + 600 + [height_of $pbias_p] + [height_of $pbias_n])}]
+    set lower_right [expr {max($rls_x + max($k3, $o3 + 180), $v3 + 300, $e3)}]
+    set lower_top [expr {max($pbias_x_y + [height_of $pbias_x], $e4, $well_top, $rls_top, $row_y + $row_height + [height_of $pbias_n])}]
 
     # VSS rail, with m1's source bar and m2's drain bar on it.
-    tap_strip psd psc $vss [expr {[dict get $spine $vss] - 200}] 0 [expr {$cls_x - 600}] $rail_top
+    tap_strip psd psc $vss [expr {[dict get $spine $vss] - 200}] 0 $lower_right $rail_top
     lassign [pin $m1 bottom] net layer a1 a2 a3 a4
     wire m2 $vss $a1 [expr {$rail_top - 100}] $a3 $a2
     lassign [pin $m2 bottom] net layer f1 f2 f3 f4
@@ -420,152 +411,162 @@ proc ::solvind::layout::generate {sizes} {
     stack $vss m2 m3 $vss_x 200
     stack $vss m2 m3 [dict get $spine $vss] 200
 
+    # CLS
+    # cls stands on the core, its right edge on the core's, with nothing under
+    # it. x reaches the top plate through a TopMetal1 tab under its lower edge,
+    # straight above md's x bar; g rises from md's top bar to the bottom plate.
+    lassign [dict get $cls bbox] c1 c2 c3 c4
+    set cls_x [expr {$lower_right - ($c3 - $c1)}]
+    set cls_y [expr {$lower_top + 300}]
+    place [dict get $cls cell] $c1 $c2 $cls_x $cls_y
+    set cls_box [list $cls_x $cls_y [expr {$cls_x + $c3 - $c1}] [expr {$cls_y + $c4 - $c2}]]
+    lassign [dict get $cls mim] m_1 m_2 m_3 m_4
+    set mim_x1 [expr {$cls_x + $m_1 - $c1}]
+    set mim_x2 [expr {$cls_x + $m_3 - $c1}]
+    set mim_y1 [expr {$cls_y + $m_2 - $c2}]
+    reserve m5 $g_net {*}$cls_box
+    set x_drop [expr {$d1 + 300}]
+    set tab_x [expr {min(max($x_drop, $mim_x1 + 820), $mim_x2 - 820)}]
+    set tab_y [expr {$cls_y - 560}]
+    stack $x_net m2 m4 $x_drop $x_y
+    vwire m4 $x_net $x_drop $x_y $tab_y 300
+    if {$tab_x != $x_drop} {
+        hwire m4 $x_net $x_drop $tab_x $tab_y 300
+    }
+    stack $x_net m4 m6 $tab_x $tab_y
+    rect m6 [expr {$tab_x - 820}] [expr {$tab_y - 820}] [expr {$tab_x + 820}] [expr {$mim_y1 + 1700}]
+    set plate_y [expr {$cls_y + 300}]
+    stack $g_net m2 m4 $g_x $md_bar_y
+    vwire m4 $g_net $g_x $md_bar_y $plate_y 300
+    stack $g_net m4 m5 $g_x $plate_y
+    keep_out {*}$cls_box
+
+    # TOP LEFT
+    # cb3 and cpb side by side beside cls, flush with its top; mb3 and rb3 on
+    # pbias_n at the left, under the feeders of pbias_x.
+    set cls_top [lindex $cls_box 3]
+    set cap_x $core_left
+    set caps {}
+    foreach block [list $cb3 $cpb] {
+        lassign [dict get $block bbox] c1 c2 c3 c4
+        set cap_y [expr {$cls_top - ($c4 - $c2)}]
+        place [dict get $block cell] $c1 $c2 $cap_x $cap_y
+        dict set block box [list $cap_x $cap_y [expr {$cap_x + $c3 - $c1}] $cls_top]
+        keep_out {*}[dict get $block box]
+        lappend caps $block
+        set cap_x [expr {$cap_x + $c3 - $c1 + $gap}]
+    }
+    if {$cap_x > $cls_x} {
+        ::solvind::fail "cb3 and cpb ([microns [expr {$cap_x - $gap - $core_left}]] um together) do not fit left of cls ([microns [expr {$cls_x - $core_left}]] um)"
+    }
+    set cap_bottom [tcl::mathfunc::min {*}[lmap block $caps {lindex [dict get $block box] 1}]]
+
+    set shelf [expr {$row_y + $row_height + [height_of $pbias_n] + $gap}]
+    set mb3 [put $mb3 $core_left $shelf]
+    lassign [dict get $rb3 bbox] r1 r2 r3 r4
+    set rb3_x [expr {$core_left + [width_of $mb3] + $gap}]
+    set rb3_y $shelf
+    set rb3_shift [list [expr {$rb3_x - $r1}] [expr {$rb3_y - [dict get $rb3 edge]}]]
+    place [dict get $rb3 cell] $r1 [dict get $rb3 edge] $rb3_x $rb3_y
+    foreach mark [dict get $rb3 marks] {
+        lassign $mark layer u1 u2 u3 u4
+        lappend marks [list $layer {*}[shifted [list $u1 $u2 $u3 $u4] $rb3_shift]]
+    }
+    set rb3_top [expr {$rb3_y + $r4 - [dict get $rb3 edge]}]
+    if {max($rb3_top, $shelf + [height_of $mb3]) + $gap > $cap_bottom || $rb3_x + $r3 - $r1 + $gap > $pbias_x_x} {
+        ::solvind::fail "mb3 and rb3 do not fit between pbias_n, pbias_x and the capacitors"
+    }
+
+    # vr from mb3's source bar on Metal2 to the head of rb3's first end.
+    lassign [pin $mb3 bottom] net layer u1 u2 u3 u4
+    set vr_y [expr {($u2 + $u4) / 2}]
+    set rb3_pins {}
+    foreach rb3_pin [dict get $rb3 pins] {
+        lassign $rb3_pin net px py
+        lappend rb3_pins [list $net [expr {$px + [lindex $rb3_shift 0]}] [expr {$py + [lindex $rb3_shift 1]}]]
+    }
+    foreach rect [joined [dict get [read_mag [dict get $rb3 cell].mag] metal3]] {
+        lassign [shifted $rect $rb3_shift] a1 b1 a2 b2
+        set owner ""
+        foreach rb3_pin $rb3_pins {
+            lassign $rb3_pin net px
+            if {$a1 < $px && $px < $a2} {set owner $net}
+        }
+        reserve m3 $owner $a1 $b1 $a2 $b2
+    }
+    lassign [lindex $rb3_pins 0] net vr_x head_y
+    if {$net ne $vr} {
+        ::solvind::fail "device rb3 starts on $net; it must start on mb3's source $vr, which meets its first end"
+    }
+    hwire m2 $vr [expr {$u3 - 150}] $vr_x $vr_y 300
+    vwire m2 $vr $vr_x $vr_y $head_y 300
+
     # FEEDERS
     set feeds [dict create]
+    dict set feeds $vss 200
     lassign [pin $m3 gate] net layer g1 g2 g3 g4
     dict lappend feeds $vb3 [feed $vb3 m1 [expr {($g1 + $g3) / 2}] [expr {($g2 + $g4) / 2}] $spine]
-    foreach block [list $pbias_p $pbias_n $pbias_x] {
-        foreach role [list gate rail $vb3] {
-            if {![dict exists [dict get $block pins] $role]} continue
-            lassign [spot [pin $block $role]] px py
-            set net [lindex [pin $block $role] 0]
+    foreach block [list $pbias_p $pbias_n $pbias_x $nbias] {
+        foreach {role pin} [dict get $block pins] {
+            set net [lindex $pin 0]
+            if {![dict exists $spine $net] || $role eq "track"} continue
+            lassign [spot $pin] px py
             dict lappend feeds $net [feed $net m3 $px $py $spine]
         }
     }
-
-    # CHANNEL
-    set channel_nets [concat $spine_nets [list [dict get $nbias_plan gate] $vr]]
-    set y [expr {$lower_top + 800}]
-    set tracks [dict create]
-    foreach net $channel_nets {
-        dict set tracks $net $y
-        incr y $pitch
-    }
-    set upper [expr {$y + 300}]
-    dict for {net line} $spine {
-        set low [tcl::mathfunc::min {*}[expr {[dict exists $feeds $net] ? [dict get $feeds $net] : 200}]]
-        vwire m3 $net $line $low [dict get $tracks $net] 300
-        stack $net m3 m4 $line [dict get $tracks $net]
-    }
-    set reach [dict create]
-    dict for {net line} $spine {
-        dict lappend reach $net $line
-    }
-
-    # UPPER BAND
-    # mb3 and rb3 on the channel with a clear column for the n-channel mirror's
-    # trunks, and that mirror above them.
-    set trunk_column 2400
-    set right_width [expr {max([width_of $nbias], $trunk_column + [width_of $mb3] + $gap + [width_of $rb3])}]
-    set right_x $column_left
-    set x [expr {$right_x + $trunk_column}]
-    set mb3 [put $mb3 $x [expr {$upper + 300}]]
-    set x [expr {$x + [width_of $mb3] + $gap}]
-    lassign [dict get $rb3 bbox] r1 r2 r3 r4
-    set rb3_y [expr {$upper + 300}]
-    place [dict get $rb3 cell] $r1 [dict get $rb3 edge] $x $rb3_y
-    foreach mark [dict get $rb3 marks] {
-        lassign $mark layer u1 u2 u3 u4
-        lappend marks [list $layer [expr {$x + $u1 - $r1}] [expr {$rb3_y + $u2 - [dict get $rb3 edge]}] \
-            [expr {$x + $u3 - $r1}] [expr {$rb3_y + $u4 - [dict get $rb3 edge]}]]
-    }
-    set shelf [expr {$upper + 300 + max([height_of $mb3], $r4 - [dict get $rb3 edge]) + $gap}]
-    set nbias [put $nbias $right_x $shelf]
-    set upper_top [expr {$shelf + [height_of $nbias]}]
-
-    # Upper pins down to the channel.
-    foreach block [list $nbias] {
-        foreach {role pin} [dict get $block pins] {
-            lassign [spot $pin 0.5 0.5] px py
-            dict lappend reach [lindex $pin 0] [drop_to [lindex $pin 0] m3 $px $py $tracks]
-        }
-    }
     lassign [diode $mb3] bx by
-    dict lappend reach $vb3 [drop_to $vb3 m2 $bx $by $tracks]
-    lassign [pin $mb3 bottom] net layer u1 u2 u3 u4
-    hwire m2 $vr [expr {$u3 - 150}] [expr {$u3 + 450}] [expr {($u2 + $u4) / 2}] 300
-    dict lappend reach $vr [drop_to $vr m2 [expr {$u3 + 450}] [expr {($u2 + $u4) / 2}] $tracks]
-    foreach pin [dict get $rb3 pins] {
-        lassign $pin net px
-        set px [expr {$x + $px - $r1}]
-        dict lappend reach $net [drop_to $net m3 $px [expr {$rb3_y + 150}] $tracks]
+    dict lappend feeds $vb3 [feed $vb3 m2 $bx $by $spine]
+    foreach rb3_pin [lrange $rb3_pins 1 end] {
+        lassign $rb3_pin net px
+        dict lappend feeds $net [feed $net m3 $px [expr {$rb3_y + 150}] $spine]
     }
 
-    # CAPACITORS OVER THE UPPER BAND
-    # cb3 lies over the n-channel mirror, mb3 and rb3, and cpb beside it; each
-    # plate lands on a trunk of its net where one passes under it, or else
-    # drops on Metal3 to its track.
-    set plate_y [expr {$upper + 1600}]
-    foreach block [list $cpb $cb3] cx [list [expr {$right_x + max($right_width, [width_of $cb3]) + $gap}] $right_x] {
+    # Each capacitor takes its top plate through a TopMetal1 tab under its
+    # lower edge and its bottom plate through a via in the plate's margin,
+    # which drops out from under the plate at once.
+    foreach block $caps {
+        lassign [dict get $block box] cx cy
         lassign [dict get $block bbox] c1 c2 c3 c4
-        place [dict get $block cell] $c1 $c2 $cx $plate_y
         lassign [dict get $block mim] m_1 m_2 m_3 m_4
-        set plate [list $cx $plate_y [expr {$cx + $c3 - $c1}] [expr {$plate_y + $c4 - $c2}]]
-        reserve m5 [dict get $block bottom] {*}$plate
-        foreach terminal {bottom top} {
-            set net [dict get $block $terminal]
-            if {$terminal eq "bottom"} {
-                set y [expr {$plate_y + 300}]
-                set low [expr {$cx + 400}]
-                set high [expr {$cx + $c3 - $c1 - 400}]
-                set to m5
-            } else {
-                set y [expr {$plate_y - 560}]
-                set low [expr {$cx + $m_1 - $c1 + 1100}]
-                set high [expr {$cx + $m_3 - $c1 - 1100}]
-                set to m6
-            }
-            set done 0
-            for {set px $low} {$px <= $high && !$done} {incr px 50} {
-                if {![clear m4 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]]} continue
-                set landed 0
-                foreach shape $shapes {
-                    lassign $shape layer owner a1 b1 a2 b2
-                    if {$layer eq "m3" && $owner eq $net && $a1 <= $px - 150 && $px + 150 <= $a2 && $b1 <= $y - 200 && $y + 200 <= $b2} {
-                        set landed 1
-                        break
-                    }
-                }
-                if {!$landed} {
-                    if {![clear m3 $net [expr {$px - 200}] [dict get $tracks $net] [expr {$px + 200}] [expr {$y + 200}]]} continue
-                }
-                via_stack m3 $to $px $y
-                reserve m3 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]
-                reserve m4 $net [expr {$px - 200}] [expr {$y - 200}] [expr {$px + 200}] [expr {$y + 200}]
-                if {$terminal eq "top"} {
-                    rect m6 [expr {$px - 820}] [expr {$y - 820}] [expr {$px + 820}] [expr {$plate_y + $m_2 - $c2 + 1200}]
-                }
-                if {!$landed} {
-                    dict lappend reach $net [drop_to $net m3 $px $y $tracks 0]
-                }
-                set done 1
-            }
-            if {!$done} {
-                ::solvind::fail "capacitor [dict get $block cell]: no way down for its $terminal plate ($net)"
-            }
-        }
-        set upper_top [expr {max($upper_top, [lindex $plate 3])}]
+        set top [dict get $block top]
+        set bottom [dict get $block bottom]
+        set tab_x [expr {$cx + $m_1 - $c1 + 1100}]
+        set tab_y [expr {$cy - 560}]
+        stack $top m3 m6 $tab_x $tab_y
+        rect m6 [expr {$tab_x - 820}] [expr {$tab_y - 820}] [expr {$tab_x + 820}] [expr {$cy + $m_2 - $c2 + 1200}]
+        dict lappend feeds $top [feed $top m3 $tab_x $tab_y $spine]
+        set via_x [expr {$cx + 400}]
+        stack $bottom m3 m5 $via_x [expr {$cy + 300}]
+        vwire m3 $bottom $via_x [expr {$cy + 300}] [expr {$cy - 450}] 300
+        dict lappend feeds $bottom [feed $bottom m3 $via_x [expr {$cy - 450}] $spine]
     }
 
-    # TRACKS
+    # SPINE LINES
     set labels [dict create]
-    dict for {net xs} $reach {
-        set track [dict get $tracks $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 200}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 200, $x1 + 600)}]
-        wire m4 $net $x1 [expr {$track - 150}] $x2 [expr {$track + 150}]
-        dict set labels $net [list m4 $x1 [expr {$track - 150}] $x2 [expr {$track + 150}]]
+    dict for {net line} $spine {
+        if {![dict exists $feeds $net]} {
+            ::solvind::fail "no feeder reaches the spine line of net $net"
+        }
+        set levels [dict get $feeds $net]
+        set low [tcl::mathfunc::min {*}$levels]
+        set high [tcl::mathfunc::max {*}$levels]
+        vwire m3 $net $line $low $high 300
+        dict set labels $net [list m3 [expr {$line - 150}] [expr {$low - 150}] [expr {$line + 150}] [expr {$high + 150}]]
     }
 
     # LABELS
+    set ibias [dict get $nbias_plan gate]
+    set ibias_pin [lrange [pin $nbias $ibias] 1 end]
+    rect {*}$ibias_pin
+    dict set labels $ibias $ibias_pin
     dict set labels $port [lrange [pin $pbias_p track] 1 end]
     set index 0
-    foreach port [dict get $sizes ports] {
+    foreach name [dict get $sizes ports] {
         incr index
-        if {![dict exists $labels $port]} {
-            ::solvind::fail "port $port has no track in the channel"
+        if {![dict exists $labels $name]} {
+            ::solvind::fail "port $name has no labelled wire"
         }
-        port_label $port {*}[dict get $labels $port] $index
+        port_label $name {*}[dict get $labels $name] $index
     }
     foreach {net layer x1 y1 x2 y2} [list \
         $x_net m2 $x3 $x2 [expr {$d1 + 100}] $x4 \
