@@ -442,10 +442,14 @@ proc ::solvind::layout::generate {sizes} {
     keep_out {*}$cls_box
 
     # TOP LEFT
-    # cb3 and cpb side by side beside cls, flush with its top; mb3 and rb3 on
-    # pbias_n at the left, under the feeders of pbias_x.
+    # cb3 and cpb side by side left of cls, flush with its top; mb3 and rb3 on
+    # pbias_n at the left, under the feeders of pbias_x. The capacitors start
+    # at the cell's left edge, over the ends of the spine lines, to keep their
+    # plates as far from cls as the width allows; nearer, their fringe adds to
+    # the capacitance of x and g.
     set cls_top [lindex $cls_box 3]
-    set cap_x $core_left
+    set cell_left [expr {[dict get $spine $vss] - 200}]
+    set cap_x $cell_left
     set caps {}
     foreach block [list $cb3 $cpb] {
         lassign [dict get $block bbox] c1 c2 c3 c4
@@ -457,7 +461,7 @@ proc ::solvind::layout::generate {sizes} {
         set cap_x [expr {$cap_x + $c3 - $c1 + $gap}]
     }
     if {$cap_x > $cls_x} {
-        ::solvind::fail "cb3 and cpb ([microns [expr {$cap_x - $gap - $core_left}]] um together) do not fit left of cls ([microns [expr {$cls_x - $core_left}]] um)"
+        ::solvind::fail "cb3 and cpb ([microns [expr {$cap_x - $gap - $cell_left}]] um together) do not fit left of cls ([microns [expr {$cls_x - $cell_left}]] um)"
     }
     set cap_bottom [tcl::mathfunc::min {*}[lmap block $caps {lindex [dict get $block box] 1}]]
 
@@ -523,22 +527,45 @@ proc ::solvind::layout::generate {sizes} {
 
     # Each capacitor takes its top plate through a TopMetal1 tab under its
     # lower edge and its bottom plate through a via in the plate's margin,
-    # which drops out from under the plate at once.
+    # which drops out from under the plate at once. A tab or via whose net's
+    # spine line runs under that edge lands on the line itself.
     foreach block $caps {
         lassign [dict get $block box] cx cy
         lassign [dict get $block bbox] c1 c2 c3 c4
         lassign [dict get $block mim] m_1 m_2 m_3 m_4
         set top [dict get $block top]
         set bottom [dict get $block bottom]
-        set tab_x [expr {$cx + $m_1 - $c1 + 1100}]
+        set mim_left [expr {$cx + $m_1 - $c1}]
+        set mim_right [expr {$cx + $m_3 - $c1}]
+        set tab_x [expr {$mim_left + 1100}]
         set tab_y [expr {$cy - 560}]
+        set tab_on_line 0
+        if {[dict exists $spine $top]} {
+            set line [dict get $spine $top]
+            set tab_on_line [expr {$line >= $mim_left + 820 && $line <= $mim_right - 820}]
+        }
+        if {$tab_on_line} {
+            set tab_x $line
+        }
         stack $top m3 m6 $tab_x $tab_y
         rect m6 [expr {$tab_x - 820}] [expr {$tab_y - 820}] [expr {$tab_x + 820}] [expr {$cy + $m_2 - $c2 + 1200}]
-        dict lappend feeds $top [feed $top m3 $tab_x $tab_y $spine]
-        set via_x [expr {$cx + 400}]
-        stack $bottom m3 m5 $via_x [expr {$cy + 300}]
-        vwire m3 $bottom $via_x [expr {$cy + 300}] [expr {$cy - 450}] 300
-        dict lappend feeds $bottom [feed $bottom m3 $via_x [expr {$cy - 450}] $spine]
+        if {$tab_on_line} {
+            dict lappend feeds $top $tab_y
+        } else {
+            dict lappend feeds $top [feed $top m3 $tab_x $tab_y $spine]
+        }
+
+        set via_y [expr {$cy + 300}]
+        set line [expr {[dict exists $spine $bottom] ? [dict get $spine $bottom] : -1}]
+        if {$line >= $cx + 200 && $line <= $tab_x - $pitch} {
+            stack $bottom m3 m5 $line $via_y
+            dict lappend feeds $bottom $via_y
+        } else {
+            set via_x [expr {$cx + 400}]
+            stack $bottom m3 m5 $via_x $via_y
+            vwire m3 $bottom $via_x $via_y [expr {$cy - 450}] 300
+            dict lappend feeds $bottom [feed $bottom m3 $via_x [expr {$cy - 450}] $spine]
+        }
     }
 
     # SPINE LINES
