@@ -23,12 +23,12 @@ First review
    * - DR2
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
-     - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. See doc/gyrator_wk4n.md.
+     - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV over J2's saturation voltage (`make crossings`). See doc/gyrator_wk4n.md.
      - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and eight sf and fs crossings, which fails below 50 mV of saturation margin for J2, M3 and M1. It runs in `make test`.
    * - DR3
      - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
      - major
-     - For the hand-sized cell the capacitance at X was measured by simulation (10 fF at X adds about 0.7 nH at 2.4 GHz, typ) and the cell was sized against it. The sizer with the full capacitance from the LUT is not built yet.
+     - For the hand-sized cell the capacitance at X was measured by simulation (studies/x_sensitivity.tcl: 10 fF at X adds 0.5 nH at 2.4 GHz at typ), and the cell and its layout were drawn against it. The sizer with the full capacitance from the LUT is not built yet.
      - Open for the sizer's prediction report at 1 GHz and 2.4 GHz.
    * - DR4
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.

@@ -19,39 +19,80 @@ The input device M1 (NMOS) has its gate at the port P and feeds the node n, wher
 
 The DC loop closes through M2. The port sits one VGS of M1 above ground, the follower's gate g sits one VSG of M2 below the port, and X sits one VSG of the diode md above g, so X = VGS1 + VSGd - VSG2. md and M2 are both PMOS, so their drops cancel to first order and X tracks only M1. The feed resistor rls from g to VSS carries the diode's few microamperes, and the MIM capacitor cls bypasses md, so X and g move together at RF.
 
-We chose this polarity by the stack at ss, -40 C and 1.14 V. The PMOS-input form needs VSG1 > VGS2 for its follower's gate to stay below VDD, and its NMOS follower sits 0.5 V above the substrate, where the body effect raises VGS2 by about 0.2 V. In simulation that margin vanished at the fast and sf corners, so the follower's gate reached VDD and the loop lost control of X. The divider of the first plan also moves X by five times the NMOS-PMOS threshold skew. studies/divider_form.tcl reproduces that case: with ideal bias currents X is 0.51 V at sf and -0.29 V at fs, both at -40 C and 1.14 V.
+We chose this polarity by the stack at ss, -40 C and 1.14 V. The PMOS-input form needs VSG1 > VGS2 for its follower's gate to stay below VDD, and its NMOS follower sits about 0.5 V above the substrate, where the body effect raises its threshold by about 70 mV. In our probe runs of that form with ideal bias sources (scripts not kept), the follower's gate came within 10 mV of VDD at the fast corner and at sf with 1.26 V, where the loop loses control of X. The divider of the first plan also moves X by five times the NMOS-PMOS threshold skew. studies/divider_form.tcl reproduces that case: with ideal bias currents X is 0.51 V at sf and -0.29 V at fs, both at -40 C and 1.14 V.
 
-The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the rppd rb3. n then sits near the drop across rb3, and the body effect of M3 and mb3 cancels because both sources sit at about that voltage. An earlier version with a long, narrow diode for vb3 put M1 at the edge of saturation at -40 C, because that diode's VGS rose with temperature while VGS3 fell.
+The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the rppd rb3. n then sits near the drop across rb3, and the body effect of M3 and mb3 cancels because both sources sit at about that voltage. In a probe of an earlier version, a long, narrow diode for vb3 put M1 at the edge of saturation at -40 C, because that diode's VGS rose with temperature while VGS3 fell.
 
-The bias enters as 25 uA at IBIAS into mn0. mn1 copies it into the PMOS diode mp0, whose mirror gives J1, J2, J3 and the 25 uA for vb3. Both mirror gates are decoupled by MIM capacitors (cpb to VDD, cb3 to VSS), because the mirror drains on P, X and n couple into them through Cgd.
+The bias enters as 25 uA at IBIAS into mn0. mn1 copies three times that into the PMOS diode mp0, whose three units each carry 25 uA and give J1, J2, J3 and the 25 uA for vb3. Both mirror gates are decoupled by MIM capacitors (cpb to VDD, cb3 to VSS), because the mirror drains on P, X and n couple into them through Cgd.
 
 ## Sizes
 
 The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writer and the layout generator both read. They were worked by hand from the closed forms and refined with schematic runs over the corners and the sf and fs crossings.
 
-| device | type | W / L (um) | fingers | current |
+| device | type | W / L (um) | fingers or units | current |
 |---|---|---|---|---|
-| M1 | nmos | 30 / 0.13 | 6 | J2 + J3, 0.88 mA |
-| M3 | nmos | 16 / 0.13 | 4 | J2, 0.23 mA |
-| M2 | pmos, well at P | 60 / 0.13 | 12 | J1, 0.40 mA |
-| md | pmos diode | 3.4 / 0.18 | 2 | a few uA |
-| mb3 | nmos diode | 1.8 / 0.13 | 1 | 25 uA |
-| mirror units | pmos | 1.4 / 0.3 | J1 16, J2 9, J3 26, vb3 1 | 25 uA each |
-| mn0, mn1 | nmos | 2 / 1 | 1 each | 25 uA |
+| M1 | nmos | 33 / 0.13 | 6 fingers | J2 + J3, 0.88 mA |
+| M3 | nmos | 16 / 0.13 | 4 fingers | J2, 0.20 mA |
+| M2 | pmos, well at P | 60 / 0.13 | 12 fingers | J1, 0.40 mA |
+| md | pmos diode | 2.0 / 0.2 | 2 fingers | a few uA |
+| mb3 | nmos diode | 1.8 / 0.13 | 1 finger | 25 uA |
+| mp0, J1, J2, J3, J4 | pmos mirror units of 1.4 / 0.3 | | 3, 16, 8, 27, 1 units | 25 uA a unit |
+| mn0, mn1 | nmos mirror units of 2 / 1 | | 1, 3 units | 25 uA a unit |
 | rls | rhigh | 0.5 / 4.25 | | |
 | rb3 | rppd | 0.5 / 26 | | |
 | cls | cmim | 18 x 18 | | |
 | cb3, cpb | cmim | 12 x 12 | | |
 
-The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic at typ: 10 fF added at X raises L at 2.4 GHz from 3.80 nH to 4.31 nH, and replacing J2 by an ideal source of its 216 uA lowers L to 3.39 nH and doubles Q. Wiring on X and g must therefore stay short.
+The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic at typ: 10 fF added at X raises L at 2.4 GHz from 3.69 nH to 4.19 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.33 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
+
+The corner spread of L is the hard part of the specification. With IBIAS fixed, gm1 gm2 falls by about two fifths from fast to slow, so the slow L is 1.72 times the fast L after extraction, against the 1.86 that the 2.8 nH to 5.2 nH window allows. The unit counts of J1 and J3 and the width of M1 centre the cell in that window, and the supply-current row bounds how far they can go. M1 cannot be made wider, because its lower VGS then takes X and the level-shift feed below their limits at the fs crossings.
+
+## Layout
+
+The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, with the kit's device generators. Its bounding box is 2052 um2.
+
+- The PMOS mirror is split into three common-centroid arrays, each with one unit of mp0 at its centre: J2 with eight units sits on M3's drain, J3 with 27 units beside the M1-M3 junction, and J1 with 16 units and J4 beside M1's gate. Each drain bus is then a few micrometres long. Every array has a dummy at both ends, tied to its rail.
+- M2 sits in its own n-well tied to P. md, rls and cls sit next to M2's gate, and cls lies over substrate only, with its bottom plate on g.
+- cb3 and cpb sit at the left edge, over the ends of the Metal3 lines that carry the quiet nets, at least 5 um from cls.
+- x, n, g, vb3 and pb are labelled in the top cell, and the ports on metal.
+
+The wiring capacitors of the extraction at commit c55ec27 sum to 11.0 fF on x, 12.0 fF on g, 20.3 fF on n and 20.3 fF on P. Most of what x and g carry is inside the devices themselves, and by Magic's Metal5-to-substrate coefficients the 19.2 um bottom plate of cls alone puts about 4.7 fF on g. At typ the extracted L is 3.90 nH against 3.69 nH on the schematic.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| P | inout | inductive port, DC about 0.63 V at typ, AC-coupled in use |
+| P | inout | inductive port, biased by the cell, AC-coupled in use |
 | VDD | supply | 1.2 V, 1.14 V to 1.26 V |
 | VSS | ground | substrate |
 | IBIAS | input | reference current in, 25 uA |
 
 ## Results
+
+The figures below are from `signoff run signoff/gyrator_wk4n.toml` at commit c55ec27, on the extracted netlist. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias.
+
+| row | typ | slow | fast | limit |
+|---|---|---|---|---|
+| L at 2.4 GHz (nH) | 3.90 | 5.11 | 2.96 | 2.8 to 5.2 |
+| Q at 2.4 GHz | 10.1 | 9.05 | 10.5 | at least 3 |
+| self-resonance (GHz) | 6.63 | 5.94 | 7.31 | at least 4.8 |
+| supply current (mA) | 1.374 | 1.304 | 1.453 | at most 1.5 |
+| L at 1 GHz (nH) | 3.77 | 4.73 | 2.98 | measured only |
+| Q at 1 GHz | 2.86 | 2.87 | 2.76 | measured only |
+
+Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.71 nH and 4.22 nH and Q between 9.24 and 11.19. The area is 2051.6 um2 against 2500 um2. The thinnest margin is L at the slow corner, 1.8 % under its limit.
+
+Q is high after extraction because the extra capacitance at n adds phase in the loop, which cancels part of the loss. studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz on the extraction: its least values are 0.60 mS at typ, 0.73 mS at slow and 0.40 mS at fast, all near 4 GHz.
+
+### Headroom over the crossings
+
+`make crossings` runs the headroom bench and the y11 bench on the schematic at ss, -40 C, 1.14 V, at ff, 85 C, 1.26 V and at sf and fs at both temperature ends and both supply ends, with typical passives. It fails when a saturation margin of J2, M3 or M1 falls below 50 mV or the level-shift feed below 20 mV. The last run gave these least values.
+
+| figure | least | where | limit |
+|---|---|---|---|
+| J2 margin (mV) | 72 | sf, 85 C, 1.14 V | 50 |
+| M3 margin (mV) | 56 | fs, 85 C, 1.26 V | 50 |
+| M1 margin (mV) | 68 | fs, 85 C, 1.14 V | 50 |
+| level-shift feed (mV) | 26 | fs, -40 C, 1.26 V | 20 |
+
+At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV of margin over J2's saturation voltage. Over the crossings X stays between 0.549 V and 0.753 V, and L at 2.4 GHz between 2.89 nH and 4.69 nH, with Q of at least 4.46. These crossings are not corners of the specification, so the L and Q there are recorded, not judged.
