@@ -833,14 +833,7 @@ proc ::solvind::layout::resistor_block {prefix name device segments} {
         place ${prefix}_${name}_device_$piece 0 0 0 $centre_y 90
         set heads [centres [dict get $kit layers via1] y]
         lappend ends [list [lindex $heads 0] $centre_y [lindex $heads end]]
-        set poly ""
-        foreach layer {poly polycont xpolyres ppolyres npolyres} {
-            if {![dict exists $kit layers $layer]} continue
-            foreach rect [dict get $kit layers $layer] {
-                set poly [union_bbox $poly $rect]
-            }
-        }
-        lassign $poly p1 q1 p2 q2
+        lassign [poly_bbox $kit] p1 q1 p2 q2
         foreach layer $layers {
             lappend marks [list $layer [expr {$q1 - 180}] [expr {$centre_y - $p2 - 180}] \
                 [expr {$q2 + 180}] [expr {$centre_y - $p1 + 180}]]

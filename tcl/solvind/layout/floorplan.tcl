@@ -384,14 +384,7 @@ proc ::solvind::layout::generate {sizes} {
     wire m2 $g_net [expr {$g_x - 150}] [expr {$gate2_y - 200}] [expr {$rls_x + 180}] [expr {$gate2_y + 200}]
     vwire m2 $g_net $rls_x $gate2_y $head_top 360
     vwire m2 $vss $rls_x $head_bottom [expr {$rail_top - 200}] 360
-    set poly ""
-    foreach layer {poly polycont xpolyres ppolyres npolyres} {
-        if {![dict exists $rls_kit layers $layer]} continue
-        foreach rect [dict get $rls_kit layers $layer] {
-            set poly [union_bbox $poly $rect]
-        }
-    }
-    lassign $poly o1 o2 o3 o4
+    lassign [poly_bbox $rls_kit] o1 o2 o3 o4
     foreach layer [dict get $implants rhigh] {
         lappend marks [list $layer [expr {$rls_x + $o1 - 180}] [expr {$rls_top - $k4 + $o2 - 180}] \
             [expr {$rls_x + $o3 + 180}] [expr {$rls_top - $k4 + $o4 + 180}]]

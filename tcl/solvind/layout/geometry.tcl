@@ -145,6 +145,18 @@ proc ::solvind::layout::union_bbox {a b} {
     return [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
 }
 
+# Poly extent of a kit cell from kit_cell, resistor body included
+proc ::solvind::layout::poly_bbox {kit} {
+    set poly ""
+    foreach layer {poly polycont xpolyres ppolyres npolyres} {
+        if {![dict exists $kit layers $layer]} continue
+        foreach rect [dict get $kit layers $layer] {
+            set poly [union_bbox $poly $rect]
+        }
+    }
+    return $poly
+}
+
 # A kit device drawn by the kit's generator in a cell of its own, saved in the
 # run folder: {layers {layer {rect ...}} bbox {x1 y1 x2 y2}}.
 proc ::solvind::layout::kit_cell {name generator parameters} {
