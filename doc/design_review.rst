@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed once before design work started, and a second set of cases was raised later by reading the plan and the specification. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+The design review of the architecture raised ten findings before design work started, and a second set of cases came later from reading the plan and the specification. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
 
 First review
 ------------
