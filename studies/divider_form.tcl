@@ -1,4 +1,3 @@
-# Prints X of the divider-form cell and of the shipped cell at sf and fs, -40 C, 1.14 V.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require solvind

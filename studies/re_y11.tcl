@@ -1,5 +1,3 @@
-# Least Re Y11 over a wide sweep at the three corners, on the netlist named as the first argument
-# (the schematic by default, or the extraction that signoff leaves in build/signoff/gyrator_wk4n/netlists).
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tcl]

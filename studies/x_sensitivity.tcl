@@ -1,5 +1,3 @@
-# L and Q of the schematic at typ with 10 fF added at X, and with J2 replaced by an ideal source of its
-# own operating current, to show how much of L the capacitance at X makes.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tcl]

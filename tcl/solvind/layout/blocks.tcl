@@ -1,8 +1,3 @@
-# Runs inside Magic. A block is one device of the sizes dict, drawn by the kit's
-# generator with straps of our own, in a cell of its own. Its pins are Metal3
-# stubs that reach down to its bottom edge; a block in the lower row is placed
-# upside down.
-
 namespace eval ::solvind::layout {
     variable bar 500
     variable stub 300

@@ -1,11 +1,3 @@
-# Runs inside Magic. The lower band holds nbias and pbias_p under pbias_n at
-# the left, then the RF core: m1 and m3 stacked in one column with pbias_x
-# upside down on m3, md beside pbias_x in its n-well, m2 in its own n-well
-# under md, and rls. n and P stay inside the core. cls lies on the core's right
-# end, with cb3 and cpb beside it and mb3 and rb3 under them. The quiet nets
-# reach a spine of Metal3 lines at the left on Metal4 feeders, which keep out
-# from under every MIM plate.
-
 namespace eval ::solvind::layout {
     variable gap 600
     variable pitch 600
