@@ -35,11 +35,10 @@ test crossings-1.8 {the project's limits are the ones above} -body {
 # The bench reads vdss through @-vectors; here ngspice's show reads the same devices in another run.
 proc shown_vdss {} {
     set folder [file join $::work show]
-    file mkdir $folder
-    ::solvind::write_file [file join $folder .spiceinit] "[join [list {set num_threads=1} {*}[::solvind::kit::osdi_lines ihp-sg13g2]] \n]\n"
-    set lines [split [::solvind::read_file [file join $::cases headroom_show.sp]] \n]
-    set header [list [lindex $lines 0] {*}[::solvind::kit::model_lines ihp-sg13g2 {mos tt}] ".include [file join $::cases headroom_cell.sp]"]
-    ::solvind::write_file [file join $folder run.sp] [join [concat $header [lrange $lines 1 end]] \n]
+    set options [::solvind::bench::options {-corner {mos tt}}]
+    ::solvind::write_file [file join $folder .spiceinit] [::solvind::bench::startup ihp-sg13g2 1]
+    ::solvind::write_file [file join $folder run.sp] \
+        [::solvind::bench::deck [file join $::cases headroom_show.sp] [file join $::cases headroom_cell.sp] $options]
     set log [exec ngspice -b [file join $folder run.sp] 2>@1]
 
     # show prints a device line and a vdss line for each group of columns

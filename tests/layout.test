@@ -30,9 +30,7 @@ test layout-1.2 {no magic on PATH fails before drawing} -body {
     try {
         set message [failure {::solvind::layout::run $sizes $folder}]
     } finally {
-        # auto_execok caches its answers, so the lookup under the empty PATH is forgotten here
         set ::env(PATH) $path
-        array unset ::auto_execs
     }
     list $message [untouched $folder]
 } -result {{magic is not on PATH; the layout needs Magic to draw it and KLayout to finish its GDS} {gyrator_wk4n.gds {older layout

@@ -13,22 +13,6 @@ namespace eval ::solvind::bench {
     }
 }
 
-# Looked up afresh on each run, because Tcl caches what auto_execok found.
-proc ::solvind::bench::program {name} {
-    if {[info exists ::env(PATH)]} {
-        foreach folder [split $::env(PATH) :] {
-            if {$folder eq ""} {
-                continue
-            }
-            set path [file join $folder $name]
-            if {[file isfile $path] && [file executable $path]} {
-                return $path
-            }
-        }
-    }
-    ::solvind::fail "$name is not on PATH; the bench needs it"
-}
-
 proc ::solvind::bench::readable {path what} {
     if {![file exists $path]} {
         ::solvind::fail "$what $path does not exist"
@@ -170,18 +154,23 @@ proc ::solvind::bench::simulate {ngspice folder} {
     ::solvind::fail "cannot run $ngspice in $folder: $message"
 }
 
+# ngspice start-up lines: one thread, the seed and the kit's compiled models
+proc ::solvind::bench::startup {kit seed} {
+    return "[join [list "set num_threads=1" "set rndseed=$seed" {*}[::solvind::kit::osdi_lines $kit]] \n]\n"
+}
+
 # Runs DECK on the cell in NETLIST in a new folder under PARENT and returns its figures as a dict.
 proc ::solvind::bench::run {deck netlist parent args} {
     variable errors
     set options [options $args]
-    set ngspice [program ngspice]
+    set ngspice [::solvind::program ngspice "the bench needs it"]
     set text [deck $deck $netlist $options]
     set kit [dict get $options -kit]
-    set startup [list "set num_threads=1" "set rndseed=[dict get $options -seed]" {*}[::solvind::kit::osdi_lines $kit]]
+    set startup [startup $kit [dict get $options -seed]]
 
     # run folder
     set folder [folder $parent $deck $netlist]
-    ::solvind::write_file [file join $folder .spiceinit] "[join $startup \n]\n"
+    ::solvind::write_file [file join $folder .spiceinit] $startup
     ::solvind::write_file [file join $folder run.sp] $text
 
     # simulation and its log

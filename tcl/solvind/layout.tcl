@@ -10,11 +10,9 @@ proc ::solvind::layout::run {sizesfile outdir} {
     if {![file readable $magicrc]} {
         ::solvind::fail "kit $kit has no Magic start-up file $magicrc"
     }
-    foreach tool {magic klayout} {
-        if {[auto_execok $tool] eq ""} {
-            ::solvind::fail "$tool is not on PATH; the layout needs Magic to draw it and KLayout to finish its GDS"
-        }
-    }
+    set why "the layout needs Magic to draw it and KLayout to finish its GDS"
+    set magic [::solvind::program magic $why]
+    set klayout [::solvind::program klayout $why]
 
     set outdir [file normalize $outdir]
     set folder [file join $outdir $cell.layout]
@@ -37,7 +35,7 @@ proc ::solvind::layout::run {sizesfile outdir} {
     # MAGIC
     set here [pwd]
     cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc run.tcl < /dev/null >& $log} message options]
+    set status [catch {exec $magic -dnull -noconsole -rcfile $magicrc run.tcl < /dev/null >& $log} message options]
     cd $here
     set text [::solvind::read_file $log]
     if {$status} {
@@ -60,7 +58,7 @@ proc ::solvind::layout::run {sizesfile outdir} {
     set target [file join $outdir $cell.gds]
     set temporary $target.part[pid]
     set script [file join $::solvind::home layout marks.py]
-    if {[catch {exec klayout -b -r $script -rd source=$drawn -rd marks=$marks -rd target=$temporary 2>@1} message]} {
+    if {[catch {exec $klayout -b -r $script -rd source=$drawn -rd marks=$marks -rd target=$temporary 2>@1} message]} {
         file delete $temporary
         ::solvind::fail "adding the implant marks to $cell failed: $message"
     }

@@ -30,3 +30,19 @@ proc ::solvind::read_file {path} {
     close $channel
     return $text
 }
+
+# Looked up afresh on each call, because Tcl caches what auto_execok found.
+proc ::solvind::program {name why} {
+    if {[info exists ::env(PATH)]} {
+        foreach folder [split $::env(PATH) :] {
+            if {$folder eq ""} {
+                continue
+            }
+            set path [file join $folder $name]
+            if {[file isfile $path] && [file executable $path]} {
+                return $path
+            }
+        }
+    }
+    fail "$name is not on PATH; $why"
+}

@@ -1,6 +1,4 @@
 saturation voltages of the headroom case read with show
-.param vdd = 1.2
-.temp 27
 vdd vdd 0 {vdd}
 xdut p vdd 0 ibias gyrator_wk4n
 .control
