@@ -126,6 +126,17 @@ test bench-3.4 {each run has its own folder} -body {
     expr {[llength [glob -directory $work figure.y11_rlc.*]] - $before}
 } -result 2
 
+test bench-3.19 {an included file follows the cell netlist} -body {
+    run_value 1 -include [list [file join $cases included.sp]]
+    set folder [lindex [lsort -dictionary [glob -directory $work figure.y11_rlc.*]] end]
+    set lines [lsearch -all -inline -glob [split [text_of [file join $folder run.sp]] \n] .include*]
+    lmap line $lines {file tail [lindex $line 1]}
+} -result {y11_rlc.sp included.sp}
+
+test bench-3.20 {a missing included file fails before the run} -body {
+    failure {run_value 1 -include [list [file join $work no_such_wells.spice]]}
+} -match glob -result {included file */no_such_wells.spice does not exist}
+
 set limits {
     3.5 {-vdd 0}          {vdd must be a positive number, not '0'}
     3.6 {-vdd 0.001}      {no failure}
@@ -137,7 +148,7 @@ set limits {
     3.12 {-params {vtune}} {params must be pairs of name and value, not 'vtune'}
     3.13 {-params {vtune low}} {param vtune must be a plain name with a number, not 'low'}
     3.14 {-require {l-2g4}} {required figure 'l-2g4' is not a plain name}
-    3.15 {-speed 2}       {unknown bench option -speed; known: -kit, -corner, -vdd, -temp, -seed, -params, -require}
+    3.15 {-speed 2}       {unknown bench option -speed; known: -kit, -corner, -vdd, -temp, -seed, -params, -require, -include}
     3.16 {-vdd}           {bench options come in pairs, not '-vdd'}
     3.17 {-corner {mos xx}} {kit ihp-sg13g2: mos corner 'xx' is not one of tt, ss, ff, sf, fs}
     3.18 {-kit nokit}     {unknown kit 'nokit'; known kits: ihp-sg13g2}

@@ -1,5 +1,5 @@
 namespace eval ::solvind::bench {
-    variable defaults {-kit ihp-sg13g2 -corner {} -vdd 1.2 -temp 27 -seed 1 -params {} -require {}}
+    variable defaults {-kit ihp-sg13g2 -corner {} -vdd 1.2 -temp 27 -seed 1 -params {} -require {} -include {}}
 
     # ngspice often exits 0 after an error, so its log is read for these as well.
     variable errors {
@@ -66,6 +66,9 @@ proc ::solvind::bench::options {arguments} {
             ::solvind::fail "required figure '$name' is not a plain name"
         }
     }
+    foreach path [dict get $options -include] {
+        readable $path "included file"
+    }
     return $options
 }
 
@@ -87,6 +90,9 @@ proc ::solvind::bench::deck {deck netlist options} {
         lappend header {*}[::solvind::kit::model_lines [dict get $options -kit] [dict get $options -corner]]
     }
     lappend header ".include [file normalize $netlist]"
+    foreach path [dict get $options -include] {
+        lappend header ".include [file normalize $path]"
+    }
 
     return "[join [concat $header [lrange $lines 1 end]] \n]\n"
 }

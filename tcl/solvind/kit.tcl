@@ -14,6 +14,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
         res {file cornerRES.lib choices {typ bcs wcs} format res_%s}
         cap {file cornerCAP.lib choices {typ bcs wcs} format cap_%s}
         hbt {file cornerHBT.lib choices {typ bcs wcs} format hbt_%s}
+        dio {file cornerDIO.lib choices {tt ss ff} format dio_%s}
     }
     devices {
         nmos  {model sg13_lv_nmos pins {d g s b} class mos}
