@@ -9,6 +9,9 @@ cblock drive p 1
 
 * CELL
 xdut p vdd 0 ibias gyrator_wk4n
+* The n-well junctions to the substrate are in neither the schematic nor the extracted
+* netlist, because the kit's PMOS has no substrate pin. They come from the layout's well report.
+xwells p vdd 0 ibias gyrator_wk4n_wells
 
 .control
 op

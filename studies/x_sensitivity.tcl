@@ -8,6 +8,7 @@ file delete -force $out
 file mkdir $out
 set netlist [::solvind::read_file [file join $root build gyrator_wk4n gyrator_wk4n.spice]]
 set y11 [file join $root benches gyrator_y11.sp]
+set wells [file join $root build gyrator_wk4n gyrator_wk4n_wells.spice]
 set figures {l_2g4_nh q_2g4 l_1g_nh}
 
 proc variant {name text} {
@@ -32,7 +33,7 @@ set deck [file join $out j2_current.sp]
     {.endc}
     {.end}
 } \n]\n
-set corner {mos tt res typ cap typ}
+set corner {mos tt res typ cap typ dio tt}
 set j2 [dict get [::solvind::bench::run $deck $probe $out -corner $corner -require j2_ua] j2_ua]
 
 set cases [list \
@@ -42,7 +43,7 @@ set cases [list \
 ]
 puts [format "%-12s %s" case [join $figures {  }]]
 foreach {name text} $cases {
-    set result [::solvind::bench::run $y11 [variant $name $text] $out -corner $corner -require $figures]
+    set result [::solvind::bench::run $y11 [variant $name $text] $out -corner $corner -require $figures -include [list $wells]]
     set row {}
     foreach figure $figures {
         lappend row [format %.3f [dict get $result $figure]]

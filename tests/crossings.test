@@ -1,35 +1,97 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder crossings]
-set limits {j2_margin_mv 50 m3_margin_mv 50 m1_margin_mv 50 shift_feed_mv 20}
-set passing {j2_margin_mv 50 m3_margin_mv 50 m1_margin_mv 50 shift_feed_mv 20 x_v 0.6}
+set configfile [file join $root signoff gyrator_wk4n_crossings.toml]
+set config [::solvind::config::read $configfile]
+set limits [concat [::solvind::crossings::headroom_limits] [::solvind::crossings::spec_limits $config]]
 
-# Limits
-test crossings-1.1 {every figure at its limit passes} -body {
-    ::solvind::crossings::misses $passing $limits
+# Each figure at its min, or at its max where it has none
+proc at_limits {limits {side min}} {
+    set figures {}
+    foreach limit $limits {
+        set figure [dict get $limit figure]
+        if {[dict exists $limit $side]} {
+            dict set figures $figure [dict get $limit $side]
+        } elseif {[dict exists $limit min]} {
+            dict set figures $figure [dict get $limit min]
+        } else {
+            dict set figures $figure [dict get $limit max]
+        }
+    }
+    return $figures
+}
+
+proc least_of {verdict figure} {
+    foreach least [dict get $verdict least] {
+        if {[dict get $least figure] eq $figure} {
+            set margin [dict get $least margin]
+            if {$margin ne "none"} {
+                set margin [format %.6g $margin]
+            }
+            return [list $margin [dict get $least crossing]]
+        }
+    }
+    return "no least margin for $figure"
+}
+
+# Judge
+test crossings-1.1 {every figure exactly at its limit passes} -body {
+    dict get [::solvind::crossings::judge $limits \
+        [dict create low [at_limits $limits min] high [at_limits $limits max]]] misses
 } -result {}
 
 set index 2
-foreach {figure limit} $limits {
-    test crossings-1.$index "$figure just under its limit is a miss" -body {
-        ::solvind::crossings::misses [dict replace $passing $figure [expr {$limit - 0.01}]] $limits
-    } -result [list [list $figure [expr {$limit - 0.01}] $limit]]
-    incr index
+foreach limit $limits {
+    foreach side {min max} {
+        if {![dict exists $limit $side]} {
+            continue
+        }
+        set figure [dict get $limit figure]
+        set bound [dict get $limit $side]
+        set past [expr {$side eq "min" ? $bound - 1e-6 * max(1.0, abs($bound)) : $bound + 1e-6 * max(1.0, abs($bound))}]
+        test crossings-1.$index "$figure just past its $side fails at its crossing" -body {
+            dict get [::solvind::crossings::judge $limits \
+                [dict create fine [at_limits $limits] hot [dict replace [at_limits $limits] $figure $past]]] misses
+        } -result [list [list hot $figure $past [list $side $bound]]]
+        incr index
+    }
 }
 
-test crossings-1.6 {a missing figure is a miss} -body {
-    ::solvind::crossings::misses [dict remove $passing m3_margin_mv] $limits
-} -result {{m3_margin_mv missing 50}}
+set orders {
+    1.20 j2_margin_mv 60  80  {10 cold}
+    1.21 j2_margin_mv 80  60  {10 hot}
+    1.22 l_2g4_nh     5.0 3.1 {0.2 cold}
+    1.23 l_2g4_nh     3.1 5.0 {0.2 hot}
+    1.24 idd_ma       1.2 1.4 {0.1 hot}
+    1.25 idd_ma       1.4 1.2 {0.1 cold}
+}
+foreach {number figure cold hot expected} $orders {
+    test crossings-$number "the least margin of $figure and where, $cold then $hot" -body {
+        set verdict [::solvind::crossings::judge $limits [dict create \
+            cold [dict replace [at_limits $limits] $figure $cold] \
+            hot [dict replace [at_limits $limits] $figure $hot]]]
+        least_of $verdict $figure
+    } -result $expected
+}
 
-test crossings-1.7 {two misses are both reported, in either order of size} -body {
+test crossings-1.26 {a missing figure is a miss and stands as the least} -body {
+    set verdict [::solvind::crossings::judge $limits [dict create \
+        cold [at_limits $limits] hot [dict remove [at_limits $limits] q_2g4]]]
+    list [dict get $verdict misses] [least_of $verdict q_2g4]
+} -result {{{hot q_2g4 missing {min 3}}} {none hot}}
+
+test crossings-1.27 {a figure that is not a number is a miss, in either order} -body {
+    set garbled [dict replace [at_limits $limits] m3_margin_mv 5o]
     list \
-        [::solvind::crossings::misses [dict replace $passing j2_margin_mv 10 m1_margin_mv 40] $limits] \
-        [::solvind::crossings::misses [dict replace $passing j2_margin_mv 40 m1_margin_mv 10] $limits]
-} -result {{{j2_margin_mv 10 50} {m1_margin_mv 40 50}} {{j2_margin_mv 40 50} {m1_margin_mv 10 50}}}
+        [dict get [::solvind::crossings::judge $limits [dict create cold [at_limits $limits] hot $garbled]] misses] \
+        [dict get [::solvind::crossings::judge $limits [dict create hot $garbled cold [at_limits $limits]]] misses]
+} -result {{{hot m3_margin_mv 5o {min 50}}} {{hot m3_margin_mv 5o {min 50}}}}
 
-test crossings-1.8 {the project's limits are the ones above} -body {
-    set ::solvind::crossings::limits
-} -result $limits
+test crossings-1.28 {a figure past its limit at two crossings is a miss at both} -body {
+    dict get [::solvind::crossings::judge $limits [dict create \
+        cold [dict replace [at_limits $limits] fsr_ghz 4.5] \
+        hot [dict replace [at_limits $limits] fsr_ghz 4.7]]] misses
+} -result {{cold fsr_ghz 4.5 {min 4.8}} {hot fsr_ghz 4.7 {min 4.8}}}
 
 # Headroom bench against a second reading
 # The bench reads vdss through @-vectors; here ngspice's show reads the same devices in another run.
@@ -52,7 +114,7 @@ proc shown_vdss {} {
             }
         }
     }
-    if {[dict size $shown] != 3} {
+    if {[dict size $shown] != 4} {
         error "show gave [dict size $shown] saturation voltages: $log"
     }
     return $shown
@@ -60,14 +122,15 @@ proc shown_vdss {} {
 
 test crossings-2.1 {headroom margins equal node voltages less vdss from show} -body {
     set figures [::solvind::bench::run [file join $root benches gyrator_headroom.sp] [file join $cases headroom_cell.sp] $work \
-        -corner {mos tt} -require {j2_margin_mv m3_margin_mv m1_margin_mv shift_feed_mv x_v}]
+        -corner {mos tt} -require {j2_margin_mv m3_margin_mv m1_margin_mv j4_margin_mv shift_feed_mv x_v}]
     set vdss [shown_vdss]
 
-    # the case holds VDD 1.2 V, x 0.6 V, n 0.3 V, g 0.1 V
+    # the case holds VDD 1.2 V, x 0.6 V, n 0.3 V, g 0.1 V, vb3 0.75 V
     set expected [list \
         j2_margin_mv [expr {1000 * (1.2 - 0.6 - [dict get $vdss xmpj2])}] \
         m3_margin_mv [expr {1000 * (0.6 - 0.3 - [dict get $vdss xm3])}] \
         m1_margin_mv [expr {1000 * (0.3 - [dict get $vdss xm1])}] \
+        j4_margin_mv [expr {1000 * (1.2 - 0.75 - [dict get $vdss xmpj4])}] \
         shift_feed_mv 100.0 x_v 0.6]
     set found {}
     dict for {name value} $expected {
@@ -78,8 +141,210 @@ test crossings-2.1 {headroom margins equal node voltages less vdss from show} -b
     set found
 } -result {}
 
+# Runs
+proc case_config {name schematic wells} {
+    variant crossings_config.toml $::work $name [list @SCHEMATIC@ $schematic @WELLS@ $wells]
+}
+
 test crossings-3.1 {a missing netlist fails before any run} -body {
-    failure {::solvind::crossings::run [file join $work no_such.spice] [file join $work missing]}
-} -match glob -result {cell netlist */no_such.spice does not exist}
+    set path [case_config missing_netlist.toml [file join $work no_such.spice] [file join $cases wells_stand_in.spice]]
+    list [failure {::solvind::crossings::run $path [file join $work missing_netlist]}] \
+        [file exists [file join $work missing_netlist runs]]
+} -match glob -result {{cell netlist */no_such.spice does not exist} 0}
+
+test crossings-3.2 {a missing included file fails before any run} -body {
+    set path [case_config missing_wells.toml [file join $cases headroom_cell.sp] [file join $work no_such_wells.spice]]
+    list [failure {::solvind::crossings::run $path [file join $work missing_wells]}] \
+        [file exists [file join $work missing_wells runs]]
+} -match glob -result {{included file */no_such_wells.spice does not exist} 0}
+
+set failed {{typ y11} {slow y11} {fast y11} {sf_hot_low y11}}
+foreach figure {l_2g4_nh q_2g4 fsr_ghz idd_ma} {
+    foreach name {typ slow fast sf_hot_low} {
+        lappend failed [list $name $figure]
+    }
+}
+
+# P is held by a source in the case cell, so the y11 bench fails at every corner and each of its figures is a miss.
+test crossings-3.3 {a run writes the table with units, passes the corners and includes, and counts a failed bench} -body {
+    set path [case_config run.toml [file join $cases headroom_cell.sp] [file join $cases wells_stand_in.spice]]
+    set folder [file join $work run]
+    set channel [open [file join $work run.out] w]
+    set misses [::solvind::crossings::run $path $folder $channel]
+    close $channel
+    set table [split [string trim [text_of [file join $folder crossings.csv]]] \n]
+    set models {}
+    set included 0
+    foreach deck [glob [file join $folder runs gyrator_y11.* run.sp]] {
+        set text [text_of $deck]
+        regexp {cornerMOSlv.lib mos_(\w+)\n} $text -> mos
+        regexp {cornerDIO.lib dio_(\w+)\n} $text -> dio
+        lappend models [list $mos $dio]
+        incr included [regexp {\.include \S+/wells_stand_in.spice\n} $text]
+    }
+    list \
+        [lindex $table 0] \
+        [lmap row $table {join [lrange [split $row ,] 0 6] ,}] \
+        [lsort $models] \
+        $included \
+        [lmap miss $misses {lrange $miss 0 1}]
+} -result [list \
+    "crossing,kind,process,res,cap,vdd (V),temp (C),j2_margin_mv (mV),m3_margin_mv (mV),m1_margin_mv (mV),j4_margin_mv (mV),shift_feed_mv (mV),x_v (V),l_2g4_nh (nH),q_2g4,fsr_ghz (GHz),idd_ma (mA)" \
+    [list "crossing,kind,process,res,cap,vdd (V),temp (C)" \
+        typ,corner,tt,typ,typ,1.2,27 slow,corner,ss,wcs,wcs,1.14,85 fast,corner,ff,bcs,bcs,1.26,-40 \
+        sf_hot_low,crossing,sf,typ,typ,1.14,85] \
+    {{ff ff} {sf tt} {ss ss} {tt tt}} \
+    4 \
+    $failed]
+
+# The configuration's crossings
+test crossings-4.1 {the configuration holds exactly the 43 crossings} -body {
+    set included [::solvind::config::read [::solvind::config::path [dict get $config include]]]
+    set standard [lmap corner [dict get $included corner] {dict get $corner name}]
+    set found {}
+    foreach corner [dict get $config corner] {
+        if {[dict get $corner name] in $standard} {
+            continue
+        }
+        set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+        set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+        lappend found [list [dict get $corner process] $res $cap [dict get $corner vdd] [dict get $corner temp]]
+    }
+
+    set expected {{ss typ typ 1.14 -40} {ff typ typ 1.26 85} {ff typ typ 1.14 85}}
+    foreach process {sf fs} {
+        foreach vdd {1.14 1.26} {
+            foreach temp {-40 85} {
+                lappend expected [list $process typ typ $vdd $temp]
+            }
+        }
+    }
+    foreach process {ss ff sf fs} {
+        foreach passive {bcs wcs} {
+            foreach vdd {1.14 1.26} {
+                foreach temp {-40 85} {
+                    lappend expected [list $process $passive $passive $vdd $temp]
+                }
+            }
+        }
+    }
+    list [llength $found] [expr {[lsort $found] eq [lsort $expected]}] [llength [lsort -unique $found]]
+} -result {43 1 43}
+
+test crossings-4.2 {the limits file's corners are run too, labelled, and the diode follows ss and ff only} -body {
+    set corners [::solvind::crossings::corners $config]
+    set picked {}
+    foreach entry $corners {
+        lassign $entry name kind models vdd temp
+        if {$name in {typ slow fast ss_cold_low sf_hot_low fs_wcs_cold_high}} {
+            lappend picked [list $name $kind $models]
+        }
+    }
+    list [llength $corners] $picked
+} -result {46 {{typ corner {mos tt res typ cap typ dio tt}} {slow corner {mos ss res wcs cap wcs dio ss}} {fast corner {mos ff res bcs cap bcs dio ff}} {ss_cold_low crossing {mos ss res typ cap typ dio ss}} {sf_hot_low crossing {mos sf res typ cap typ dio tt}} {fs_wcs_cold_high crossing {mos fs res wcs cap wcs dio tt}}}}
+
+set corners {
+    4.3 {res without cap}    {name a process tt res wcs vdd 1.2 temp 27}         {corner a: res and cap are given together or not at all}
+    4.4 {res and cap differ} {name a process tt res wcs cap bcs vdd 1.2 temp 27} {corner a: res wcs and cap bcs differ}
+    4.5 {an unknown process} {name a process typical vdd 1.2 temp 27}           {corner a: process 'typical' is not one of tt, ss, ff, sf, fs}
+    4.6 {a key not read}     {name a process tt hbt wcs vdd 1.2 temp 27}         {corner a: 'hbt' is not read by the crossings; they take name, process, res, cap, vdd, temp}
+    4.7 {no temperature}     {name a process tt vdd 1.2}                         {a corner without temp: name a process tt vdd 1.2}
+    4.8 {a supply in words}  {name a process tt vdd high temp 27}                {corner a: vdd 'high' is not a number}
+}
+foreach {number title corner expected} $corners {
+    test crossings-$number "a corner with $title fails" -body {
+        failure {::solvind::crossings::corners [dict create corner [list $corner]]}
+    } -result $expected
+}
+
+# Reader
+test crossings-5.1 {a good file with its include} -body {
+    ::solvind::config::read [file join $cases config_good.toml] $cases
+} -result [dict create \
+    kind analog \
+    kit ihp-sg13g2 \
+    corner [list {name typ process tt vdd 1.2 temp 27} {name cold process ss vdd -1.5e-1 temp -40}] \
+    spec [list {name gain figure ac.gain_db min 50 stretch false}] \
+    include config_included.toml \
+    name reader_case \
+    cell [list [dict create name amp ports {A "B" C}]] \
+    spice [dict create include {one.spice {two # not a comment.spice}} options reltol=1e-4]]
+
+set lines {
+    5.2 {a garbled line}          {vdd 1.2}                 {*config-5.2.toml:6: not a comment, header or key = value line: 'vdd 1.2'}
+    5.3 {an inline table}         {params = {vddio = 3.0}}  {*config-5.3.toml:6: inline tables are not read, write params as a \[table\]: *}
+    5.4 {an unterminated string}  {res = "wcs}              {*config-5.4.toml:6: unterminated string: "wcs}
+    5.5 {a key set twice}         {name = "slow"}           {*config-5.5.toml:6: name is set twice in this \[\[corner\]\]}
+    5.6 {a dotted key}            {corner.vdd = 1.2}        {*config-5.6.toml:6: not a comment, header or key = value line: *}
+    5.7 {a literal string}        {res = 'wcs'}             {*config-5.7.toml:6: literal strings are not read, *}
+    5.8 {an array over two lines} {include = ["a.spice",}   {*config-5.8.toml:6: the array include must close on its own line}
+    5.9 {an array of numbers}     {temp = [-40, 85]}        {*config-5.9.toml:6: the array temp may hold only strings: *}
+    5.10 {text after a value}     {vdd = 1.2 V}             {*config-5.10.toml:6: text after the value of vdd: 'V'}
+    5.11 {a bad number}           {vdd = 1.2.3}             {*config-5.11.toml:6: vdd is not a string, number, true, false or array of strings: '1.2.3'}
+    5.12 {a dotted table}         {[spice.options]}         {*config-5.12.toml:6: a header must be \[name\] or \[\[name\]\] with a bare name: *}
+    5.13 {a table over a key}     {[kind]}                  {*config-5.13.toml:6: \[kind\] after kind was set as a string}
+}
+foreach {number title line expected} $lines {
+    test crossings-$number "$title fails with its file and line" -body {
+        failure {::solvind::config::read [variant config_line.toml $work config-$number.toml [list @LINE@ $line]]}
+    } -match glob -result $expected
+}
+
+test crossings-5.14 {a missing include fails with the including file and line} -body {
+    failure {::solvind::config::read [file join $cases config_missing_include.toml] $cases}
+} -match glob -result {*config_missing_include.toml:3: included file no_such.limits.toml does not exist}
+
+test crossings-5.15 {a name set both in a file and in its include fails} -body {
+    set path [file join $work config-5.15.toml]
+    ::solvind::write_file $path "include = \"[file join $cases config_included.toml]\"\nkit = \"ihp-sg13g2\"\n"
+    failure {::solvind::config::read $path}
+} -match glob -result {*config-5.15.toml:2: kit is set in */config_included.toml too}
+
+test crossings-5.16 {a missing configuration fails} -body {
+    failure {::solvind::config::read [file join $work no_such.toml]}
+} -match glob -result {configuration */no_such.toml does not exist}
+
+test crossings-5.17 {two files that include each other fail} -body {
+    ::solvind::write_file [file join $work loop_a.toml] "include = \"[file join $work loop_b.toml]\"\n"
+    ::solvind::write_file [file join $work loop_b.toml] "kind = \"analog\"\ninclude = \"[file join $work loop_a.toml]\"\n"
+    failure {::solvind::config::read [file join $work loop_a.toml]}
+} -match glob -result {*loop_b.toml:2: including */loop_a.toml again makes a loop}
+
+# Limits of the limits file
+test crossings-6.1 {the judged rows and their bounds are read from the limits file} -body {
+    lmap limit [::solvind::crossings::spec_limits $config] {
+        list [dict get $limit figure] [::solvind::crossings::bounds $limit] [dict get $limit unit]
+    }
+} -result {{l_2g4_nh {min 2.8 max 5.2} nH} {q_2g4 {min 3} {}} {fsr_ghz {min 4.8} GHz} {idd_ma {max 1.5} mA}}
+
+test crossings-6.2 {a limit changed in a copy of the limits file moves the judge} -body {
+    set limitsfile [file join $work changed.limits.toml]
+    set text [text_of [file join $root signoff gyrator_wk4n.limits.toml]]
+    ::solvind::write_file $limitsfile [string map {"max = 5.2" "max = 5.0"} $text]
+    set changed [file join $work changed.toml]
+    ::solvind::write_file $changed \
+        [string map [list {"signoff/gyrator_wk4n.limits.toml"} "\"$limitsfile\""] [text_of $configfile]]
+    set figures [dict replace [at_limits $limits] l_2g4_nh 5.1]
+
+    set moved [concat [::solvind::crossings::headroom_limits] \
+        [::solvind::crossings::spec_limits [::solvind::config::read $changed]]]
+    list \
+        [dict get [::solvind::crossings::judge $limits [dict create hot $figures]] misses] \
+        [dict get [::solvind::crossings::judge $moved [dict create hot $figures]] misses]
+} -result {{} {{hot l_2g4_nh 5.1 {max 5.0}}}}
+
+set rows {
+    6.3 {a bound that is not a number} {name gain figure y11.gain min fifty}         {spec row gain: min 'fifty' is not a number}
+    6.4 {a row bound to fewer corners} {name gain figure y11.gain min 1 corners tt}  {spec row gain has 'corners', which the crossings do not read}
+    6.5 {min above max}                {name gain figure y11.gain min 2 max 1}       {spec row gain: min 2 is above max 1}
+    6.6 {no row of the bench}          {name gain figure ac.gain min 1}              {the configuration has no y11 row with a limit}
+    6.7 {only a stretch row}           {name gain figure y11.gain min 1 stretch true} {the configuration has no y11 row with a limit}
+    6.8 {a figure without a bench}     {name gain figure gain min 1}                 {spec row gain: figure 'gain' is not BENCH.NAME}
+}
+foreach {number title row expected} $rows {
+    test crossings-$number "$title fails" -body {
+        failure {::solvind::crossings::spec_limits [dict create spec [list $row]]}
+    } -result $expected
+}
 
 cleanupTests

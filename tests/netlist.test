@@ -132,4 +132,23 @@ foreach {number title replacements expected} $edges {
     } -match glob -result $expected
 }
 
+# Supplies and substrate
+set supplies {
+    5.1 {supplies and substrate}       {supplies {VDD VSS} substrate VSS}       {no failure}
+    5.2 {one supply}                   {supplies VSS substrate VSS}             {no failure}
+    5.3 {no supplies key}              {substrate VSS}                          {*: no 'supplies', the list of ports that are supply nets}
+    5.4 {no substrate key}             {supplies {VDD VSS}}                     {*: no 'substrate', the port that the substrate is tied to}
+    5.5 {an empty supply list}         {supplies {} substrate VSS}              {*: 'supplies' names no port}
+    5.6 {a supply that is no port}     {supplies {VDD VCC VSS} substrate VSS}   {*: supply VCC is not a port}
+    5.7 {a substrate that is no port}  {supplies {VDD VSS} substrate GND}       {*: substrate GND is not a port}
+    5.8 {two substrates}               {supplies {VDD VSS} substrate {VSS VDD}} {*: 'substrate' must be one port, not 'VSS VDD'}
+    5.9 {a substrate off the supplies} {supplies VDD substrate VSS}             {*: substrate VSS is not one of the supplies}
+}
+foreach {number title keys expected} $supplies {
+    test netlist-$number $title -body {
+        set sizes [variant sizes_supplies.tcl $work supplies-$number.tcl [list @SUPPLIES@ $keys]]
+        failure {::solvind::netlist::write $sizes [file join $work supplies-$number.spice]}
+    } -match glob -result $expected
+}
+
 cleanupTests

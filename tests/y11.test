@@ -4,8 +4,10 @@ set work [work_folder y11]
 set bench [file join $root benches gyrator_y11.sp]
 set figures {l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz idd_ma}
 
+set no_wells [file join $cases wells_none.spice]
+
 proc y11 {case args} {
-    ::solvind::bench::run $::bench [file join $::cases $case] $::work -require $::figures {*}$args
+    ::solvind::bench::run $::bench [file join $::cases $case] $::work -require $::figures -include [list $::no_wells] {*}$args
 }
 
 # Series R and L with C across the port
@@ -60,11 +62,15 @@ test y11-4.2 {the bench cut off inside its control block fails} -body {
     set channel [open $cut w]
     puts $channel [join [lrange $lines 0 [expr {[lsearch $lines "* SELF-RESONANCE"] - 1}]] \n]
     close $channel
-    failure {::solvind::bench::run $cut [file join $cases y11_rlc.sp] $work -require $figures}
+    failure {::solvind::bench::run $cut [file join $cases y11_rlc.sp] $work -require $figures -include [list $no_wells]}
 } -match glob -result {ngspice on *gyrator_y11_cut.sp: Warning: Missing .endc statement!*}
 
 test y11-4.3 {a garbled deck fails} -body {
     failure {::solvind::bench::run [file join $cases garbled.sp] [file join $cases y11_rlc.sp] $work -require $figures}
 } -match glob -result {ngspice on *garbled.sp: *}
+
+test y11-4.4 {the bench without the wells subcircuit fails} -body {
+    failure {::solvind::bench::run $bench [file join $cases y11_rlc.sp] $work -require $figures}
+} -match glob -result {ngspice on *gyrator_y11.sp: *gyrator_wk4n_wells*}
 
 cleanupTests

@@ -179,18 +179,18 @@ proc ::solvind::bench::run {deck netlist parent args} {
     ::solvind::write_file [file join $folder .spiceinit] $startup
     ::solvind::write_file [file join $folder run.sp] $text
 
-    # simulation and its log
+    # simulation and its log, whose first error says more than the exit status
     set status [simulate $ngspice $folder]
     set log [::solvind::read_file [file join $folder run.log]]
-    if {$status != 0} {
-        ::solvind::fail "ngspice exited with status $status on $deck; see $folder/run.log"
-    }
     foreach line [split $log \n] {
         foreach pattern $errors {
             if {[regexp $pattern $line]} {
                 ::solvind::fail "ngspice on $deck: [string trim $line] (see $folder/run.log)"
             }
         }
+    }
+    if {$status != 0} {
+        ::solvind::fail "ngspice exited with status $status on $deck; see $folder/run.log"
     }
 
     # figures

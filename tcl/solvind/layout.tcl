@@ -1,7 +1,8 @@
 namespace eval ::solvind::layout {}
 
-# Draw the cell of a sizes file in Magic and write OUTDIR/CELL.gds. Magic runs
-# in OUTDIR/CELL.layout, which holds its script, log and the cells it saves.
+# Draw the cell of a sizes file in Magic and write OUTDIR/CELL.gds and its well
+# report OUTDIR/CELL.wells. Magic runs in OUTDIR/CELL.layout, which holds its
+# script, log and the cells it saves.
 proc ::solvind::layout::run {sizesfile outdir} {
     set sizes [::solvind::sizes::load $sizesfile]
     set cell [dict get $sizes cell]
@@ -65,6 +66,40 @@ proc ::solvind::layout::run {sizesfile outdir} {
     if {![file exists $temporary]} {
         ::solvind::fail "adding the implant marks to $cell wrote no GDS"
     }
+
+    # WELL REPORT
+    # Read from the finished GDS before it is moved into place, so a failed report leaves the older pair.
+    if {[catch {wells $temporary [dict get $sizes supplies] [file join $outdir $cell.wells]} message options]} {
+        file delete $temporary
+        return -options $options $message
+    }
     file rename -force $temporary $target
     return $target
+}
+
+# Write REPORT with the area and perimeter of every n-well in GDS that is tied to a
+# net other than SUPPLIES. A well that is floating or on an unlabelled net fails.
+proc ::solvind::layout::wells {gds supplies report} {
+    set klayout [::solvind::program klayout "the well report reads the GDS with KLayout"]
+    if {![file isfile $gds]} {
+        ::solvind::fail "well report $report: no GDS $gds"
+    }
+    set temporary $report.part[pid]
+    set script [file join $::solvind::home layout wells.py]
+    if {[catch {exec $klayout -b -r $script -rd source=$gds -rd supplies=$supplies -rd target=$temporary 2>@1} message]} {
+        file delete $temporary
+        if {[regexp -line {^ERROR: (?:\w+Error: )?(.*)$} $message -> reason]} {
+            set message $reason
+        }
+        ::solvind::fail "well report $report: [string trim $message]"
+    }
+    if {![file exists $temporary]} {
+        ::solvind::fail "well report $report: KLayout wrote nothing"
+    }
+    if {[catch {::solvind::wells::read $temporary} message options]} {
+        file delete $temporary
+        return -options $options $message
+    }
+    file rename -force $temporary $report
+    return $report
 }

@@ -38,6 +38,34 @@ proc ::solvind::sizes::check {sizes where} {
     if {[llength $ports] == 0} {
         ::solvind::fail "$where: the cell has no ports"
     }
+
+    # SUPPLIES
+    if {![dict exists $sizes supplies]} {
+        ::solvind::fail "$where: no 'supplies', the list of ports that are supply nets"
+    }
+    if {![dict exists $sizes substrate]} {
+        ::solvind::fail "$where: no 'substrate', the port that the substrate is tied to"
+    }
+    set supplies [dict get $sizes supplies]
+    if {[llength $supplies] == 0} {
+        ::solvind::fail "$where: 'supplies' names no port"
+    }
+    foreach supply $supplies {
+        if {$supply ni $ports} {
+            ::solvind::fail "$where: supply $supply is not a port"
+        }
+    }
+    set substrate [dict get $sizes substrate]
+    if {[llength $substrate] != 1} {
+        ::solvind::fail "$where: 'substrate' must be one port, not '$substrate'"
+    }
+    if {$substrate ni $ports} {
+        ::solvind::fail "$where: substrate $substrate is not a port"
+    }
+    if {$substrate ni $supplies} {
+        ::solvind::fail "$where: substrate $substrate is not one of the supplies"
+    }
+
     if {[catch {dict size [dict get $sizes devices]}] || [dict size [dict get $sizes devices]] == 0} {
         ::solvind::fail "$where: 'devices' must be a non-empty dict"
     }

@@ -3,7 +3,7 @@ namespace eval ::solvind {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {util kit sizes netlist layout bench crossings} {
+foreach part {util kit sizes netlist layout wells bench config crossings} {
     source [file join $::solvind::home $part.tcl]
 }
 

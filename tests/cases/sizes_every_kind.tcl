@@ -3,6 +3,8 @@ dict create \
     cell kinds \
     kit ihp-sg13g2 \
     ports {OUT IN VDD VSS} \
+    supplies {VDD VSS} \
+    substrate VSS \
     devices {
         mn {type nmos pins {OUT IN VSS VSS} w 1 l 0.13 ng 2}
         mp {type pmos pins {OUT IN VDD VDD} w 2.5 l 0.13 ng 1}

@@ -1,3 +1,3 @@
-dict create cell broken kit ihp-sg13g2 ports {D G VSS} devices {
+dict create cell broken kit ihp-sg13g2 ports {D G VSS} supplies VSS substrate VSS devices {
     m1 {type nmos pins {D G VSS VSS} w -2 l 0.13 ng 1}
 }

@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "typ"
+process = "tt"
+@LINE@
+temp = 27

@@ -43,7 +43,7 @@ The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writ
 | cls | cmim | 18 x 18 | | |
 | cb3, cpb | cmim | 12 x 12 | | |
 
-The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic at typ: 10 fF added at X raises L at 2.4 GHz from 3.69 nH to 4.19 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.33 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
+The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ: 10 fF added at X raises L at 2.4 GHz from 3.75 nH to 4.27 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.38 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
 
 The corner spread of L is the hard part of the specification. With IBIAS fixed, gm1 gm2 falls by about two fifths from fast to slow, so the slow L is 1.72 times the fast L after extraction, against the 1.86 that the 2.8 nH to 5.2 nH window allows. The unit counts of J1 and J3 and the width of M1 centre the cell in that window, and the supply-current row bounds how far they can go. M1 cannot be made wider, because its lower VGS then takes X and the level-shift feed below their limits at the fs crossings.
 
@@ -53,6 +53,7 @@ The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, wi
 
 - The PMOS mirror is split into three common-centroid arrays, each with one unit of mp0 at its centre: J2 with eight units sits on M3's drain, J3 with 27 units beside the M1-M3 junction, and J1 with 16 units and J4 beside M1's gate. Each drain bus is then a few micrometres long. Every array has a dummy at both ends, tied to its rail.
 - M2 sits in its own n-well tied to P. md, rls and cls sit next to M2's gate, and cls lies over substrate only, with its bottom plate on g.
+- The junction of that well to the substrate (about 18 fF at 0.6 V) is in neither the schematic nor the extracted netlist, because the kit's PMOS has no substrate pin and Magic's extraction has no well diode. The layout step therefore writes build/gyrator_wk4n/gyrator_wk4n.wells, the area and perimeter of every n-well on a net other than VDD and VSS, and fails on a well that is floating or on an unlabelled net. `solvind wells` turns it into gyrator_wk4n_wells, one kit diode ddnwpsub for each well, which the y11 bench places beside the cell. The well measures 51.1 um2 and 29.5 um, and raises the extracted L at typ from 3.90 nH to 3.97 nH.
 - cb3 and cpb sit at the left edge, over the ends of the Metal3 lines that carry the quiet nets, at least 5 um from cls.
 - x, n, g, vb3 and pb are labelled in the top cell, and the ports on metal.
 
@@ -84,15 +85,36 @@ Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.71 nH and 4.22 nH a
 
 Q is high after extraction because the extra capacitance at n adds phase in the loop, which cancels part of the loss. studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz on the extraction: its least values are 0.60 mS at typ, 0.73 mS at slow and 0.40 mS at fast, all near 4 GHz.
 
-### Headroom over the crossings
+### Crossings
 
-`make crossings` runs the headroom bench and the y11 bench on the schematic at ss, -40 C, 1.14 V, at ff, 85 C, 1.26 V and at sf and fs at both temperature ends and both supply ends, with typical passives. It fails when a saturation margin of J2, M3 or M1 falls below 50 mV or the level-shift feed below 20 mV. The last run gave these least values.
+signoff/gyrator_wk4n_crossings.toml lists the process crossings that the three corners of the specification do not reach. It includes the locked limits file and adds 43 corners:
 
-| figure | least | where | limit |
+- ss at -40 C and 1.14 V, ff at 85 C at both supply ends, and sf and fs at both temperature ends and both supply ends, all with typical passives (11)
+- ss, ff, sf and fs against res and cap both bcs or both wcs, at both temperature ends and both supply ends (32)
+
+`make crossings` runs two halves, and fails if either does. `solvind crossings` runs the headroom bench and the y11 bench on the schematic at each of these corners and at typ, slow and fast, which are labelled as corners in its table. The diode models follow ss and ff and stay typical at sf and fs, because the kit has no mixed diode corner. It writes build/crossings/crossings.csv and fails on any miss, and a figure that a bench did not print counts as a miss. `signoff sim signoff/gyrator_wk4n_crossings.toml y11` then holds the extracted netlist to the same rows at every corner.
+
+| figure | limit | source |
+|---|---|---|
+| J2 margin, VDD less X less J2's vdss | at least 50 mV | headroom bench |
+| M3 margin, X less n less M3's vdss | at least 50 mV | headroom bench |
+| M1 margin, n less M1's vdss | at least 50 mV | headroom bench |
+| J4 margin, VDD less vb3 less J4's vdss | at least 50 mV | headroom bench |
+| level-shift feed, the voltage at g | at least 20 mV | headroom bench |
+| every y11 row with a limit, no samples and no stretch | as in the limits file | y11 bench |
+
+The y11 limits are read from the limits file at each run, and the headroom limits are our own. The run on the cell of this note misses, as the design review records under DR12. These are the worst values on the schematic.
+
+| figure | worst | where | limit |
 |---|---|---|---|
-| J2 margin (mV) | 72 | sf, 85 C, 1.14 V | 50 |
-| M3 margin (mV) | 56 | fs, 85 C, 1.26 V | 50 |
-| M1 margin (mV) | 68 | fs, 85 C, 1.14 V | 50 |
-| level-shift feed (mV) | 26 | fs, -40 C, 1.26 V | 20 |
+| J2 margin (mV) | 43.7 | sf, bcs, 85 C, 1.14 V | 50 |
+| M3 margin (mV) | 15.7 | fs, wcs, 85 C, 1.26 V | 50 |
+| M1 margin (mV) | 48.9 | fs, bcs, 85 C, 1.14 V | 50 |
+| J4 margin (mV) | -86.0 | slow | 50 |
+| level-shift feed (mV) | 24.4 | fs, wcs, -40 C, 1.26 V | 20 |
+| L at 2.4 GHz (nH) | 2.800 | ff, wcs, -40 C, 1.26 V | 2.8 to 5.2 |
+| Q at 2.4 GHz | 3.63 | sf, bcs, 85 C, 1.14 V | 3 |
+| self-resonance (GHz) | 6.40 | ss, bcs, 85 C, 1.14 V | 4.8 |
+| supply current (mA) | 1.454 | fast | 1.5 |
 
-At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV of margin over J2's saturation voltage. Over the crossings X stays between 0.549 V and 0.753 V, and L at 2.4 GHz between 2.89 nH and 4.69 nH, with Q of at least 4.46. These crossings are not corners of the specification, so the L and Q there are recorded, not judged.
+J4 is below 50 mV at 32 of the 46 corners, including typ at 10.3 mV, because vb3 sits at 0.88 V at typ. On the extraction L at 2.4 GHz rises above 5.2 nH at slow, at ss with wcs at 85 C and 1.14 V (both 5.22 nH), and at ss, sf and fs with bcs at 85 C and 1.14 V (5.56 nH, 5.39 nH and 5.20 nH). The other rows hold there, with Q of at least 5.01 and a self-resonance of at least 5.48 GHz.
