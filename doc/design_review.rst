@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before design work started, and a second set of cases came later from reading the plan and the specification. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, and a review of the built cell raised DR11 to DR14. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
      - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV over J2's saturation voltage (`make crossings`). See doc/gyrator_wk4n.md.
-     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and eight sf and fs crossings, which fails below 50 mV of saturation margin for J2, M3 and M1. It runs in `make test`.
+     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and the other 42 crossings of signoff/gyrator_wk4n_crossings.toml, which fails below 50 mV of saturation margin for J2, M3, M1 and mpj4. It runs in `make test`.
    * - DR3
      - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
      - major
@@ -95,3 +95,38 @@ These cases came from reading the plan and the specification. Each was checked b
      - With a PMOS input device, an NMOS follower and a divider that moves the follower's gate by a fifth of X's swing, X moves by five times the NMOS-PMOS threshold skew. The sf and fs corners were to run only after layout.
      - The divider form was simulated with ideal bias: X ranged from -0.29 V to 0.51 V over sf and fs at -40 C, which confirmed the case. The cell now closes its DC loop through a PMOS diode level shifter of unit DC transfer, whose drop cancels the follower's, and sf and fs run on the cell at both temperatures and both supply ends.
      - Fixed. The headroom study in `make test` runs the ten crossings with limits for J2, M3 and M1.
+
+Review of the changed active inductor
+-------------------------------------
+
+The cell as built changed the plan's active inductor, and a second review looked for faults that the change brings, in the cell and in its reuse inside the LNA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - M2's n-well is tied to P, and its junction to the substrate (about 18 fF) is in neither the schematic nor the extraction, because the PMOS model has no substrate pin and Magic's extraction of this kit carries no well diode. Added to the bench, it took the extracted slow L of the first cell from 5.11 nH to 5.22 nH, over the 5.2 nH row, while `signoff run` passed.
+     - major
+     - The layout step reports the area and perimeter of every n-well tied to a signal net (KLayout connectivity on the finished GDS), and `solvind wells` turns the report into the kit's ddnwpsub diode from that net to the substrate. The y11 bench instantiates it on schematic and extracted runs through the configuration's spice include. L was re-centred with the diode in the bench.
+     - tests/wells.test: the diode's capacitance from an .ac run at 0.6 V against the hand value from its area, perimeter and corner terms, a layout with no well on a signal net, and garbled and missing reports. `signoff run` and `make crossings` run the y11 bench with the diode.
+   * - DR12
+     - n was an IR drop on rppd while X follows the level shifter, so the two moved apart at the resistor corners. M3 had 15.7 mV at fs, wcs, 85 C, 1.26 V, J2 43.7 mV at sf, bcs, 85 C, 1.14 V and M1 48.9 mV at fs, bcs, 85 C, 1.14 V, against 50 mV. mpj4 sat 86 mV below its saturation voltage at the slow corner. The extracted L reached 5.56 nH at ss, bcs, 85 C, 1.14 V. The crossing list ran typical passives only.
+     - major
+     - vb3 comes from mb3 on a diode-connected NMOS mr in parallel with mt, an NMOS in triode whose gate is on vb3, so n follows the NMOS threshold like X does and no resistor sets it. mpj4 is fed by its own low-density PMOS mirror (mp4, 16 units, from mn2), so it stays in saturation. `make crossings` runs 43 crossings and the three corners, with mos {ss, ff, sf, fs} against res and cap {bcs, wcs} at both supply and temperature ends, judges the headroom margins (mpj4 among them) and every y11 row with the limits read from the limits file, and runs the same crossings on the extraction through `signoff sim`.
+     - `make crossings` in `make test`, tests/crossings.test, and the [[corner]] entries of signoff/gyrator_wk4n.toml for the crossings with the least margin. studies/cascode_bias.tcl compares the three vb3 generators.
+   * - DR13
+     - In the LNA, vb3 as an IR drop of the tuned current moves n by about 30 mV for each 10 % of bias while X moves 3 mV, so M3 and M1 leave saturation at the fs crossings and L spreads by about 2.2 times.
+     - major
+     - The LNA's AI references its cascode bias to X, and the sizer checks L and headroom at the reference's extreme currents and at both TUNE ends. The standalone cell takes a fixed IBIAS, and its vb3 no longer depends on an IR drop.
+     - Open for the LNA. Written into the supply-current, stability and tuning rows of signoff/pending.
+   * - DR14
+     - With PD high, Rf and Rdc keep Q1 on as a diode: 1.13 mA at typ, 1.59 mA at bcs, 1.26 V, 85 C, against the 10 uA power-down row.
+     - critical
+     - A PMOS switch between VDD and Rdc, opened by PD, and the follower's gate bias cut in power-down.
+     - Open. Written into the power-down row of signoff/pending, with the op bench at the three corners and at ff, bcs, 85 C, 1.26 V.

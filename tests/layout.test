@@ -48,4 +48,13 @@ test layout-1.3 {a polarity the floorplan does not draw fails inside Magic and l
 } {older wells
 }}}
 
+test layout-1.4 {an mr that is no diode fails inside Magic and leaves the older GDS} -body {
+    set folder [seeded_folder mr_gate]
+    set variant [file join $work mr_gate.sizes.tcl]
+    ::solvind::write_file $variant [string map {"pins {vr vr VSS VSS}" "pins {vr vb3 VSS VSS}"} [text_of $sizes]]
+    list [failure {::solvind::layout::run $variant $folder}] [untouched $folder]
+} -match glob -result {{layout of *mr_gate.sizes.tcl: device mr has its gate on vb3; it is drawn as a diode on vr (log: *)} {{gyrator_wk4n.gds gyrator_wk4n.wells} {older layout
+} {older wells
+}}}
+
 cleanupTests

@@ -3,7 +3,7 @@ namespace eval ::solvind::layout {
     variable stub 300
     variable track_space 600
     # GDS layers of each resistor that Magic does not write: EXTBlock 111/0, nSD 7/0.
-    variable implants {rhigh {111 7} rppd {111}}
+    variable implants {rhigh {111 7}}
 }
 
 # Finger width and length in nm, on the 10 nm grid that a centred finger needs.
@@ -528,15 +528,17 @@ proc ::solvind::layout::array_block {prefix plan rows pairs order open} {
     return [dict create cell $cell type $type body $rail bbox [cell_bbox $cell] pins $pins grid $grid]
 }
 
-# One or two rows of one-finger units of a p-channel mirror, a dummy at each
+# One or two rows of the units of a p-channel mirror, a dummy at each
 # end. Each row has its rail over an n-tap strip on its outer side and its gate
 # strap next to it; the drain track runs on the inner side, so that two rows
 # face each other across one shared track and the drain stubs are a micron
 # long. The member with the most units drains into the track; the reference
 # ties its drain down to the gate strap, and any other member takes its drain
-# out on Metal3 across the rail. The gates and the rails of the two rows meet
-# on Metal3 at the left. Pins are {role {net layer x1 y1 x2 y2}} with roles
-# track, gate, rail and one per other drain net.
+# out on Metal3 across the rail. The track member and the reference take their
+# units in two-finger pairs that share the drain, with one single unit when
+# the count is odd. The gates and the rails of the two rows meet on Metal3 at
+# the left. Pins are {role {net layer x1 y1 x2 y2}} with roles track, gate,
+# rail and one per other drain net.
 proc ::solvind::layout::mirror_block {prefix plan rows} {
     variable stub
     if {[dict get $plan type] ne "pmos"} {
@@ -565,18 +567,31 @@ proc ::solvind::layout::mirror_block {prefix plan rows} {
     if {$main eq ""} {
         ::solvind::fail "array [dict get $plan name]: no member drains into a net other than the gate"
     }
+    # An odd unit left over from a member's pairs takes the slot key NAME_1, so
+    # that the centroid places it as a member of its own.
     set slots {}
     set drains [dict create]
     set kinds [dict create]
+    set members [dict create]
     foreach member [dict get $plan members] {
         lassign $member name count drain
-        dict set drains $name $drain
-        if {$drain eq $main && $count % 2 == 0} {
-            dict set kinds $name double
+        set single [expr {$drain eq $main ? "single" : "down"}]
+        if {$drain in [list $main $gate] && $count > 1} {
             lappend slots [list $name [expr {$count / 2}]]
+            dict set kinds $name [dict get [list $main double $gate double_down] $drain]
+            dict set drains $name $drain
+            dict set members $name $name
+            if {$count % 2} {
+                lappend slots [list ${name}_1 1]
+                dict set kinds ${name}_1 $single
+                dict set drains ${name}_1 $drain
+                dict set members ${name}_1 $name
+            }
         } else {
-            dict set kinds $name [expr {$drain eq $main ? "single" : "down"}]
             lappend slots [list $name $count]
+            dict set kinds $name $single
+            dict set drains $name $drain
+            dict set members $name $name
         }
     }
 
@@ -588,6 +603,7 @@ proc ::solvind::layout::mirror_block {prefix plan rows} {
         single [kit_cell ${prefix}_single sg13_lv_pmos [concat $common {nf 1 topc 0 botc 1 viasrc -30 viadrn +30}]] \
         double [kit_cell ${prefix}_double sg13_lv_pmos [concat $common {nf 2 topc 0 botc 1 conn_gates 1 viasrc -30 viadrn +30}]] \
         down [kit_cell ${prefix}_down sg13_lv_pmos [concat $common {nf 1 topc 0 botc 1 viasrc +30 viadrn +30}]] \
+        double_down [kit_cell ${prefix}_double_down sg13_lv_pmos [concat $common {nf 2 topc 0 botc 1 conn_gates 1 viasrc +30 viadrn +30}]] \
         dummy [kit_cell ${prefix}_dummy sg13_lv_pmos [concat $common {nf 1 topc 1 botc 0 viasrc +30 viadrn +30}]]]
     set reach 0
     dict for {kind kit} $units {
@@ -703,6 +719,7 @@ proc ::solvind::layout::mirror_block {prefix plan rows} {
                     double {set roles {rail track rail}}
                     single {set roles {rail track}}
                     down {set roles [list rail [expr {$net eq $gate ? "gate" : "other"}]]}
+                    double_down {set roles {rail gate rail}}
                 }
             }
             foreach column $links role $roles {
@@ -773,99 +790,8 @@ proc ::solvind::layout::mirror_block {prefix plan rows} {
     dict for {net pin} $others {
         dict set result $net $pin
     }
+    set grid [lmap row $grid {lmap key $row {expr {$key eq "" ? "" : [dict get $members $key]}}}]
     return [dict create cell $cell type pmos body $rail bbox [cell_bbox $cell] pins $result grid $grid]
-}
-
-# RESISTOR
-
-# Straight segments of the kit's resistor laid on their side, stacked and joined
-# end to end on Metal2 into one series string. An odd number of segments puts the
-# two ends at opposite sides. Pins are {net x head_y}, each end's Metal3 stub
-# running from its head down past the bottom edge. The block carries the
-# implant marks that Magic leaves out of its GDS.
-proc ::solvind::layout::resistor_block {prefix name device segments} {
-    variable stub
-    variable implants
-    set type [dict get $device type]
-    lassign [dict get $device pins] first second body
-    set width [nm [dict get $device w]]
-    set length [nm [dict get $device l]]
-    if {$width % 10} {
-        ::solvind::fail "device $name: w = [dict get $device w] um is not on the 10 nm grid"
-    }
-    if {[dict get $device b] != 0} {
-        ::solvind::fail "device $name: b = [dict get $device b]; only straight resistors (b 0) are drawn"
-    }
-    if {$segments % 2 == 0} {
-        error "resistor segments must be odd, not $segments"
-    }
-    set pieces {}
-    set left $length
-    for {set index $segments} {$index > 0} {incr index -1} {
-        set piece [expr {10 * round($left / 10.0 / $index)}]
-        lappend pieces $piece
-        set left [expr {$left - $piece}]
-    }
-
-    set kits [dict create]
-    foreach piece [lsort -unique -integer $pieces] {
-        set kit_name ${prefix}_${name}_device_$piece
-        dict set kits $piece [kit_cell $kit_name $type [list w [microns $width] l [microns $piece] \
-            m 1 nx 1 guard 0 bar 0 vias 1 snake 0 doports 1]]
-    }
-
-    set cell ${prefix}_${name}_x$segments
-    edit $cell
-    set y 0
-    set ends {}
-    set marks {}
-    set layers [dict get $implants $type]
-    foreach piece $pieces {
-        set kit [dict get $kits $piece]
-        lassign [dict get $kit bbox] x1 y1 x2 y2
-        # Rotated a quarter turn clockwise the kit's (x, y) lands on (y, -x).
-        set centre_y [expr {$y + $x2}]
-        place ${prefix}_${name}_device_$piece 0 0 0 $centre_y 90
-        set heads [centres [dict get $kit layers via1] y]
-        lappend ends [list [lindex $heads 0] $centre_y [lindex $heads end]]
-        lassign [poly_bbox $kit] p1 q1 p2 q2
-        foreach layer $layers {
-            lappend marks [list $layer [expr {$q1 - 180}] [expr {$centre_y - $p2 - 180}] \
-                [expr {$q2 + 180}] [expr {$centre_y - $p1 + 180}]]
-        }
-        set y [expr {$y + $x2 - $x1 + 1200}]
-    }
-
-    # SERIES LINKS
-    set side 2
-    foreach end [lrange $ends 0 end-1] next [lrange $ends 1 end] {
-        set x [lindex $end $side]
-        rect m2 [expr {$x - 200}] [lindex $end 1] [expr {$x + 200}] [lindex $next 1]
-        set side [expr {2 - $side}]
-    }
-
-    # PINS
-    set start [lindex $ends 0]
-    set finish [lindex $ends end]
-    set bottom [expr {[lindex [cell_bbox $cell] 1] - 600}]
-    set pins {}
-    foreach end [list $start $finish] side {0 2} net [list $first $second] {
-        set x [lindex $end $side]
-        set head_y [lindex $end 1]
-        via_stack m2 m3 $x $head_y
-        rect m3 [expr {$x - $stub / 2}] $bottom [expr {$x + $stub / 2}] $head_y
-        lappend pins [list $net $x $head_y]
-    }
-    save $cell
-    # The marks reach past the drawn cell; neighbours keep clear of them too.
-    set bbox [cell_bbox $cell]
-    foreach mark $marks {
-        set bbox [union_bbox $bbox [lrange $mark 1 end]]
-    }
-    lassign $bbox x1 y1 x2 y2
-    set bbox [list [expr {$x1 - 100}] $y1 [expr {$x2 + 100}] [expr {$y2 + 100}]]
-    return [dict create cell $cell kind resistor type $type body $body bbox $bbox edge $bottom \
-        pins $pins marks $marks]
 }
 
 # CAPACITOR

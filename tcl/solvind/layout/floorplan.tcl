@@ -125,6 +125,9 @@ proc ::solvind::layout::feed {net layer x y spine} {
             if {![clear m3 $net [expr {$x - 200}] [expr {$level - 200}] [expr {$x + 200}] [expr {$level + 200}]]} continue
             if {$layer ne "m3" && ![clear m3 $net [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]]} continue
             if {![clear m4 $net [expr {$line - 200}] [expr {$level - 200}] [expr {$x + 200}] [expr {$level + 200}]]} continue
+            # The check above passes every shape of the own net, but another feeder of
+            # the net may land on the line too. Its pads and Via3 must keep a notch width away.
+            if {![free m4 "" [expr {$line - 200}] [expr {$level - 200}] [expr {$line + 200}] [expr {$level + 200}] 210]} continue
             if {$layer ne "m3"} {stack $net $layer m3 $x $y}
             vwire m3 $net $x $y $level 300
             stack $net m3 m4 $x $level
@@ -144,22 +147,16 @@ proc ::solvind::layout::keep_out {x1 y1 x2 y2} {
     }
 }
 
-proc ::solvind::layout::shifted {rect shift} {
-    lassign $rect x1 y1 x2 y2
-    lassign $shift dx dy
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-# Diode connection of a mos block: its gate pad up on Metal2 to its top bar.
-proc ::solvind::layout::diode {block} {
+# Diode connection of a mos block: its gate pad on Metal2 to its top or bottom bar.
+proc ::solvind::layout::diode {block {role top}} {
     lassign [pin $block gate] net layer gx1 gy1 gx2 gy2
-    lassign [pin $block top] top_net layer tx1 ty1 tx2 ty2
+    lassign [pin $block $role] bar_net layer tx1 ty1 tx2 ty2
     set gx [expr {($gx1 + $gx2) / 2}]
     set gy [expr {($gy1 + $gy2) / 2}]
     set ty [expr {($ty1 + $ty2) / 2}]
     set tx [expr {$gx < $tx1 ? $tx1 + 100 : $tx2 - 100}]
     stack $net m1 m2 $gx $gy
-    vwire m2 $net $gx $gy $ty 300
+    vwire m2 $net $gx $gy $ty 400
     hwire m2 $net $gx $tx $ty 300
     return [list $gx $gy]
 }
@@ -195,7 +192,7 @@ proc ::solvind::layout::generate {sizes} {
     if {[dict get $sizes topology] ne "wengkuo" || [dict get $sizes polarity] ne "nmos_input"} {
         ::solvind::fail "the layout draws the nmos_input wengkuo cell, not [dict get $sizes polarity] [dict get $sizes topology]"
     }
-    set wanted {m1 nmos m3 nmos m2 pmos md pmos rls rhigh cls mim mb3 nmos rb3 rppd cb3 mim cpb mim}
+    set wanted {m1 nmos m3 nmos m2 pmos md pmos rls rhigh cls mim mb3 nmos mr nmos mt nmos cb3 mim cpb mim}
     foreach {name type} $wanted {
         if {![dict exists $devices $name]} {
             ::solvind::fail "the layout needs device $name ($type)"
@@ -204,7 +201,7 @@ proc ::solvind::layout::generate {sizes} {
             ::solvind::fail "device $name is [dict get $devices $name type], the layout draws it as $type"
         }
     }
-    foreach array {pbias_x pbias_n pbias_p nbias} {
+    foreach array {pbias_x pbias_n pbias_p pbias_b nbias} {
         if {![dict exists $sizes arrays $array]} {
             ::solvind::fail "the layout needs array $array"
         }
@@ -226,15 +223,18 @@ proc ::solvind::layout::generate {sizes} {
     set m2 [mos_block $cell m2 [dict get $devices m2] even right]
     set md [mos_block $cell md [dict get $devices md] odd right]
     set mb3 [mos_block $cell mb3 [dict get $devices mb3] odd left]
+    set mr [mos_block $cell mr [dict get $devices mr] even left]
+    set mt [mos_block $cell mt [dict get $devices mt] even right]
     set x_plan [array_plan $sizes pbias_x]
     set pbias_x [mirror_block ${cell}_pbias_x $x_plan 1]
     set n_plan [array_plan $sizes pbias_n]
     set pbias_n [mirror_block ${cell}_pbias_n $n_plan 2]
     set p_plan [array_plan $sizes pbias_p]
     set pbias_p [mirror_block ${cell}_pbias_p $p_plan 2]
+    set b_plan [array_plan $sizes pbias_b]
+    set pbias_b [mirror_block ${cell}_pbias_b $b_plan 2]
     set nbias_plan [array_plan $sizes nbias]
     set nbias [array_block ${cell}_nbias $nbias_plan 1 0 {} {}]
-    set rb3 [resistor_block $cell rb3 [dict get $devices rb3] 3]
     set cb3 [capacitor_block $cell cb3 [dict get $devices cb3]]
     set cpb [capacitor_block $cell cpb [dict get $devices cpb]]
     set cls [capacitor_block $cell cls [dict get $devices cls]]
@@ -253,7 +253,8 @@ proc ::solvind::layout::generate {sizes} {
     set n_net [lindex [dict get $devices m1 pins] 0]
     set vb3 [lindex [dict get $devices m3 pins] 1]
     set vr [lindex [dict get $devices mb3 pins] 2]
-    set spine_nets [list $vss $vdd $pb $vb3]
+    set p4_net [dict get $b_plan gate]
+    set spine_nets [list $vss $vdd $pb $vb3 $p4_net]
     set spine [dict create]
     foreach net $spine_nets {
         dict set spine $net [expr {450 + [dict size $spine] * $pitch}]
@@ -267,22 +268,34 @@ proc ::solvind::layout::generate {sizes} {
     # side by side under pbias_n, pbias_p at the right so that P reaches m1's
     # gate pad across the gap. pbias_n's n track is in line with the bars that
     # join m1's drain to m3's source, and pbias_x lies upside down on m3 with
-    # its x track on m3's drain bar.
+    # its x track on m3's drain bar. pbias_n and pbias_p keep to the band's
+    # right edge when the band is wider than pbias_n. The band also widens
+    # until the shelf on pbias_n fits left of pbias_x, whose offset from m1
+    # follows from the pins of m1, m3 and pbias_x.
     set rail_top $rail
     set core_left $column_left
     set row_y [expr {$rail_top + 600}]
     set row_height [expr {max([height_of $pbias_p], [height_of $nbias])}]
-    set pbias_n [put $pbias_n $core_left [expr {$row_y + $row_height}]]
-    set pbias_p_x [expr {$core_left + [width_of $pbias_n] - [width_of $pbias_p]}]
-    if {$pbias_p_x < $core_left + [width_of $nbias] + 2 * $gap} {
-        ::solvind::fail "arrays nbias ([microns [width_of $nbias]] um) and pbias_p ([microns [width_of $pbias_p]] um) do not fit side by side under pbias_n ([microns [width_of $pbias_n]] um)"
+    set shelf_width [expr {3 * $gap}]
+    foreach block [list $pbias_b $mb3 $mr $mt] {
+        incr shelf_width [width_of $block]
     }
-    set pbias_p [put $pbias_p $pbias_p_x $row_y]
+    lassign [pin $m1 top] net layer n1 n2 n3 n4
+    lassign [pin $m3 bottom] net layer j1 j2 j3 j4
+    lassign [pin $m3 top] net layer t1 t2 t3 t4
+    lassign [pin $pbias_x track] net layer p1 p2 p3 p4
+    set x_offset [expr {(($n1 + $n3) - ($j1 + $j3) + ($t1 + $t3) - ($p1 + $p3)) / 2 \
+        - [lindex [dict get $m1 bbox] 0] + [lindex [dict get $pbias_x bbox] 0]}]
+    set band [expr {max([width_of $pbias_n], [width_of $nbias] + 2 * $gap + [width_of $pbias_p], \
+        $shelf_width + $gap - 1200 - $x_offset + 20)}]
+    set band_right [expr {$core_left + $band}]
+    set pbias_n [put $pbias_n [expr {$band_right - [width_of $pbias_n]}] [expr {$row_y + $row_height}]]
+    set pbias_p [put $pbias_p [expr {$band_right - [width_of $pbias_p]}] $row_y]
     set nbias [put $nbias $core_left $row_y]
     # The n track meets m3's source bar below m3's gate pad, whose via stack
     # needs the Metal2 space above it.
     lassign [pin $pbias_n track] net layer k1 k2 k3 k4
-    set m1_x [snap [expr {$core_left + [width_of $pbias_n] + 1200}]]
+    set m1_x [snap [expr {$band_right + 1200}]]
     lassign [pin $m1 top] net layer n1 n2 n3 n4
     set m1 [put $m1 $m1_x [expr {$k4 + 160 - ($n2 - [lindex [dict get $m1 bbox] 1])}]]
     set m1_width [width_of $m1]
@@ -396,13 +409,71 @@ proc ::solvind::layout::generate {sizes} {
     stack $vss m2 m3 $vss_x 200
     stack $vss m2 m3 [dict get $spine $vss] 200
 
+    # SHELF
+    # pbias_b stands on pbias_n at the left, where its n-well merges with
+    # pbias_n's. mb3 follows with its drain bar in line with pbias_b's vb3
+    # track, then mr and mt with their vr bars in line with mb3's source bar,
+    # so that vb3 and vr are short Metal2 bars. mt's gate leaves at its right
+    # end, clear of the vr bar.
+    set pbias_n_top [expr {$row_y + $row_height + [height_of $pbias_n]}]
+    lassign [pin $pbias_b track] track_net layer t1 t2 t3 t4
+    lassign [pin $mb3 top] top_net layer u1 u2 u3 u4
+    if {$track_net ne $top_net} {
+        ::solvind::fail "array pbias_b drains into $track_net; its track meets mb3's drain bar, which is on $top_net"
+    }
+    foreach name {mr mt} {
+        set block [set $name]
+        set bottom_net [lindex [pin $block bottom] 0]
+        if {$bottom_net ne $vr} {
+            ::solvind::fail "device $name drains into $bottom_net; its drain bar meets mb3's source bar, which is on $vr"
+        }
+    }
+    if {[lindex [pin $mr gate] 0] ne $vr} {
+        ::solvind::fail "device mr has its gate on [lindex [pin $mr gate] 0]; it is drawn as a diode on $vr"
+    }
+    set track_rise [expr {($t2 + $t4) / 2 - [lindex [dict get $pbias_b bbox] 1]}]
+    set bar_rise [expr {($u2 + $u4) / 2 - [lindex [dict get $mb3 bbox] 1]}]
+    # A lift under the n-well space of 0.62 um would leave a notch between the two wells.
+    set lift [expr {$gap - ($track_rise - $bar_rise)}]
+    set lift [expr {$lift <= 0 ? 0 : max($lift, 700)}]
+    set pbias_b [put $pbias_b $core_left [expr {$pbias_n_top + $lift}]]
+    set mb3_x [expr {$core_left + [width_of $pbias_b] + $gap}]
+    set mb3 [put $mb3 $mb3_x [expr {$pbias_n_top + $lift + $track_rise - $bar_rise}]]
+    lassign [pin $mb3 top] net layer u1 u2 u3 u4
+    lassign [pin $pbias_b track] net layer t1 t2 t3 t4
+    wire m2 $vb3 [expr {$t3 - 100}] $t2 [expr {$u1 + 200}] $t4
+    lassign [pin $mb3 bottom] net layer v1 v2 v3 v4
+    set vr_y [expr {($v2 + $v4) / 2}]
+    set next_x [expr {$mb3_x + [width_of $mb3] + $gap}]
+    foreach name {mr mt} {
+        set block [set $name]
+        lassign [pin $block bottom] net layer a1 a2 a3 a4
+        set rise [expr {($a2 + $a4) / 2 - [lindex [dict get $block bbox] 1]}]
+        set $name [put $block $next_x [expr {$vr_y - $rise}]]
+        set next_x [expr {$next_x + [width_of $block] + $gap}]
+    }
+    lassign [pin $mt bottom] net layer a1 a2 a3 a4
+    set vr_bar [list m2 [expr {$v3 - 100}] $v2 [expr {$a1 + 100}] $v4]
+    wire m2 $vr {*}[lrange $vr_bar 1 end]
+    diode $mr bottom
+    set shelf_right [expr {$next_x - $gap}]
+    set shelf_top 0
+    foreach block [list $pbias_b $mb3 $mr $mt] {
+        set shelf_top [expr {max($shelf_top, [lindex [dict get $block transform] 1] + [height_of $block])}]
+    }
+    if {$shelf_right + $gap > $pbias_x_x} {
+        ::solvind::fail "pbias_b, mb3, mr and mt ([microns [expr {$shelf_right - $core_left}]] um) do not fit on pbias_n left of pbias_x ([microns [expr {$pbias_x_x - $gap - $core_left}]] um)"
+    }
+
     # CLS
     # cls stands on the core, its right edge on the core's, with nothing under
     # it. x reaches the top plate through a TopMetal1 tab under its lower edge,
     # straight above md's x bar; g rises from md's top bar to the bottom plate.
     lassign [dict get $cls bbox] c1 c2 c3 c4
     set cls_x [expr {$lower_right - ($c3 - $c1)}]
-    set cls_y [expr {$lower_top + 300}]
+    # The capacitors hang from cls's top edge; their tabs reach 1.4 um under them.
+    set cap_height [tcl::mathfunc::max [height_of $cb3] [height_of $cpb]]
+    set cls_y [expr {max($lower_top + 300, $shelf_top + $gap + 1400 + $cap_height - ($c4 - $c2))}]
     place [dict get $cls cell] $c1 $c2 $cls_x $cls_y
     set cls_box [list $cls_x $cls_y [expr {$cls_x + $c3 - $c1}] [expr {$cls_y + $c4 - $c2}]]
     lassign [dict get $cls mim] m_1 m_2 m_3 m_4
@@ -427,11 +498,11 @@ proc ::solvind::layout::generate {sizes} {
     keep_out {*}$cls_box
 
     # TOP LEFT
-    # cb3 and cpb side by side left of cls, flush with its top; mb3 and rb3 on
-    # pbias_n at the left, under the feeders of pbias_x. The capacitors start
-    # at the cell's left edge, over the ends of the spine lines, to keep their
-    # plates as far from cls as the width allows; nearer, their fringe adds to
-    # the capacitance of x and g.
+    # cb3 and cpb side by side left of cls, flush with its top, over the shelf
+    # and the feeders of pbias_x. The capacitors start at the cell's left edge,
+    # over the ends of the spine lines, to keep their plates as far from cls
+    # as the width allows; nearer, their fringe adds to the capacitance of x
+    # and g.
     set cls_top [lindex $cls_box 3]
     set cell_left [expr {[dict get $spine $vss] - 200}]
     set cap_x $cell_left
@@ -448,54 +519,13 @@ proc ::solvind::layout::generate {sizes} {
     if {$cap_x > $cls_x} {
         ::solvind::fail "cb3 and cpb ([microns [expr {$cap_x - $gap - $cell_left}]] um together) do not fit left of cls ([microns [expr {$cls_x - $cell_left}]] um)"
     }
-    set cap_bottom [tcl::mathfunc::min {*}[lmap block $caps {lindex [dict get $block box] 1}]]
-
-    set shelf [expr {$row_y + $row_height + [height_of $pbias_n] + $gap}]
-    set mb3 [put $mb3 $core_left $shelf]
-    lassign [dict get $rb3 bbox] r1 r2 r3 r4
-    set rb3_x [expr {$core_left + [width_of $mb3] + $gap}]
-    set rb3_y $shelf
-    set rb3_shift [list [expr {$rb3_x - $r1}] [expr {$rb3_y - [dict get $rb3 edge]}]]
-    place [dict get $rb3 cell] $r1 [dict get $rb3 edge] $rb3_x $rb3_y
-    foreach mark [dict get $rb3 marks] {
-        lassign $mark layer u1 u2 u3 u4
-        lappend marks [list $layer {*}[shifted [list $u1 $u2 $u3 $u4] $rb3_shift]]
-    }
-    set rb3_top [expr {$rb3_y + $r4 - [dict get $rb3 edge]}]
-    if {max($rb3_top, $shelf + [height_of $mb3]) + $gap > $cap_bottom || $rb3_x + $r3 - $r1 + $gap > $pbias_x_x} {
-        ::solvind::fail "mb3 and rb3 do not fit between pbias_n, pbias_x and the capacitors"
-    }
-
-    # vr from mb3's source bar on Metal2 to the head of rb3's first end.
-    lassign [pin $mb3 bottom] net layer u1 u2 u3 u4
-    set vr_y [expr {($u2 + $u4) / 2}]
-    set rb3_pins {}
-    foreach rb3_pin [dict get $rb3 pins] {
-        lassign $rb3_pin net px py
-        lappend rb3_pins [list $net [expr {$px + [lindex $rb3_shift 0]}] [expr {$py + [lindex $rb3_shift 1]}]]
-    }
-    foreach rect [joined [dict get [read_mag [dict get $rb3 cell].mag] metal3]] {
-        lassign [shifted $rect $rb3_shift] a1 b1 a2 b2
-        set owner ""
-        foreach rb3_pin $rb3_pins {
-            lassign $rb3_pin net px
-            if {$a1 < $px && $px < $a2} {set owner $net}
-        }
-        reserve m3 $owner $a1 $b1 $a2 $b2
-    }
-    lassign [lindex $rb3_pins 0] net vr_x head_y
-    if {$net ne $vr} {
-        ::solvind::fail "device rb3 starts on $net; it must start on mb3's source $vr, which meets its first end"
-    }
-    hwire m2 $vr [expr {$u3 - 150}] $vr_x $vr_y 300
-    vwire m2 $vr $vr_x $vr_y $head_y 300
 
     # FEEDERS
     set feeds [dict create]
     dict set feeds $vss 200
     lassign [pin $m3 gate] net layer g1 g2 g3 g4
     dict lappend feeds $vb3 [feed $vb3 m1 [expr {($g1 + $g3) / 2}] [expr {($g2 + $g4) / 2}] $spine]
-    foreach block [list $pbias_p $pbias_n $pbias_x $nbias] {
+    foreach block [list $pbias_p $pbias_n $pbias_x $nbias $pbias_b] {
         foreach {role pin} [dict get $block pins] {
             set net [lindex $pin 0]
             if {![dict exists $spine $net] || $role eq "track"} continue
@@ -505,9 +535,12 @@ proc ::solvind::layout::generate {sizes} {
     }
     lassign [diode $mb3] bx by
     dict lappend feeds $vb3 [feed $vb3 m2 $bx $by $spine]
-    foreach rb3_pin [lrange $rb3_pins 1 end] {
-        lassign $rb3_pin net px
-        dict lappend feeds $net [feed $net m3 $px [expr {$rb3_y + 150}] $spine]
+    lassign [pin $mt gate] net layer g1 g2 g3 g4
+    dict lappend feeds $net [feed $net m1 [expr {($g1 + $g3) / 2}] [expr {($g2 + $g4) / 2}] $spine]
+    foreach block [list $mr $mt] {
+        set bar [pin $block top]
+        lassign [spot $bar] px py
+        dict lappend feeds [lindex $bar 0] [feed [lindex $bar 0] m2 $px $py $spine]
     }
 
     # Each capacitor takes its top plate through a TopMetal1 tab under its
@@ -585,11 +618,16 @@ proc ::solvind::layout::generate {sizes} {
         $g_net m2 [expr {$g_x - 150}] [expr {min($gate2_y, $g_y)}] [expr {$g_x + 150}] [expr {max($gate2_y, $g_y)}] \
         {*}[pin $pbias_n track] \
         {*}[concat [list $vb3] [dict get $labels $vb3]] \
-        {*}[concat [list $pb] [dict get $labels $pb]]] {
+        {*}[concat [list $pb] [dict get $labels $pb]] \
+        {*}[concat [list $p4_net] [dict get $labels $p4_net]] \
+        $vr {*}$vr_bar] {
         select_box $x1 $y1 $x2 $y2
         label $net c $layer
     }
 
-    set grids [dict create pbias_x [dict get $pbias_x grid] pbias_n [dict get $pbias_n grid] pbias_p [dict get $pbias_p grid] nbias [dict get $nbias grid]]
+    set grids [dict create]
+    foreach {array block} [list pbias_x $pbias_x pbias_n $pbias_n pbias_p $pbias_p pbias_b $pbias_b nbias $nbias] {
+        dict set grids $array [dict get $block grid]
+    }
     return [dict create marks $marks grids $grids]
 }
