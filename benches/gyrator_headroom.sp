@@ -23,11 +23,15 @@ let m1_margin_mv = 1000 * (vn - vsat_m1)
 let j4_margin_mv = 1000 * (v(vdd) - vb3 - vsat_j4)
 let shift_feed_mv = 1000 * vg
 let x_v = vx
+let n_v = vn
+let vb3_v = vb3
 print j2_margin_mv
 print m3_margin_mv
 print m1_margin_mv
 print j4_margin_mv
 print shift_feed_mv
 print x_v
+print n_v
+print vb3_v
 .endc
 .end

@@ -1,4 +1,4 @@
-# Weng-Kuo active inductor, 4 nH at 2.4 GHz, sized by hand (see doc/gyrator_wk4n.md)
+# Weng-Kuo active inductor, 4 nH at 2.4 GHz, sized by hand over the corners and crossings (see doc/gyrator_wk4n.md)
 # Widths and lengths in um. Every mirror output is a whole number of units of its reference.
 
 set nunit_w 2

@@ -189,7 +189,7 @@ test crossings-3.3 {a run writes the table with units, passes the corners and in
         $included \
         [lmap miss $misses {lrange $miss 0 1}]
 } -result [list \
-    "crossing,kind,process,res,cap,vdd (V),temp (C),j2_margin_mv (mV),m3_margin_mv (mV),m1_margin_mv (mV),j4_margin_mv (mV),shift_feed_mv (mV),x_v (V),l_2g4_nh (nH),q_2g4,fsr_ghz (GHz),idd_ma (mA)" \
+    "crossing,kind,process,res,cap,vdd (V),temp (C),j2_margin_mv (mV),m3_margin_mv (mV),m1_margin_mv (mV),j4_margin_mv (mV),shift_feed_mv (mV),x_v (V),n_v (V),vb3_v (V),l_2g4_nh (nH),q_2g4,fsr_ghz (GHz),idd_ma (mA)" \
     [list "crossing,kind,process,res,cap,vdd (V),temp (C)" \
         typ,corner,tt,typ,typ,1.2,27 slow,corner,ss,wcs,wcs,1.14,85 fast,corner,ff,bcs,bcs,1.26,-40 \
         sf_hot_low,crossing,sf,typ,typ,1.14,85] \

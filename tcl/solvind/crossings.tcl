@@ -7,7 +7,7 @@ namespace eval ::solvind::crossings {
         j4_margin_mv 50
         shift_feed_mv 20
     }
-    variable recorded {x_v V}  ;# printed, not judged
+    variable recorded {x_v V n_v V vb3_v V}  ;# printed, not judged
     variable bench y11
 
     # The kit's diode corners have no sf or fs, so the mixed crossings take the typical diode.

@@ -21,43 +21,56 @@ The DC loop closes through M2. The port sits one VGS of M1 above ground, the fol
 
 We chose this polarity by the stack at ss, -40 C and 1.14 V. The PMOS-input form needs VSG1 > VGS2 for its follower's gate to stay below VDD, and its NMOS follower sits about 0.5 V above the substrate, where the body effect raises its threshold by about 70 mV. In our probe runs of that form with ideal bias sources (scripts not kept), the follower's gate came within 10 mV of VDD at the fast corner and at sf with 1.26 V, where the loop loses control of X. The divider of the first plan also moves X by five times the NMOS-PMOS threshold skew. studies/divider_form.tcl reproduces that case: with ideal bias currents X is 0.51 V at sf and -0.29 V at fs, both at -40 C and 1.14 V.
 
-The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the rppd rb3. n then sits near the drop across rb3, and the body effect of M3 and mb3 cancels because both sources sit at about that voltage. In a probe of an earlier version, a long, narrow diode for vb3 put M1 at the edge of saturation at -40 C, because that diode's VGS rose with temperature while VGS3 fell.
+The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the node vr. vr is held by two small NMOS devices in parallel to VSS: mr, a diode, and mt, a long device in triode whose gate is on vb3. n then sits about one NMOS threshold above ground, so it follows the NMOS corner as X does, and no resistor sets it. The diode alone makes n rise at -40 C, where vb3 then leaves too little room for its feed, while the triode device alone makes n rise too much at 85 C. In parallel the two hold n between 0.245 V and 0.335 V over the 46 corners and crossings (`make crossings` at commit 54888ce prints n and vb3 beside X).
 
-The bias enters as 25 uA at IBIAS into mn0. mn1 copies three times that into the PMOS diode mp0, whose three units each carry 25 uA and give J1, J2, J3 and the 25 uA for vb3. Both mirror gates are decoupled by MIM capacitors (cpb to VDD, cb3 to VSS), because the mirror drains on P, X and n couple into them through Cgd.
+The bias enters as 25 uA at IBIAS into mn0. mn1 copies three times that into the PMOS diode mp0, whose three units each carry 25 uA and give J1, J2 and J3. The vb3 stack is fed by mpj4 from a mirror of its own, mp4 fed by mn2, with 16 units each, so each unit carries about 1.6 uA. That mirror runs at a far lower density than the pb mirror, whose units have about 0.3 V of saturation voltage at ss and 85 C, and it keeps mpj4 in saturation with vb3 at up to 0.943 V. Both mirror gates of the signal path are decoupled by MIM capacitors (cpb to VDD, cb3 to VSS), because the mirror drains on P, X and n couple into them through Cgd.
 
 ## Sizes
 
-The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writer and the layout generator both read. They were worked by hand from the closed forms and refined with schematic runs over the corners and the sf and fs crossings.
+The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writer and the layout generator both read. They were worked by hand from the closed forms and refined with schematic runs over the corners and all 43 crossings, with the well diode in the bench.
 
 | device | type | W / L (um) | fingers or units | current |
 |---|---|---|---|---|
-| M1 | nmos | 33 / 0.13 | 6 fingers | J2 + J3, 0.88 mA |
+| M1 | nmos | 33 / 0.13 | 6 fingers | J2 + J3, 0.83 mA |
 | M3 | nmos | 16 / 0.13 | 4 fingers | J2, 0.20 mA |
-| M2 | pmos, well at P | 60 / 0.13 | 12 fingers | J1, 0.40 mA |
+| M2 | pmos, well at P | 63.6 / 0.13 | 12 fingers | J1, 0.43 mA |
 | md | pmos diode | 2.0 / 0.2 | 2 fingers | a few uA |
-| mb3 | nmos diode | 1.8 / 0.13 | 1 finger | 25 uA |
-| mp0, J1, J2, J3, J4 | pmos mirror units of 1.4 / 0.3 | | 3, 16, 8, 27, 1 units | 25 uA a unit |
-| mn0, mn1 | nmos mirror units of 2 / 1 | | 1, 3 units | 25 uA a unit |
+| mb3 | nmos diode | 2.2 / 0.13 | 1 finger | 25 uA |
+| mr | nmos diode | 4 / 0.5 | 1 finger | part of 25 uA |
+| mt | nmos, triode | 0.5 / 1.2 | 1 finger | the rest of 25 uA |
+| mp0, J1, J2, J3 | pmos mirror units of 1.4 / 0.3 | | 3, 17, 8, 25 units | 25 uA a unit |
+| mp4, J4 | pmos mirror units of 1.4 / 0.3 | | 16, 16 units | 25 uA in all |
+| mn0, mn1, mn2 | nmos mirror units of 2 / 1 | | 1, 3, 1 units | 25 uA a unit |
 | rls | rhigh | 0.5 / 4.25 | | |
-| rb3 | rppd | 0.5 / 26 | | |
 | cls | cmim | 18 x 18 | | |
 | cb3, cpb | cmim | 12 x 12 | | |
 
-The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ: 10 fF added at X raises L at 2.4 GHz from 3.75 nH to 4.27 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.38 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
+The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ: 10 fF added at X raises L at 2.4 GHz from 3.77 nH to 4.28 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.42 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
 
-The corner spread of L is the hard part of the specification. With IBIAS fixed, gm1 gm2 falls by about two fifths from fast to slow, so the slow L is 1.72 times the fast L after extraction, against the 1.86 that the 2.8 nH to 5.2 nH window allows. The unit counts of J1 and J3 and the width of M1 centre the cell in that window, and the supply-current row bounds how far they can go. M1 cannot be made wider, because its lower VGS then takes X and the level-shift feed below their limits at the fs crossings.
+The corner spread of L is the hard part of the specification. With IBIAS fixed, gm1 gm2 follows mobility, and temperature alone moves L by about 1.45 times. The window of 2.8 nH to 5.2 nH allows 1.86 times, and extraction adds about 7 % to the spread, because its wiring adds more to L when gm is low. The first cell spent the rest on its resistors and on the pb mirror. n was an IR drop on rppd, and its mpj4 feed left saturation at the slow corner, so the extracted L reached 5.56 nH at ss with bcs passives, 85 C and 1.14 V. The mirror outputs also follow VDD through their short channels, which moves L by about 9 % between 1.14 V and 1.26 V. Longer mirror units do not help, because their larger drains on X raise L more than their output resistance saves, and at 0.8 um Q turns negative at some crossings.
+
+We tried three vb3 generators on the present cell. studies/cascode_bias.tcl reruns the schematic crossings with each and prints the least margins.
+
+| vb3 generator | crossing misses | worst headroom | L at 2.4 GHz on the schematic (nH) |
+|---|---|---|---|
+| rppd 0.5 / 26 um, the first cell's IR drop | 17 | M3 -41.5 mV at fs, wcs, 85 C, 1.26 V | from 2.82 |
+| diode mr of 10 / 0.5 um alone | 19 | J4 -30.2 mV at ss, -40 C, 1.14 V | from 2.85 |
+| diode mr and triode mt in parallel, as built | none | J4 51.5 mV at slow | 2.96 to 4.81 |
+
+With the chosen stack the schematic L spans 1.62 times over the 46 corners and crossings. J1 of 17 units and M2 of 63.6 um centre it, and the supply-current row at the fast corner bounds how far the currents can go.
 
 ## Layout
 
-The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, with the kit's device generators. Its bounding box is 2052 um2.
+The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, with the kit's device generators. Its bounding box is 2124.5 um2.
 
-- The PMOS mirror is split into three common-centroid arrays, each with one unit of mp0 at its centre: J2 with eight units sits on M3's drain, J3 with 27 units beside the M1-M3 junction, and J1 with 16 units and J4 beside M1's gate. Each drain bus is then a few micrometres long. Every array has a dummy at both ends, tied to its rail.
+- The pb mirror is split into three common-centroid arrays, each with one unit of mp0 at its centre: J2 with eight units sits on M3's drain, J3 with 25 units beside the M1-M3 junction, and J1 with 17 units beside M1's gate. Each drain bus is then a few micrometres long. The reference and any member with an odd count are drawn as two-finger pairs that share a drain. Every array has a dummy at both ends, tied to its rail.
+- mp4 and mpj4 form a fourth array of 16 units each above pbias_n. Its vb3 track runs straight onto mb3's drain, and mb3, mr and mt sit in one row with vr on one Metal2 bar. mn2 sits in the nbias array.
 - M2 sits in its own n-well tied to P. md, rls and cls sit next to M2's gate, and cls lies over substrate only, with its bottom plate on g.
-- The junction of that well to the substrate (about 18 fF at 0.6 V) is in neither the schematic nor the extracted netlist, because the kit's PMOS has no substrate pin and Magic's extraction has no well diode. The layout step therefore writes build/gyrator_wk4n/gyrator_wk4n.wells, the area and perimeter of every n-well on a net other than VDD and VSS, and fails on a well that is floating or on an unlabelled net. `solvind wells` turns it into gyrator_wk4n_wells, one kit diode ddnwpsub for each well, which the y11 bench places beside the cell. The well measures 51.1 um2 and 29.5 um, and raises the extracted L at typ from 3.90 nH to 3.97 nH.
+- The junction of that well to the substrate (about 18 fF at 0.6 V) is in neither the schematic nor the extracted netlist, because the kit's PMOS has no substrate pin and Magic's extraction has no well diode. The layout step therefore writes build/gyrator_wk4n/gyrator_wk4n.wells, the area and perimeter of every n-well on a net other than VDD and VSS, and fails on a well that is floating or on an unlabelled net. `solvind wells` turns it into gyrator_wk4n_wells, one kit diode ddnwpsub for each well, which the y11 bench places beside the cell. The well measures 53.2 um2 and 30.1 um (gyrator_wk4n.wells at commit 54888ce). On the first cell it raised the extracted L at typ from 3.90 nH to 3.97 nH. The sizes above were centred with it in the bench.
 - cb3 and cpb sit at the left edge, over the ends of the Metal3 lines that carry the quiet nets, at least 5 um from cls.
-- x, n, g, vb3 and pb are labelled in the top cell, and the ports on metal.
+- x, n, g, vb3, vr, pb and p4 are labelled in the top cell, and the ports on metal.
 
-The wiring capacitors of the extraction at commit c55ec27 sum to 11.0 fF on x, 12.0 fF on g, 20.3 fF on n and 20.3 fF on P. Most of what x and g carry is inside the devices themselves, and by Magic's Metal5-to-substrate coefficients the 19.2 um bottom plate of cls alone puts about 4.7 fF on g. At typ the extracted L is 3.90 nH against 3.69 nH on the schematic.
+At typ the extracted L is 3.89 nH against 3.77 nH on the schematic, both with the well diode. Most of what x and g carry is inside the devices themselves, and by Magic's Metal5-to-substrate coefficients the 19.2 um bottom plate of cls alone puts about 4.7 fF on g.
 
 ## Ports
 
@@ -70,20 +83,31 @@ The wiring capacitors of the extraction at commit c55ec27 sum to 11.0 fF on x, 1
 
 ## Results
 
-The figures below are from `signoff run signoff/gyrator_wk4n.toml` at commit c55ec27, on the extracted netlist. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias.
+The figures below are from `signoff run signoff/gyrator_wk4n.toml` at commit 54888ce, on the extracted netlist with the well diode. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias. The configuration adds the four crossings with the least margin as corners of its own, so that `signoff run` holds every row there too.
 
-| row | typ | slow | fast | limit |
-|---|---|---|---|---|
-| L at 2.4 GHz (nH) | 3.90 | 5.11 | 2.96 | 2.8 to 5.2 |
-| Q at 2.4 GHz | 10.1 | 9.05 | 10.5 | at least 3 |
-| self-resonance (GHz) | 6.63 | 5.94 | 7.31 | at least 4.8 |
-| supply current (mA) | 1.374 | 1.304 | 1.453 | at most 1.5 |
-| L at 1 GHz (nH) | 3.77 | 4.73 | 2.98 | measured only |
-| Q at 1 GHz | 2.86 | 2.87 | 2.76 | measured only |
+| row | typ | slow | fast | ss, bcs, 85 C, 1.14 V | sf, bcs, 85 C, 1.14 V | fs, bcs, 85 C, 1.14 V | ff, wcs, -40 C, 1.26 V | limit |
+|---|---|---|---|---|---|---|---|---|
+| L at 2.4 GHz (nH) | 3.89 | 4.93 | 3.02 | 5.05 | 5.03 | 5.00 | 2.96 | 2.8 to 5.2 |
+| Q at 2.4 GHz | 7.66 | 7.34 | 7.70 | 5.40 | 4.84 | 4.55 | 10.3 | at least 3 |
+| self-resonance (GHz) | 6.37 | 5.75 | 7.00 | 5.70 | 5.67 | 5.83 | 7.04 | at least 4.8 |
+| supply current (mA) | 1.379 | 1.309 | 1.459 | 1.307 | 1.352 | 1.355 | 1.460 | at most 1.5 |
+| L at 1 GHz (nH) | 3.71 | 4.52 | 3.00 | | | | | measured only |
+| Q at 1 GHz | 2.91 | 2.96 | 2.78 | | | | | measured only |
 
-Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.71 nH and 4.22 nH and Q between 9.24 and 11.19. The area is 2051.6 um2 against 2500 um2. The thinnest margin is L at the slow corner, 1.8 % under its limit.
+Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.54 nH and 4.11 nH and Q between 7.23 and 8.30. The area is 2124.5 um2 against 2500 um2. The thinnest margin is L at ss with bcs passives, 85 C and 1.14 V, 2.9 % under its limit, and then the supply current at ff, wcs, -40 C, 1.26 V, 2.7 % under.
 
-Q is high after extraction because the extra capacitance at n adds phase in the loop, which cancels part of the loss. studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz on the extraction: its least values are 0.60 mS at typ, 0.73 mS at slow and 0.40 mS at fast, all near 4 GHz.
+studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz. On the extraction from `signoff extract signoff/gyrator_wk4n.toml` (without the well diode) its least values are 1.05 mS at typ, 1.04 mS at slow and 1.04 mS at fast, all near 4 GHz.
+
+### Mismatch at the slow and fast corners
+
+The mismatch rows of the specification run at typ only. As a score that gates nothing, `signoff sim signoff/gyrator_wk4n.toml y11 --corner slow --samples 40`, and the same with `--corner fast`, ran 40 samples on the extraction at commit 54888ce.
+
+| corner | nominal L (nH) | L over 40 samples (nH) | sigma (nH) | margin to the nearer limit | samples outside |
+|---|---|---|---|---|---|
+| slow | 4.93 | 4.56 to 5.18 | 0.152 | 1.8 sigma to 5.2 nH | none |
+| fast | 3.02 | 2.71 to 3.22 | 0.121 | 1.8 sigma to 2.8 nH | 1 (2.71 nH) |
+
+At fast the supply current over the same samples reaches 1.566 mA (sigma 0.039 mA), because the mirror units of 1.4 / 0.3 um match to about 3 %. Q holds at least 6.93 at slow and 7.24 at fast.
 
 ### Crossings
 
@@ -103,18 +127,20 @@ signoff/gyrator_wk4n_crossings.toml lists the process crossings that the three c
 | level-shift feed, the voltage at g | at least 20 mV | headroom bench |
 | every y11 row with a limit, no samples and no stretch | as in the limits file | y11 bench |
 
-The y11 limits are read from the limits file at each run, and the headroom limits are our own. The run on the cell of this note misses, as the design review records under DR12. These are the worst values on the schematic.
+The y11 limits are read from the limits file at each run, and the headroom limits are our own. mpj4 only feeds the vb3 stack, but it is held to the 50 mV of the signal-path sources. `make crossings` at commit 54888ce misses nothing. These are the least margins on the schematic over the 46 corners and crossings, with the well diode.
 
 | figure | worst | where | limit |
 |---|---|---|---|
-| J2 margin (mV) | 43.7 | sf, bcs, 85 C, 1.14 V | 50 |
-| M3 margin (mV) | 15.7 | fs, wcs, 85 C, 1.26 V | 50 |
-| M1 margin (mV) | 48.9 | fs, bcs, 85 C, 1.14 V | 50 |
-| J4 margin (mV) | -86.0 | slow | 50 |
-| level-shift feed (mV) | 24.4 | fs, wcs, -40 C, 1.26 V | 20 |
-| L at 2.4 GHz (nH) | 2.800 | ff, wcs, -40 C, 1.26 V | 2.8 to 5.2 |
-| Q at 2.4 GHz | 3.63 | sf, bcs, 85 C, 1.14 V | 3 |
-| self-resonance (GHz) | 6.40 | ss, bcs, 85 C, 1.14 V | 4.8 |
-| supply current (mA) | 1.454 | fast | 1.5 |
+| J2 margin (mV) | 61.5 | sf, bcs, 85 C, 1.14 V | 50 |
+| M3 margin (mV) | 57.7 | fs, wcs, 85 C, 1.14 V | 50 |
+| M1 margin (mV) | 54.3 | fs, wcs, -40 C, 1.14 V | 50 |
+| J4 margin (mV) | 51.5 | slow | 50 |
+| level-shift feed (mV) | 23.1 | fs, bcs, 85 C, 1.26 V | 20 |
+| L at 2.4 GHz (nH) | 2.965 to 4.814 | ff, wcs, -40 C, 1.26 V and sf, bcs, 85 C, 1.14 V | 2.8 to 5.2 |
+| Q at 2.4 GHz | 3.95 | ff, bcs, 85 C, 1.14 V | 3 |
+| self-resonance (GHz) | 6.48 | sf, bcs, 85 C, 1.14 V | 4.8 |
+| supply current (mA) | 1.460 | ff, wcs, -40 C, 1.26 V | 1.5 |
 
-J4 is below 50 mV at 32 of the 46 corners, including typ at 10.3 mV, because vb3 sits at 0.88 V at typ. On the extraction L at 2.4 GHz rises above 5.2 nH at slow, at ss with wcs at 85 C and 1.14 V (both 5.22 nH), and at ss, sf and fs with bcs at 85 C and 1.14 V (5.56 nH, 5.39 nH and 5.20 nH). The other rows hold there, with Q of at least 5.01 and a self-resonance of at least 5.48 GHz.
+X stays between 0.522 V and 0.767 V, n between 0.245 V and 0.335 V, and vb3 between 0.771 V and 0.943 V. On the extraction (`signoff sim signoff/gyrator_wk4n_crossings.toml y11`, same commit) every row holds at all 46 points. L ranges from 2.961 nH at ff, wcs, -40 C, 1.26 V to 5.052 nH at ss, bcs, 85 C, 1.14 V, Q is at least 4.55 (fs, bcs, 85 C, 1.14 V), the self-resonance at least 5.67 GHz (sf, bcs, 85 C, 1.14 V) and the supply current at most 1.460 mA (ff, wcs, -40 C, 1.26 V). Those four crossings are the extra corners of signoff/gyrator_wk4n.toml.
+
+The headroom bench reads device saturation voltages through @-vectors, so it runs on the schematic only. The well diode is not in studies/re_y11.sp.
