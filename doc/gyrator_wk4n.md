@@ -21,7 +21,7 @@ The DC loop closes through M2. The port sits one VGS of M1 above ground, the fol
 
 We chose this polarity by the stack at ss, -40 C and 1.14 V. The PMOS-input form needs VSG1 > VGS2 for its follower's gate to stay below VDD, and its NMOS follower sits about 0.5 V above the substrate, where the body effect raises its threshold by about 70 mV. In our probe runs of that form with ideal bias sources (scripts not kept), the follower's gate came within 10 mV of VDD at the fast corner and at sf with 1.26 V, where the loop loses control of X. The divider of the first plan also moves X by five times the NMOS-PMOS threshold skew. studies/divider_form.tcl reproduces that case: with ideal bias currents X is 0.51 V at sf and -0.29 V at fs, both at -40 C and 1.14 V.
 
-The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the node vr. vr is held by two small NMOS devices in parallel to VSS: mr, a diode, and mt, a long device in triode whose gate is on vb3. n then sits about one NMOS threshold above ground, so it follows the NMOS corner as X does, and no resistor sets it. The diode alone makes n rise at -40 C, where vb3 then leaves too little room for its feed, while the triode device alone makes n rise too much at 85 C. In parallel the two hold n between 0.245 V and 0.335 V over the 46 corners and crossings (`make crossings` at commit 54888ce prints n and vb3 beside X).
+The cascode gate vb3 comes from mb3, a replica of M3 at about the same current density, stacked on the node vr. vr is held by two small NMOS devices in parallel to VSS: mr, a diode, and mt, a long device in triode whose gate is on vb3. n then sits about one NMOS threshold above ground, so it follows the NMOS corner as X does, and no resistor sets it. The diode alone makes n rise at -40 C, where vb3 then leaves too little room for its feed, while the triode device alone makes n rise too much at 85 C. In parallel the two hold n between 0.245 V and 0.335 V over the 46 corners and crossings (`make crossings` at commit 572dcc0, the same circuit and layout, prints n and vb3 beside X).
 
 The bias enters as 25 uA at IBIAS into mn0. mn1 copies three times that into the PMOS diode mp0, whose three units each carry 25 uA and give J1, J2 and J3. The vb3 stack is fed by mpj4 from a mirror of its own, mp4 fed by mn2, with 16 units each, so each unit carries about 1.6 uA. That mirror runs at a far lower density than the pb mirror, whose units have about 0.3 V of saturation voltage at ss and 85 C, and it keeps mpj4 in saturation with vb3 at up to 0.943 V. Both mirror gates of the signal path are decoupled by MIM capacitors (cpb to VDD, cb3 to VSS), because the mirror drains on P, X and n couple into them through Cgd.
 
