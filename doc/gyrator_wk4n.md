@@ -47,7 +47,7 @@ The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writ
 
 The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ: 10 fF added at X raises L at 2.4 GHz from 3.77 nH to 4.28 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.42 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
 
-The corner spread of L is the hard part of the specification. With IBIAS fixed, gm1 gm2 follows mobility, and temperature alone moves L by about 1.45 times. The window of 2.8 nH to 5.2 nH allows 1.86 times, and extraction adds about 7 % to the spread, because its wiring adds more to L when gm is low. The first cell spent the rest on its resistors and on the pb mirror. n was an IR drop on rppd, and its mpj4 feed left saturation at the slow corner, so the extracted L reached 5.56 nH at ss with bcs passives, 85 C and 1.14 V. The mirror outputs also follow VDD through their short channels, which moves L by about 9 % between 1.14 V and 1.26 V. Longer mirror units do not help, because their larger drains on X raise L more than their output resistance saves, and at 0.8 um Q turns negative at some crossings.
+The corner spread of L is the hard part of the specification. The figures in this paragraph come from schematic probe runs during sizing, whose scripts are not kept. With IBIAS fixed, gm1 gm2 follows mobility, and temperature alone moves L by about 1.45 times. The window of 2.8 nH to 5.2 nH allows 1.86 times, and extraction adds about 7 % to the spread, because its wiring adds more to L when gm is low. The first cell spent the rest on its resistors and on the pb mirror. n was an IR drop on rppd, and its mpj4 feed left saturation at the slow corner, so the extracted L reached 5.56 nH at ss with bcs passives, 85 C and 1.14 V. The mirror outputs also follow VDD through their short channels, which moves L by about 9 % between 1.14 V and 1.26 V. Longer mirror units do not help, because their larger drains on X raise L more than their output resistance saves, and at 0.8 um Q turns negative at some crossings.
 
 We tried three vb3 generators on the present cell. studies/cascode_bias.tcl reruns the schematic crossings with each and prints the least margins.
 
