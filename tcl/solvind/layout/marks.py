@@ -5,16 +5,18 @@ MARKS holds one rectangle a line, "layer datatype x1 y1 x2 y2", in nanometres of
 the top cell. KLayout ignores sys.exit in a script, so errors are raised.
 """
 
+import os
+import sys
+
 import klayout.db as db
+
+# KLayout runs this file as a script, so its folder is not on the path by itself.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds import single_top
 
 
 def add_marks(source, marks, target):
-    layout = db.Layout()
-    layout.read(source)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{source} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = single_top(source)
     with open(marks) as lines:
         for number, line in enumerate(lines, 1):
             words = line.split()

@@ -5,7 +5,14 @@ Nets are named by the text labels of the top cell. Every well must reach a label
 net through its taps, because a floating or unnamed well cannot be simulated.
 """
 
+import os
+import sys
+
 import klayout.db as db
+
+# KLayout runs this file as a script, so its folder is not on the path by itself.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds import single_top
 
 # IHP SG13G2 GDS layers
 NWELL = (31, 0)
@@ -59,12 +66,7 @@ def number(value):
 
 
 def find_wells(source, supplies):
-    layout = db.Layout()
-    layout.read(source)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{source} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = single_top(source)
     dbu = layout.dbu
 
     # CONDUCTORS
