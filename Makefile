@@ -3,11 +3,23 @@ OUT = build/$(CELL)
 SIZES = cells/$(CELL).sizes.tcl
 CONFIG = signoff/$(CELL).toml
 CROSSINGS = signoff/$(CELL)_crossings.toml
+LUT = build/lut
+LUT_CORNERS = mos_tt mos_ss mos_ff
+LUT_HBT = hbt_typ hbt_bcs hbt_wcs
+LUT_TEMPS = 27 -40 85
 
-.PHONY: all $(CELL) crossings test
+.PHONY: all lut bench-lut $(CELL) crossings test
 
-all: $(CELL) crossings
+all: lut $(CELL) crossings
 	signoff sim $(CONFIG) y11 --corner typ
+
+lut:
+	bin/solvind lut build -corners "$(LUT_CORNERS)" -hbt "$(LUT_HBT)" -temps "$(LUT_TEMPS)" -out $(LUT)
+
+# A benchmark, not a test: three corners of each kind at 27 C on every core, into a folder of its own.
+bench-lut:
+	rm -rf build/lut-bench
+	bin/solvind lut build -corners "mos_tt mos_ss mos_ff" -hbt "hbt_typ hbt_bcs hbt_wcs" -temps 27 -out build/lut-bench
 
 # The folder is emptied first, so that a failed step leaves no older view for signoff to judge.
 $(CELL):
@@ -28,6 +40,7 @@ crossings:
 test:
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory lut || status=1; \
 	$(MAKE) --no-print-directory $(CELL) || status=1; \
 	$(MAKE) --no-print-directory crossings || status=1; \
 	signoff run $(CONFIG) || status=1; \

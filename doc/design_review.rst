@@ -19,7 +19,7 @@ First review
      - The npn13G2 model has an emitter resistance of 28.5 ohm over Nx, so at one emitter and 1 mA the terminal gm is 19 mS against 41 mS for IC/VT. The first plan gave S21 of 5.7 dB to 9.6 dB and S11 of -9.3 dB.
      - critical
      - Q1 gets 10 to 20 emitters, and the LUT stores the terminal gm, rb and re from a small-signal run.
-     - Open. The LUT test against a finite difference of IC, and the LNA schematic benches at three corners.
+     - The data is covered by tests lut-3.1 to lut-3.3 of tests/lut.test. They check the terminal gm against an isothermal finite difference of IC at 1 and 10 emitters, and rb and re against the DC drop. At one emitter and 0.97 mA the table gives 15.6 mS against 36 mS for IC/VT (doc/lut.md). The LNA schematic benches at three corners are open.
    * - DR2
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
@@ -28,8 +28,8 @@ First review
    * - DR3
      - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
      - major
-     - For the hand-sized cell the capacitance at X was measured by simulation (studies/x_sensitivity.tcl: 10 fF at X adds 0.5 nH at 2.4 GHz at typ), and the cell and its layout were drawn against it. The sizer with the full capacitance from the LUT is not built yet.
-     - Open for the sizer's prediction report at 1 GHz and 2.4 GHz.
+     - For the hand-sized cell the capacitance at X was measured by simulation (studies/x_sensitivity.tcl: 10 fF at X adds 0.5 nH at 2.4 GHz at typ), and the cell and its layout were drawn against it. The LUT has a VSB axis and stores Cgs, Cgd, Cgg, Cdb and Csb with their overlap and junction parts. The sizer that uses them is not built yet.
+     - The data is covered by tests lut-2.1 and lut-2.2 of tests/lut.test. Every stored capacitance of both MOS devices lies within 0.4 % of the terminal currents of an .ac run. The sizer's prediction report at 1 GHz and 2.4 GHz is open.
    * - DR4
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
      - major
@@ -58,7 +58,7 @@ First review
    * - DR9
      - The plan used -1.8 mV/K for VBE, while the model gives about -0.9 mV/K.
      - minor
-     - The plan was corrected. Mb's headroom is still checked at -40 C and 1.14 V.
+     - The plan was corrected. Mb's headroom is still checked at -40 C and 1.14 V. The HBT tables move their VBE axis by -1.5 mV/K only to keep a similar current span at each temperature (doc/lut.md). That figure is not a temperature coefficient.
      - Open. The op bench at the crossings.
    * - DR10
      - The CI budget equalled the 60-minute limit on two cores, with no items.
@@ -130,3 +130,23 @@ The cell as built changed the plan's active inductor, and a second review looked
      - critical
      - A PMOS switch between VDD and Rdc, opened by PD, and the follower's gate bias cut in power-down.
      - Open. Written into the power-down row of signoff/pending, with the op bench at the three corners and at ff, bcs, 85 C, 1.26 V.
+
+Found while building the lookup tables
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Rule or fix
+     - Status
+   * - 1
+     - In one ngspice deck, an npn13G2 instance with selft=0 takes the self-heated result when an instance with selft=1 follows it: 0.973 mA instead of 0.840 mA at 0.875 V and one emitter.
+     - Every deck keeps one selft setting, or puts its self-heated devices first. The LUT check deck puts its heated device first.
+     - Shown by studies/selft_mixing.tcl. The LNA decks use the kit's default throughout.
+   * - 2
+     - The MOS fT stored as gm / (2 pi Cgg) lies about 11 % under the unity point of h21 at 0.13 um, because of the Cgd feedthrough.
+     - The tables keep the plan's definition, and doc/lut.md gives the difference.
+     - tests/lut.test lut-2.3 holds the two within 15 % and prints both.

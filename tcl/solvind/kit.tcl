@@ -2,7 +2,7 @@ namespace eval ::solvind::kit {
     variable kits [dict create]
 }
 
-# IHP SG13G2
+# IHP SG13G2. The lut part names the device internals that the lookup-table decks read through @-vectors, %s standing for the instance name.
 dict set ::solvind::kit::kits ihp-sg13g2 {
     pdk ihp-sg13g2
     models libs.tech/ngspice/models
@@ -23,6 +23,27 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
         rppd  {model rppd pins {1 2 bn} class res}
         mim   {model cap_cmim pins {PLUS MINUS} class cap}
         npn   {model npn13G2 pins {c b e bn} class hbt}
+    }
+
+    lut {
+        mos {
+            section mos
+            devices {nmos pmos}
+            inner {nmos n.%s.nsg13_lv_nmos pmos n.%s.nsg13_lv_pmos}
+            width 5 fingers 2
+            lengths {0.13 0.3 0.5 1.0}
+            vgs {0 1.3 0.025} vds {0 1.3 0.05} vsb {0 0.6 0.1}
+        }
+        hbt {
+            section hbt
+            devices {npn}
+            inner q.%s.qnpn13g2
+            model %s:npn13g2_nx_vbic
+            thermal %s.t
+            emitters {1 2 4 6 8 10 12 16 20}
+            vbe {0.6 0.92 0.005} vbe_per_kelvin -0.0015 vce {0.4 1.3 0.1}
+            small_signal_hz 1e9 sweep_from_hz 1e6
+        }
     }
 }
 
@@ -90,4 +111,39 @@ proc ::solvind::kit::osdi_lines {name} {
         lappend lines "osdi '$path'"
     }
     return $lines
+}
+
+# A library section such as mos_tt, as its corner part and choice.
+proc ::solvind::kit::section {name section} {
+    set kit [get $name]
+    set known {}
+    dict for {part entry} [dict get $kit sections] {
+        foreach choice [dict get $entry choices] {
+            set label [format [dict get $entry format] $choice]
+            if {$label eq $section} {
+                return [list $part $choice]
+            }
+            lappend known $label
+        }
+    }
+    ::solvind::fail "kit $name has no corner section '$section'; known: [join $known {, }]"
+}
+
+# A fingerprint of the model libraries and compiled models, for the header of every table built from them.
+proc ::solvind::kit::models_md5 {name} {
+    set kit [get $name]
+    set root [root $name]
+    set files [lsort [concat \
+        [glob -nocomplain -type f -directory [file join $root [dict get $kit models]] *] \
+        [glob -nocomplain -type f -directory [file join $root [dict get $kit osdi_folder]] *]]]
+    if {[llength $files] == 0} {
+        ::solvind::fail "kit $name: no model files under $root"
+    }
+    set md5sum [::solvind::program md5sum "the kit fingerprint needs it"]
+    set sums {}
+    foreach line [split [exec $md5sum {*}$files] \n] {
+        lappend sums [lindex $line 0]
+    }
+    package require md5
+    return [string tolower [::md5::md5 -hex [join $sums \n]]]
 }
