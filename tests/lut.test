@@ -327,9 +327,12 @@ test lut-6.5 {a missing ngspice fails before anything is written} -body {
     set result
 } -result {{ngspice is not on PATH; the lookup tables are simulated with it} 1}
 
-test lut-6.6 {a bad job count and an unknown option fail} -body {
-    list [refused -corners mos_tt -jobs two] [refused -corners mos_tt -speed 2]
-} -result {{{jobs must be a whole number (0 for one per core), not 'two'} 1} {{unknown lut build option -speed; known: -kit, -corners, -hbt, -temps, -out, -jobs} 1}}
+test lut-6.6 {a bad job count, an unknown option and an output that is a file fail} -body {
+    set file_out [file join $guarded ihp-sg13g2 nmos mos_tt_27C.tsv]
+    set before [snapshot $guarded]
+    list [refused -corners mos_tt -jobs two] [refused -corners mos_tt -speed 2] \
+        [failure {::solvind::lut::build -corners mos_tt -out $file_out}] [expr {[snapshot $guarded] eq $before}]
+} -match glob -result {{{jobs must be a whole number (0 for one per core), not 'two'} 1} {{unknown lut build option -speed; known: -kit, -corners, -hbt, -temps, -out, -jobs} 1} {output */mos_tt_27C.tsv exists and is not a folder} 1}
 
 test lut-6.7 {an ngspice run that fails leaves no table and names its log} -body {
     set fake [file join $work fake]

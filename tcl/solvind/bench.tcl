@@ -32,16 +32,7 @@ proc ::solvind::bench::number {text} {
 
 proc ::solvind::bench::options {arguments} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        ::solvind::fail "bench options come in pairs, not '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            ::solvind::fail "unknown bench option $key; known: [join [dict keys $defaults] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [::solvind::options $defaults $arguments bench]
 
     if {![number [dict get $options -vdd]] || [dict get $options -vdd] <= 0} {
         ::solvind::fail "vdd must be a positive number, not '[dict get $options -vdd]'"

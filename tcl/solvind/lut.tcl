@@ -69,16 +69,7 @@ proc ::solvind::lut::table_path {out kit device corner temp} {
 proc ::solvind::lut::options {arguments} {
     variable defaults
     variable folder
-    if {[llength $arguments] % 2} {
-        ::solvind::fail "lut build options come in pairs, not '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            ::solvind::fail "unknown lut build option $key; known: [join [dict keys $defaults] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [::solvind::options $defaults $arguments "lut build"]
     if {[dict get $options -out] eq ""} {
         dict set options -out $folder
     }

@@ -21,6 +21,21 @@ proc ::solvind::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# Option pairs over their defaults, for the command named WHAT.
+proc ::solvind::options {defaults arguments what} {
+    if {[llength $arguments] % 2} {
+        fail "$what options come in pairs, not '$arguments'"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            fail "unknown $what option $key; known: [join [dict keys $defaults] {, }]"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 proc ::solvind::read_file {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
