@@ -287,7 +287,16 @@ test lut-5.3 {the rising check passes a rising sweep and fails a flat step and a
         [failure {::solvind::lut::rising {3 1 2} ic}] [failure {::solvind::lut::rising {1 3 2} ic}]
 } -result {{} {ic does not rise: 2 after 2} {ic does not rise: 1 after 3} {ic does not rise: 2 after 3}}
 
-test lut-5.4 {SPICE numbers with their scales} -body {
+test lut-5.4 {a raw sweep reads back, and a value of nan, inf or a word fails} -body {
+    set found {}
+    foreach value {2.1e-05 nan -inf 1.2e-O5} {
+        set path [variant lut_wrdata.txt $work wrdata.txt [list @VALUE@ $value]]
+        lappend found [outcome {lindex [::solvind::lut::wrdata $path] 1 0 1 1}]
+    }
+    set found
+} -result {2.1e-05 {wrdata.txt: value 'nan' is not a finite number} {wrdata.txt: value '-inf' is not a finite number} {wrdata.txt: value '1.2e-O5' is not a finite number}}
+
+test lut-5.5 {SPICE numbers with their scales} -body {
     lmap text {0.13u 130n 1.3e-7 1meg 2G} {format %.4g [::solvind::lut::si $text x]}
 } -result {1.3e-07 1.3e-07 1.3e-07 1e+06 2e+09}
 

@@ -157,8 +157,20 @@ proc ::solvind::bench::startup {kit seed} {
 }
 
 # Runs DECK on the cell in NETLIST in a new folder under PARENT and returns its figures as a dict.
-proc ::solvind::bench::run {deck netlist parent args} {
+# The first error line of an ngspice log, or an empty string.
+proc ::solvind::bench::log_error {log} {
     variable errors
+    foreach line [split $log \n] {
+        foreach pattern $errors {
+            if {[regexp $pattern $line]} {
+                return [string trim $line]
+            }
+        }
+    }
+    return ""
+}
+
+proc ::solvind::bench::run {deck netlist parent args} {
     set options [options $args]
     set ngspice [::solvind::program ngspice "the bench needs it"]
     set text [deck $deck $netlist $options]
@@ -173,12 +185,9 @@ proc ::solvind::bench::run {deck netlist parent args} {
     # simulation and its log, whose first error says more than the exit status
     set status [simulate $ngspice $folder]
     set log [::solvind::read_file [file join $folder run.log]]
-    foreach line [split $log \n] {
-        foreach pattern $errors {
-            if {[regexp $pattern $line]} {
-                ::solvind::fail "ngspice on $deck: [string trim $line] (see $folder/run.log)"
-            }
-        }
+    set error [log_error $log]
+    if {$error ne ""} {
+        ::solvind::fail "ngspice on $deck: $error (see $folder/run.log)"
     }
     if {$status != 0} {
         ::solvind::fail "ngspice exited with status $status on $deck; see $folder/run.log"

@@ -144,6 +144,5 @@ proc ::solvind::kit::models_md5 {name} {
     foreach line [split [exec $md5sum {*}$files] \n] {
         lappend sums [lindex $line 0]
     }
-    package require md5
-    return [string tolower [::md5::md5 -hex [join $sums \n]]]
+    return [lindex [exec $md5sum << [join $sums \n]] 0]
 }

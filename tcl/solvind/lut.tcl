@@ -270,9 +270,10 @@ proc ::solvind::lut::wrdata {path} {
         if {$names eq "" || [llength $words] != [llength $names]} {
             ::solvind::fail "[file tail $path]: line with [llength $words] values under [llength $names] names"
         }
+        # string is double also passes nan and inf, which hold an n where no finite number does
         foreach word $words {
-            if {![string is double -strict $word]} {
-                ::solvind::fail "[file tail $path]: value '$word' is not a number"
+            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+                ::solvind::fail "[file tail $path]: value '$word' is not a finite number"
             }
         }
         lappend rows $words
@@ -304,7 +305,7 @@ proc ::solvind::lut::printed {log name} {
     set pattern "^[string map {\[ \\\[ \] \\\] . \\.} $name]\\s*=\\s*(\\S+)"
     foreach line [split $log \n] {
         if {[regexp -nocase $pattern [string trim $line] -> value]} {
-            if {![string is double -strict $value]} {
+            if {![::solvind::bench::number $value]} {
                 ::solvind::fail "ngspice printed '$value' for $name"
             }
             return $value
@@ -588,21 +589,9 @@ proc ::solvind::lut::finished {channel} {
     set wake 1
 }
 
-# The log's first error, or an empty string.
-proc ::solvind::lut::log_error {log} {
-    foreach line [split $log \n] {
-        foreach pattern $::solvind::bench::errors {
-            if {[regexp $pattern $line]} {
-                return [string trim $line]
-            }
-        }
-    }
-    return ""
-}
-
 proc ::solvind::lut::collect {kit out run folder status} {
     set log [::solvind::read_file [file join $folder run.log]]
-    set error [log_error $log]
+    set error [::solvind::bench::log_error $log]
     if {$error ne ""} {
         ::solvind::fail "ngspice: $error (see $folder/run.log)"
     }
@@ -934,7 +923,6 @@ proc ::solvind::lut::value {device corner temp quantity args} {
         lappend sizes [llength [dict get $table values $axis]]
     }
     set rows [dict get $table rows]
-    set base $chosen
     set result 0.0
     set dimensions [llength $brackets]
     for {set corner_bits 0} {$corner_bits < (1 << $dimensions)} {incr corner_bits} {
