@@ -1,6 +1,8 @@
 CELL = gyrator_wk4n
 OUT = build/$(CELL)
-SIZES = cells/$(CELL).sizes.tcl
+SIZES = $(OUT)/sizes.tcl
+SIZE = -topology wengkuo -L 4n -f 2.4G -Qmin 3
+SWEEP = 300u 375u 450u 525u
 CONFIG = signoff/$(CELL).toml
 CROSSINGS = signoff/$(CELL)_crossings.toml
 LUT = build/lut
@@ -22,9 +24,10 @@ bench-lut:
 	bin/solvind lut build -corners "mos_tt mos_ss mos_ff" -hbt "hbt_typ hbt_bcs hbt_wcs" -temps 27 -out build/lut-bench
 
 # The folder is emptied first, so that a failed step leaves no older view for signoff to judge.
+# The sizer writes the sizes, netlist, schematic, bench and prediction report, and the layout follows its sizes.
 $(CELL):
 	rm -rf $(OUT)
-	bin/solvind netlist $(SIZES) $(OUT)/$(CELL).spice
+	bin/solvind size gyrator $(SIZE) -out $(OUT) -sweep J1 "$(SWEEP)"
 	bin/solvind layout $(SIZES) $(OUT)
 	bin/solvind wells $(OUT)/$(CELL).wells $(SIZES) $(OUT)/$(CELL)_wells.spice
 
@@ -39,8 +42,8 @@ crossings:
 # Every part runs even when one before it fails, and the target fails if any did.
 test:
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory lut || status=1; \
+	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory $(CELL) || status=1; \
 	$(MAKE) --no-print-directory crossings || status=1; \
 	signoff run $(CONFIG) || status=1; \

@@ -24,12 +24,12 @@ First review
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
      - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV over J2's saturation voltage (`make crossings`). See doc/gyrator_wk4n.md.
-     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and the other 42 crossings of signoff/gyrator_wk4n_crossings.toml, which fails below 50 mV of saturation margin for J2, M3, M1 and mpj4. It runs in `make test`.
+     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and the other 42 crossings of signoff/gyrator_wk4n_crossings.toml, which fails below 50 mV of saturation margin for J2, M3, M1 and mpj4. It runs in `make test`. `solvind size gyrator` refuses a design with X less than 50 mV above J2's saturation voltage (taken as 2 ID / gm from the tables) at ss, -40 C, 1.14 V. Test headroom-refused of tests/gyrator.test moves that point to 1.0 V and checks the refusal. For gyrator_wk4n the sizer predicts X at 0.724 V with 67 mV over the estimate (build/gyrator_wk4n/prediction.txt).
    * - DR3
      - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
      - major
-     - For the hand-sized cell the capacitance at X was measured by simulation (studies/x_sensitivity.tcl: 10 fF at X adds 0.5 nH at 2.4 GHz at typ), and the cell and its layout were drawn against it. The LUT has a VSB axis and stores Cgs, Cgd, Cgg, Cdb and Csb with their overlap and junction parts. The sizer that uses them is not built yet.
-     - The data is covered by tests lut-2.1 and lut-2.2 of tests/lut.test. Every stored capacitance of both MOS devices lies within 0.4 % of the terminal currents of an .ac run. The sizer's prediction report at 1 GHz and 2.4 GHz is open.
+     - The LUT has a VSB axis and stores Cgs, Cgd, Cgg, Cdb and Csb with their overlap and junction parts. `solvind size gyrator` puts the full capacitance of X (C1) and of the port (C2, with M2's well) into the closed forms, with the cascode's current division, the level shifter and the bias nodes pb and vb3, and prints the textbook Cgs2 and Cgs1 beside them. For gyrator_wk4n C1 is 87.3 fF against a Cgs2 of 49.9 fF, and C2 is 128 fF against a Cgs1 of 30.0 fF.
+     - The data is covered by tests lut-2.1 and lut-2.2 of tests/lut.test. Every stored capacitance of both MOS devices lies within 0.4 % of the terminal currents of an .ac run. The prediction report of `solvind size gyrator` compares L and Q at 1 GHz and 2.4 GHz with the one-port bench, and tests e2e-* of tests/gyrator.test fail on a miss over 30 % that signoff/pending does not list. For gyrator_wk4n L agrees within 3.3 % and Q within 25 % (doc/gyrator_sizing.md).
    * - DR4
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
      - major
@@ -113,7 +113,7 @@ The cell as built changed the plan's active inductor, and a second review looked
    * - DR11
      - M2's n-well is tied to P, and its junction to the substrate (about 18 fF) is in neither the schematic nor the extraction, because the PMOS model has no substrate pin and Magic's extraction of this kit carries no well diode. Added to the bench, it took the extracted slow L of the first cell from 5.11 nH to 5.22 nH, over the 5.2 nH row, while `signoff run` passed.
      - major
-     - The layout step reports the area and perimeter of every n-well tied to a signal net (KLayout connectivity on the finished GDS), and `solvind wells` turns the report into the kit's ddnwpsub diode from that net to the substrate. The y11 bench instantiates it on schematic and extracted runs through the configuration's spice include. L was re-centred with the diode in the bench.
+     - The layout step reports the area and perimeter of every n-well tied to a signal net (KLayout connectivity on the finished GDS), and `solvind wells` turns the report into the kit's ddnwpsub diode from that net to the substrate. The y11 bench instantiates it on schematic and extracted runs through the configuration's spice include. L was re-centred with the diode in the bench. The sizer estimates the well from M2's fingers before any layout exists, counts its capacitance in C2, and places the same diode in its own bench. For gyrator_wk4n the estimate is 54.1 um2 against 53.9 um2 in the layout's report.
      - tests/wells.test: the diode's capacitance from an .ac run at 0.6 V against the hand value from its area, perimeter and corner terms, a layout with no well on a signal net, and garbled and missing reports. `signoff run` and `make crossings` run the y11 bench with the diode.
    * - DR12
      - n was an IR drop on rppd while X follows the level shifter, so the two moved apart at the resistor corners. M3 had 15.7 mV at fs, wcs, 85 C, 1.26 V, J2 43.7 mV at sf, bcs, 85 C, 1.14 V and M1 48.9 mV at fs, bcs, 85 C, 1.14 V, against 50 mV. mpj4 sat 86 mV below its saturation voltage at the slow corner. The extracted L reached 5.56 nH at ss, bcs, 85 C, 1.14 V. The crossing list ran typical passives only.

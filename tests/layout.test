@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder layout]
-set sizes [file join $root cells gyrator_wk4n.sizes.tcl]
+set sizes [file join $cases sizes_wk4n.tcl]
 
 # An older GDS and well report in the output folder must survive every failed run.
 proc seeded_folder {name} {

@@ -45,7 +45,7 @@ test netlist-1.3 {every kind loads in the kit's models at typ and reaches an ope
 # The cell
 test netlist-2.1 {gyrator_wk4n has the ports P VDD VSS IBIAS in that order} -body {
     set out [file join $work gyrator_wk4n.spice]
-    ::solvind::netlist::write [file join $root cells gyrator_wk4n.sizes.tcl] $out
+    ::solvind::netlist::write [file join $cases sizes_wk4n.tcl] $out
     set lines [split [string trimright [text_of $out] \n] \n]
     list [lindex $lines 1] [lindex $lines end]
 } -result {{.subckt gyrator_wk4n P VDD VSS IBIAS} {.ends gyrator_wk4n}}

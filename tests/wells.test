@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder wells]
-set sizes [file join $root cells gyrator_wk4n.sizes.tcl]
+set sizes [file join $cases sizes_wk4n.tcl]
 set header "net\tarea_um2\tperimeter_um"
 
 proc layout_case {name} {

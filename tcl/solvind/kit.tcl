@@ -47,6 +47,20 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
     }
 }
 
+# xschem symbols of ihp-sg13g2, found as library/model.sym beside the rcfile. Their pins are listed in the order of each device's pins; @body stands for the attribute that the resistor symbols take their substrate net from, as they have no pin for it.
+dict set ::solvind::kit::kits ihp-sg13g2 xschem {
+    rcfile libs.tech/xschem/xschemrc
+    library sg13g2_pr
+    pins {
+        nmos {D G S B}
+        pmos {D G S B}
+        rhigh {P M @body}
+        rppd {P M @body}
+        mim {c0 c1}
+        npn {C B E S}
+    }
+}
+
 proc ::solvind::kit::names {} {
     variable kits
     return [lsort [dict keys $kits]]

@@ -43,12 +43,7 @@ proc ::solvind::layout::run {sizesfile outdir} {
         if {[regexp -line {^LAYOUT FAILED: (.*)$} $text -> reason]} {
             ::solvind::fail "layout of $sizesfile: $reason (log: $log)"
         }
-        set code [dict get $options -errorcode]
-        switch [lindex $code 0] {
-            CHILDSTATUS {set why "exit status [lindex $code 2]"}
-            CHILDKILLED {set why "killed by [lindex $code 2]"}
-            default {set why [string trim $message]}
-        }
+        set why [::solvind::exit_reason $options $message]
         ::solvind::fail "magic failed on $sizesfile: $why (log: $log)"
     }
     if {![regexp -line {^LAYOUT DONE } $text] || ![file exists $drawn]} {

@@ -3,7 +3,7 @@ namespace eval ::solvind {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {util kit sizes netlist layout wells bench config crossings lut} {
+foreach part {util kit sizes netlist schematic layout wells bench config crossings lut gyrator} {
     source [file join $::solvind::home $part.tcl]
 }
 

@@ -61,3 +61,13 @@ proc ::solvind::program {name why} {
     }
     fail "$name is not on PATH; $why"
 }
+
+# Why a child process run by exec failed, from the error options of its catch.
+proc ::solvind::exit_reason {options message} {
+    set code [dict get $options -errorcode]
+    switch [lindex $code 0] {
+        CHILDSTATUS {return "exit status [lindex $code 2]"}
+        CHILDKILLED {return "killed by [lindex $code 2]"}
+    }
+    return [string trim $message]
+}

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` builds the device lookup tables into build/lut/ (doc/lut.md), then the netlist and layout of gyrator_wk4n into build/gyrator_wk4n/, with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. `make test` runs every test under tests/, builds the lookup tables, rebuilds the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, and runs every sign-off run.
+`make` builds the device lookup tables into build/lut/ (doc/lut.md), sizes gyrator_wk4n from them into build/gyrator_wk4n/ with `solvind size gyrator` (sizes, netlist, schematic, bench and prediction report), draws its layout from those sizes with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. `make test` builds the lookup tables, runs every test under tests/, resizes and redraws the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, and runs every sign-off run.
 
 The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH, tclsh with tcllib, md5sum and nproc from coreutils, and PDK_ROOT naming a folder that holds ihp-sg13g2. .ci/run installs the Debian packages and checks that the rest is there.
 
@@ -26,7 +26,7 @@ The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH,
 | VSS | ground | |
 | IBIAS | input | reference current in, 25 uA |
 
-The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which both the netlist writer and the layout generator read. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance and the supply current. benches/gyrator_headroom.sp prints the saturation margins of J2, M3, M1 and J4 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
+The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3` writes into build/gyrator_wk4n/sizes.tcl, and the layout generator reads it. doc/gyrator_sizing.md describes the sizer and its prediction report. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance and the supply current. benches/gyrator_headroom.sp prints the saturation margins of J2, M3, M1 and J4 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
 
 ## Lookup tables
 

@@ -27,13 +27,13 @@ The bias enters as 25 uA at IBIAS into mn0. mn1 copies three times that into the
 
 ## Sizes
 
-The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writer and the layout generator both read. They were worked by hand from the closed forms and refined with schematic runs over the corners and all 43 crossings, with the well diode in the bench.
+The sizes are written by `solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3` into build/gyrator_wk4n/sizes.tcl, which the layout generator reads. `make gyrator_wk4n` runs the sizer and then the layout. The sizer keeps the level shifter, the vb3 stack, the mirror units and the decoupling capacitors as they were first sized by hand over the corners and crossings, and chooses the signal path from the lookup tables (doc/gyrator_sizing.md). The hand sizes had M2 at 63.6 um in 12 fingers, and the sizer chose 64.8 um. Every other device is as drawn before.
 
 | device | type | W / L (um) | fingers or units | current |
 |---|---|---|---|---|
 | M1 | nmos | 33 / 0.13 | 6 fingers | J2 + J3, 0.83 mA |
 | M3 | nmos | 16 / 0.13 | 4 fingers | J2, 0.20 mA |
-| M2 | pmos, well at P | 63.6 / 0.13 | 12 fingers | J1, 0.43 mA |
+| M2 | pmos, well at P | 64.8 / 0.13 | 12 fingers | J1, 0.43 mA |
 | md | pmos diode | 2.0 / 0.2 | 2 fingers | a few uA |
 | mb3 | nmos diode | 2.2 / 0.13 | 1 finger | 25 uA |
 | mr | nmos diode | 4 / 0.5 | 1 finger | part of 25 uA |
@@ -45,7 +45,7 @@ The sizes are a Tcl dict in cells/gyrator_wk4n.sizes.tcl, which the netlist writ
 | cls | cmim | 18 x 18 | | |
 | cb3, cpb | cmim | 12 x 12 | | |
 
-The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ: 10 fF added at X raises L at 2.4 GHz from 3.77 nH to 4.28 nH, and replacing J2 by an ideal source of its 191 uA lowers L to 3.42 nH and doubles Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
+The closed forms with the textbook capacitances do not predict L here, because the capacitance at X is far above Cgs2. studies/x_sensitivity.tcl measures it on the schematic with M2's well diode at typ. On the hand-sized cell (M2 at 63.6 um), 10 fF added at X raised L at 2.4 GHz from 3.77 nH to 4.28 nH, and replacing J2 by an ideal source of its 191 uA lowered L to 3.42 nH and doubled Q. Every femtofarad on X and g therefore counts, and the layout is drawn around that.
 
 The corner spread of L is the hard part of the specification. The figures in this paragraph come from schematic probe runs during sizing, whose scripts are not kept. With IBIAS fixed, gm1 gm2 follows mobility, and temperature alone moves L by about 1.45 times. The window of 2.8 nH to 5.2 nH allows 1.86 times, and extraction adds about 7 % to the spread, because its wiring adds more to L when gm is low. The first cell spent the rest on its resistors and on the pb mirror. n was an IR drop on rppd, and its mpj4 feed left saturation at the slow corner, so the extracted L reached 5.56 nH at ss with bcs passives, 85 C and 1.14 V. The mirror outputs also follow VDD through their short channels, which moves L by about 9 % between 1.14 V and 1.26 V. Longer mirror units do not help, because their larger drains on X raise L more than their output resistance saves, and at 0.8 um Q turns negative at some crossings.
 
@@ -57,7 +57,7 @@ We tried three vb3 generators on the present cell. studies/cascode_bias.tcl reru
 | diode mr of 10 / 0.5 um alone | 19 | J4 -30.2 mV at ss, -40 C, 1.14 V | from 2.85 |
 | diode mr and triode mt in parallel, as built | none | J4 51.5 mV at slow | 2.96 to 4.81 |
 
-With the chosen stack the schematic L spans 1.62 times over the 46 corners and crossings. J1 of 17 units and M2 of 63.6 um centre it, and the supply-current row at the fast corner bounds how far the currents can go.
+With the chosen stack the schematic L spans 1.63 times over the 46 corners and crossings. J1 of 17 units and M2 of 64.8 um centre it, and the supply-current row at the fast corner bounds how far the currents can go. The three vb3 generators above were compared on the hand-sized cell.
 
 ## Layout
 
@@ -66,7 +66,7 @@ The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, wi
 - The pb mirror is split into three common-centroid arrays, each with one unit of mp0 at its centre: J2 with eight units sits on M3's drain, J3 with 25 units beside the M1-M3 junction, and J1 with 17 units beside M1's gate. Each drain bus is then a few micrometres long. The reference and any member with an odd count are drawn as two-finger pairs that share a drain. Every array has a dummy at both ends, tied to its rail.
 - mp4 and mpj4 form a fourth array of 16 units each above pbias_n. Its vb3 track runs straight onto mb3's drain, and mb3, mr and mt sit in one row with vr on one Metal2 bar. mn2 sits in the nbias array.
 - M2 sits in its own n-well tied to P. md, rls and cls sit next to M2's gate, and cls lies over substrate only, with its bottom plate on g.
-- The junction of that well to the substrate (about 18 fF at 0.6 V) is in neither the schematic nor the extracted netlist, because the kit's PMOS has no substrate pin and Magic's extraction has no well diode. The layout step therefore writes build/gyrator_wk4n/gyrator_wk4n.wells, the area and perimeter of every n-well on a net other than VDD and VSS, and fails on a well that is floating or on an unlabelled net. `solvind wells` turns it into gyrator_wk4n_wells, one kit diode ddnwpsub for each well, which the y11 bench places beside the cell. The well measures 53.2 um2 and 30.1 um (gyrator_wk4n.wells at commit 54888ce). On the first cell it raised the extracted L at typ from 3.90 nH to 3.97 nH. The sizes above were centred with it in the bench.
+- The junction of that well to the substrate (about 18 fF at 0.6 V) is in neither the schematic nor the extracted netlist, because the kit's PMOS has no substrate pin and Magic's extraction has no well diode. The layout step therefore writes build/gyrator_wk4n/gyrator_wk4n.wells, the area and perimeter of every n-well on a net other than VDD and VSS, and fails on a well that is floating or on an unlabelled net. `solvind wells` turns it into gyrator_wk4n_wells, one kit diode ddnwpsub for each well, which the y11 bench places beside the cell. The well measures 53.9 um2 and 30.3 um on the generated sizes (build/gyrator_wk4n/gyrator_wk4n.wells), and 53.2 um2 on the hand-sized cell. On the first cell it raised the extracted L at typ from 3.90 nH to 3.97 nH. The sizes above were centred with it in the bench.
 - cb3 and cpb sit at the left edge, over the ends of the Metal3 lines that carry the quiet nets, at least 5 um from cls.
 - x, n, g, vb3, vr, pb and p4 are labelled in the top cell, and the ports on metal.
 
@@ -83,24 +83,24 @@ At typ the extracted L is 3.89 nH against 3.77 nH on the schematic, both with th
 
 ## Results
 
-The figures below are from `signoff run signoff/gyrator_wk4n.toml` at commit 54888ce, on the extracted netlist with the well diode. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias. The configuration adds the four crossings with the least margin as corners of its own, so that `signoff run` holds every row there too.
+The figures below are from `signoff run signoff/gyrator_wk4n.toml` on the generated sizes (the run after `make gyrator_wk4n` in the work that brought the sizer), on the extracted netlist with the well diode. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias. The configuration adds the four crossings with the least margin as corners of its own, so that `signoff run` holds every row there too.
 
 | row | typ | slow | fast | ss, bcs, 85 C, 1.14 V | sf, bcs, 85 C, 1.14 V | fs, bcs, 85 C, 1.14 V | ff, wcs, -40 C, 1.26 V | limit |
 |---|---|---|---|---|---|---|---|---|
-| L at 2.4 GHz (nH) | 3.89 | 4.93 | 3.02 | 5.05 | 5.03 | 5.00 | 2.96 | 2.8 to 5.2 |
-| Q at 2.4 GHz | 7.66 | 7.34 | 7.70 | 5.40 | 4.84 | 4.55 | 10.3 | at least 3 |
-| self-resonance (GHz) | 6.37 | 5.75 | 7.00 | 5.70 | 5.67 | 5.83 | 7.04 | at least 4.8 |
+| L at 2.4 GHz (nH) | 3.91 | 4.96 | 3.03 | 5.09 | 5.07 | 5.03 | 2.98 | 2.8 to 5.2 |
+| Q at 2.4 GHz | 7.61 | 7.26 | 7.68 | 5.36 | 4.80 | 4.54 | 10.2 | at least 3 |
+| self-resonance (GHz) | 6.34 | 5.75 | 6.96 | 5.70 | 5.64 | 5.79 | 7.01 | at least 4.8 |
 | supply current (mA) | 1.379 | 1.309 | 1.459 | 1.307 | 1.352 | 1.355 | 1.460 | at most 1.5 |
-| L at 1 GHz (nH) | 3.71 | 4.52 | 3.00 | | | | | measured only |
-| Q at 1 GHz | 2.91 | 2.96 | 2.78 | | | | | measured only |
+| L at 1 GHz (nH) | 3.72 | 4.54 | 3.01 | | | | | measured only |
+| Q at 1 GHz | 2.93 | 2.98 | 2.80 | | | | | measured only |
 
-Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.54 nH and 4.11 nH and Q between 7.23 and 8.30. The area is 2124.5 um2 against 2500 um2. The thinnest margin is L at ss with bcs passives, 85 C and 1.14 V, 2.9 % under its limit, and then the supply current at ff, wcs, -40 C, 1.26 V, 2.7 % under.
+Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.67 nH and 4.21 nH and Q between 7.23 and 8.05 (same run). The area is 2124.5 um2 against 2500 um2. The thinnest margin is L at ss with bcs passives, 85 C and 1.14 V, 2.2 % under its limit, and then the supply current at ff, wcs, -40 C, 1.26 V, 2.7 % under. The hand-sized cell had 5.05 nH there. The sizer's wider M2 spends 0.7 % of that margin.
 
-studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz. On the extraction from `signoff extract signoff/gyrator_wk4n.toml` (without the well diode) its least values are 1.05 mS at typ, 1.04 mS at slow and 1.04 mS at fast, all near 4 GHz.
+studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz. On the extraction of the hand-sized cell from `signoff extract signoff/gyrator_wk4n.toml` (without the well diode) its least values were 1.05 mS at typ, 1.04 mS at slow and 1.04 mS at fast, all near 4 GHz. It was not rerun on the generated sizes.
 
 ### Mismatch at the slow and fast corners
 
-The mismatch rows of the specification run at typ only. As a score that gates nothing, `signoff sim signoff/gyrator_wk4n.toml y11 --corner slow --samples 40`, and the same with `--corner fast`, ran 40 samples on the extraction at commit 54888ce.
+The mismatch rows of the specification run at typ only. As a score that gates nothing, on the hand-sized cell, `signoff sim signoff/gyrator_wk4n.toml y11 --corner slow --samples 40`, and the same with `--corner fast`, ran 40 samples on the extraction at commit 54888ce.
 
 | corner | nominal L (nH) | L over 40 samples (nH) | sigma (nH) | margin to the nearer limit | samples outside |
 |---|---|---|---|---|---|
@@ -127,20 +127,20 @@ signoff/gyrator_wk4n_crossings.toml lists the process crossings that the three c
 | level-shift feed, the voltage at g | at least 20 mV | headroom bench |
 | every y11 row with a limit, no samples and no stretch | as in the limits file | y11 bench |
 
-The y11 limits are read from the limits file at each run, and the headroom limits are our own. mpj4 only feeds the vb3 stack, but it is held to the 50 mV of the signal-path sources. `make crossings` at commit 54888ce misses nothing. These are the least margins on the schematic over the 46 corners and crossings, with the well diode.
+The y11 limits are read from the limits file at each run, and the headroom limits are our own. mpj4 only feeds the vb3 stack, but it is held to the 50 mV of the signal-path sources. `make crossings` on the generated sizes misses nothing. These are the least margins on the schematic over the 46 corners and crossings, with the well diode (build/crossings/crossings.csv of that run).
 
 | figure | worst | where | limit |
 |---|---|---|---|
-| J2 margin (mV) | 61.5 | sf, bcs, 85 C, 1.14 V | 50 |
-| M3 margin (mV) | 57.7 | fs, wcs, 85 C, 1.14 V | 50 |
-| M1 margin (mV) | 54.3 | fs, wcs, -40 C, 1.14 V | 50 |
+| J2 margin (mV) | 59.1 | sf, bcs, 85 C, 1.14 V | 50 |
+| M3 margin (mV) | 61.9 | fs, wcs, 85 C, 1.14 V | 50 |
+| M1 margin (mV) | 54.6 | fs, wcs, -40 C, 1.14 V | 50 |
 | J4 margin (mV) | 51.5 | slow | 50 |
-| level-shift feed (mV) | 23.1 | fs, bcs, 85 C, 1.26 V | 20 |
-| L at 2.4 GHz (nH) | 2.965 to 4.814 | ff, wcs, -40 C, 1.26 V and sf, bcs, 85 C, 1.14 V | 2.8 to 5.2 |
-| Q at 2.4 GHz | 3.95 | ff, bcs, 85 C, 1.14 V | 3 |
-| self-resonance (GHz) | 6.48 | sf, bcs, 85 C, 1.14 V | 4.8 |
+| level-shift feed (mV) | 24.7 | fs, bcs, 85 C, 1.26 V | 20 |
+| L at 2.4 GHz (nH) | 2.988 to 4.860 | ff, wcs, -40 C, 1.26 V and sf, bcs, 85 C, 1.14 V | 2.8 to 5.2 |
+| Q at 2.4 GHz | 3.93 | ff, bcs, 85 C, 1.14 V | 3 |
+| self-resonance (GHz) | 6.44 | sf, bcs, 85 C, 1.14 V | 4.8 |
 | supply current (mA) | 1.460 | ff, wcs, -40 C, 1.26 V | 1.5 |
 
-X stays between 0.522 V and 0.767 V, n between 0.245 V and 0.335 V, and vb3 between 0.771 V and 0.943 V. On the extraction (`signoff sim signoff/gyrator_wk4n_crossings.toml y11`, same commit) every row holds at all 46 points. L ranges from 2.961 nH at ff, wcs, -40 C, 1.26 V to 5.052 nH at ss, bcs, 85 C, 1.14 V, Q is at least 4.55 (fs, bcs, 85 C, 1.14 V), the self-resonance at least 5.67 GHz (sf, bcs, 85 C, 1.14 V) and the supply current at most 1.460 mA (ff, wcs, -40 C, 1.26 V). Those four crossings are the extra corners of signoff/gyrator_wk4n.toml.
+X stays between 0.527 V and 0.769 V, n between 0.245 V and 0.335 V, and vb3 between 0.771 V and 0.943 V. The extracted half (`signoff sim signoff/gyrator_wk4n_crossings.toml y11`, same run) holds every row at all 46 points. Its four worst crossings are the extra corners of signoff/gyrator_wk4n.toml, chosen on the hand-sized cell, and the table of results above gives their figures.
 
 The headroom bench reads device saturation voltages through @-vectors, so it runs on the schematic only. The well diode is not in studies/re_y11.sp.
