@@ -727,9 +727,9 @@ proc ::solvind::gyrator::solve {topology target f qmin options} {
         set qworst 1e9
         set trouble ""
         foreach name {typ slow fast headroom} {
-            if {[catch {evaluate $design [dict get $points $name] $f} result options]} {
-                if {[dict get $options -errorcode] ne "SOLVIND"} {
-                    return -options $options $result
+            if {[catch {evaluate $design [dict get $points $name] $f} result caught]} {
+                if {[dict get $caught -errorcode] ne "SOLVIND"} {
+                    return -options $caught $result
                 }
                 set trouble $result
                 break
