@@ -31,7 +31,7 @@ The sizer works at four points: typ (tt, 27 C, 1.2 V), slow (ss, wcs passives, 8
 1. The signal currents are split by fixed fractions (Weng-Kuo J1 0.34, J2 0.16, J3 0.50, basic J1 0.45, J2 0.55) of a number of units. M1 runs at 25 uA/um and M3 at 12.5 uA/um, each in an even number of fingers of at most 5.5 um and 4 um.
 2. The number of units is the most whose supply current at the fast corner stays 2 % under -idd.
 3. M2's width is set by bisection so that the geometric mean of L at -f at the slow and fast corners equals L sqrt(1 - tol^2), the geometric centre of the window.
-4. Designs with Q under -Qmin at any corner, with X less than 50 mV above J2's saturation voltage at the headroom point, or with too little voltage on g to feed the shifter are refused, and one unit fewer is tried. J2's saturation voltage is taken as 2 ID / gm, which is above the model's own figure (0.38 V against 0.31 V at typ), so the check is stricter than the rule.
+4. Designs with Q under -Qmin at any corner, with X less than 50 mV above J2's saturation voltage at the headroom point, or with too little voltage on g to feed the shifter are refused, and one unit fewer is tried. J2's saturation voltage is taken as 2 ID / gm, which is above the model's own figure, so the check is stricter than the rule. On the hand-sized cell at typ the tables gave 0.38 V against a vdss of 0.31 V from an ngspice operating point of the schematic (a probe run, script not kept).
 5. The bench then runs at slow and fast. The ratio of simulated to predicted L, and of the simulated to the predicted supply current, correct the centre and the budget, and steps 2 to 4 run once more.
 
 ## Model
@@ -46,7 +46,7 @@ The operating point comes from the tables: VGS of M1 and M2 and VSG of md by inv
 | Cp | C2 with Cgs2 |
 | self-resonance | sqrt(gm1 gm2 / (C1 C2)) |
 
-C1 is everything on X (J2's Cgd and Cdb, M3's Cgd and Cdb, md) and M2's gate seen through cls. C2 is M1's Cgs and Cgd, J1's drain, and M2's well. The predicted L and Q at each frequency come from the port admittance of this equivalent with the frequency terms kept: the pole of the division at n, M1's Cgd and the port's coupling through Cgs2 and cls into X, Cgs2 beside gm2, md and rls in the shifter, and the movement of the bias nodes pb and vb3 through J2's and M3's Cgd. The last matters. Held by ideal capacitors, pb and vb3 would give Q of 9.5 at 2.4 GHz on the hand-sized cell, against 5.7 with the 12 x 12 um decoupling capacitors that the cell has.
+C1 is everything on X (J2's Cgd and Cdb, M3's Cgd and Cdb, md) and M2's gate seen through cls. C2 is M1's Cgs and Cgd, J1's drain, and M2's well. The predicted L and Q at each frequency come from the port admittance of this equivalent with the frequency terms kept: the pole of the division at n, M1's Cgd and the port's coupling through Cgs2 and cls into X, Cgs2 beside gm2, md and rls in the shifter, and the movement of the bias nodes pb and vb3 through J2's and M3's Cgd. The last matters. In a probe run on the hand-sized cell (1 F added from pb to VDD and from vb3 to VSS, without the well diode, script not kept), Q at 2.4 GHz rose from 5.7 to 9.5.
 
 ## Results
 
@@ -61,7 +61,7 @@ C1 is everything on X (J2's Cgd and Cdb, M3's Cgd and Cdb, md) and M2's gate see
 
 The model underestimates Q at both frequencies. Q at 2.4 GHz is a small difference of the port's conductances, and the bias-node terms are single-pole estimates. C1 is 87.3 fF against a Cgs2 of 49.9 fF, and C2 is 128 fF against a Cgs1 of 30.0 fF. The textbook L would be 1.28 nH against 3.33 nH from the full capacitances.
 
-The reference thesis writes the Weng-Kuo Q as w Cgs2 gm3 / (go1 go2), while w L / Rs from its own L and Rs gives go3. At typ the go2 form gives 3.64 at 1 GHz and 8.74 at 2.4 GHz, the go3 form 5.57 and 13.4, and the simulation 2.75 and 5.82. The simulation is nearer the go2 form at both frequencies, but neither is within 50 %, because both leave out Rp and the capacitance at X. The thesis's Rp = 1 / go2 (3.65 kohm) is further from the simulated Rp, read as 1 / Re Y11 at the self-resonance (573 ohm), than 1 / gm2 (200 ohm). The simulated figure lies above 1 / gm2 because the loop's excess phase adds a negative conductance near the resonance.
+The reference thesis writes the Weng-Kuo Q as w Cgs2 gm3 / (go1 go2), while w L / Rs from its own L and Rs gives go3. At typ the go2 form gives 3.64 at 1 GHz and 8.74 at 2.4 GHz, the go3 form 5.57 and 13.4, and the simulation 2.75 and 5.82. The simulation is nearer the go2 form at both frequencies, but neither is within 50 %, because both leave out Rp and the capacitance at X. The thesis's Rp = 1 / go2 (3.65 kohm) is further from the simulated Rp, read as 1 / Re Y11 at the self-resonance (573 ohm), than 1 / gm2 (200 ohm). The simulated figure is 2.9 times 1 / gm2. A negative conductance from the loop's excess phase near the resonance would explain it, but no run has separated it.
 
 The basic topology at 6 nH and 8 nH (tests e2e-basic-6n and e2e-basic-8n) predicts L within 1.2 % and Q within 3.6 % at both frequencies, with Q of about 1.1. At 3 nH and 4 nH no basic design fits the 1.5 mA budget, and the sizer says so.
 
