@@ -239,6 +239,21 @@ test lut-4.7 {a table that was not built fails and names the build that makes it
     failure {::solvind::lut::value nmos mos_ff 27 id -vgs 0.5 -vds 0.5 -vsb 0 -l 0.13u -dir $table_folder}
 } -match glob -result {no lookup table */mos_ff_27C.tsv; build it with: solvind lut build -kit ihp-sg13g2 -corners mos_ff -temps 27}
 
+test lut-4.7a {the fast MOS reader gives what value gives, off the grid and at both nearest lengths} -body {
+    set grid [::solvind::lut::mos_grid $table_folder ihp-sg13g2 nmos mos_tt 27]
+    set found {}
+    foreach {quantity vgs vds vsb length} {id 0.55 0.625 0.075 0.13 go 0.45 0.9 0.2 0.2 id 0.5 0.5 0 0.25} {
+        lappend found [expr {abs([::solvind::lut::mos_point $grid $quantity $vgs $vds $vsb $length] \
+            - [read_case $quantity -vgs $vgs -vds $vds -vsb $vsb -l ${length}u]) < 1e-15}]
+    }
+    set found
+} -result {1 1 1}
+
+test lut-4.7b {the fast MOS reader refuses a bias off the table and an unknown figure} -body {
+    set grid [::solvind::lut::mos_grid $table_folder ihp-sg13g2 nmos mos_tt 27]
+    list [failure {::solvind::lut::mos_point $grid id 0.65 0.5 0 0.13}] [failure {::solvind::lut::mos_point $grid gain 0.5 0.5 0 0.13}]
+} -result {{vgs 0.65 is outside the table's 0.4 to 0.6} {MOS tables hold no 'gain'}}
+
 test lut-4.8 {garbled tables fail with the line} -body {
     set found {}
     foreach replacements [list \
@@ -297,7 +312,7 @@ test lut-5.4 {a raw sweep reads back, and a value of nan, inf or a word fails} -
 } -result {2.1e-05 {wrdata.txt: value 'nan' is not a finite number} {wrdata.txt: value '-inf' is not a finite number} {wrdata.txt: value '1.2e-O5' is not a finite number}}
 
 test lut-5.5 {SPICE numbers with their scales} -body {
-    lmap text {0.13u 130n 1.3e-7 1meg 2G} {format %.4g [::solvind::lut::si $text x]}
+    lmap text {0.13u 130n 1.3e-7 1meg 2G} {format %.4g [::solvind::spice_number $text x]}
 } -result {1.3e-07 1.3e-07 1.3e-07 1e+06 2e+09}
 
 # BAD INPUT

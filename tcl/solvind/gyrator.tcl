@@ -131,85 +131,24 @@ proc ::solvind::gyrator::clamp {value low high} {
     return [expr {min($high, max($low, $value))}]
 }
 
-# A table held for fast reading: its uniform bias axes, one row list per length.
-proc ::solvind::gyrator::grid {point type} {
-    variable grids
-    set corner mos_[dict get $point mos]
-    set key [list [dict get $point lut] $type $corner [dict get $point temp]]
-    if {[info exists grids] && [dict exists $grids $key]} {
-        return [dict get $grids $key]
-    }
-    set kit [dict get $point kit]
-    set path [::solvind::lut::table_path [dict get $point lut] $kit $type $corner [dict get $point temp]]
-    set table [::solvind::lut::load $path $kit $type $corner [dict get $point temp]]
-    set axes {}
-    foreach axis {vsb vds vgs} {
-        set values [dict get $table values $axis]
-        set step [expr {([lindex $values end] - [lindex $values 0]) / ([llength $values] - 1)}]
-        lappend axes [list [lindex $values 0] $step [llength $values]]
-    }
-    set lengths [dict get $table values l]
-    set per [expr {[llength [dict get $table rows]] / [llength $lengths]}]
-    set columns [dict create]
-    foreach name [dict get $table names] {
-        dict set columns $name [lsearch -exact [dict get $table names] $name]
-    }
-    set groups {}
-    for {set index 0} {$index < [llength $lengths]} {incr index} {
-        lappend groups [lrange [dict get $table rows] [expr {$index * $per}] [expr {($index + 1) * $per - 1}]]
-    }
-    set grid [dict create axes $axes lengths $lengths groups $groups columns $columns]
-    dict set grids $key $grid
-    return $grid
-}
-
-# One figure of a device per um of width, trilinear in VSB, VDS and VGS at the nearest drawn length.
-# Bias beyond the table's edge is held at the edge, which only the shifter diode and the bias stack
-# reach, and a length beyond the longest is scaled as 1/L from it.
+# One figure of a device per um of width. Bias beyond the table's edge is held at the edge, which
+# only the shifter diode and the bias stack reach, and a length beyond the longest is scaled as 1/L
+# from it.
 proc ::solvind::gyrator::table {point type quantity vgs vds vsb length} {
-    set grid [grid $point $type]
-    set lengths [dict get $grid lengths]
+    set grid [::solvind::lut::mos_grid [dict get $point lut] [dict get $point kit] $type mos_[dict get $point mos] [dict get $point temp]]
+    set longest [lindex [dict get $grid lengths] end]
     set scale 1.0
-    if {$length > [lindex $lengths end]} {
-        set scale [expr {[lindex $lengths end] / $length}]
+    if {$length > $longest} {
+        set scale [expr {$longest / $length}]
     }
-    set chosen 0
-    set best 1e9
-    set index 0
-    foreach drawn $lengths {
-        if {abs($drawn - $length) < $best} {
-            set best [expr {abs($drawn - $length)}]
-            set chosen $index
-        }
-        incr index
-    }
-    set rows [lindex [dict get $grid groups] $chosen]
-    set column [dict get $grid columns $quantity]
-
-    set lows {}
-    set fractions {}
-    set counts {}
-    foreach axis [dict get $grid axes] x [list $vsb $vds $vgs] {
+    set axes [dict get $grid axes]
+    set bias {}
+    foreach axis $axes x [list $vsb $vds $vgs] {
         lassign $axis first step count
-        set position [expr {min($count - 1.0, max(0.0, ($x - $first) / $step))}]
-        set low [expr {min($count - 2, int($position))}]
-        lappend lows $low
-        lappend fractions [expr {$position - $low}]
-        lappend counts $count
+        lappend bias [clamp $x $first [expr {$first + $step * ($count - 1)}]]
     }
-    lassign $lows a b c
-    lassign $fractions fa fb fc
-    lassign $counts na nb nc
-    set result 0.0
-    foreach da {0 1} wa [list [expr {1 - $fa}] $fa] {
-        foreach db {0 1} wb [list [expr {1 - $fb}] $fb] {
-            foreach dc {0 1} wc [list [expr {1 - $fc}] $fc] {
-                set row [expr {(($a + $da) * $nb + $b + $db) * $nc + $c + $dc}]
-                set result [expr {$result + $wa * $wb * $wc * [lindex $rows $row $column]}]
-            }
-        }
-    }
-    return [expr {$result * $scale}]
+    lassign $bias vsb vds vgs
+    return [expr {$scale * [::solvind::lut::mos_point $grid $quantity $vgs $vds $vsb $length]}]
 }
 
 # VGS (VSG for PMOS) that carries CURRENT in a device of WIDTH um. VDS of {} makes it a diode.
@@ -1018,7 +957,7 @@ proc ::solvind::gyrator::options {arguments} {
         ::solvind::fail "unknown topology '$topology'; known: [join $topologies {, }]"
     }
     foreach {key what} {-L inductance -f frequency -idd "supply budget"} {
-        set value [::solvind::lut::si [dict get $options $key] $what]
+        set value [::solvind::spice_number [dict get $options $key] $what]
         if {$value <= 0} {
             ::solvind::fail "$what $key must be above zero, not '[dict get $options $key]'"
         }
@@ -1073,7 +1012,7 @@ proc ::solvind::gyrator::options {arguments} {
         set unit [dict get $template unit_current]
         set currents {}
         foreach text [lindex $sweep 1] {
-            set current [::solvind::lut::si $text "J1 current"]
+            set current [::solvind::spice_number $text "J1 current"]
             set count [expr {round($current / $unit)}]
             if {$current <= 0 || abs($count * $unit - $current) > 1e-3 * $unit} {
                 ::solvind::fail "J1 current $text is not a whole number of [format %g $unit] A mirror units"

@@ -16,6 +16,7 @@ namespace eval ::solvind::lut {
     variable model_parameters {tnom re rbx xre xrb cbeo cbco}
     variable tables [dict create]
     variable fingerprints [dict create]
+    variable grids [dict create]
     variable running [dict create]
     variable wake 0
 }
@@ -710,19 +711,6 @@ proc ::solvind::lut::kind {kit device} {
     ::solvind::fail "kit $kit has no lookup table for device '$device'"
 }
 
-# A SPICE number such as 0.13u or 130n, in SI.
-proc ::solvind::lut::si {text what} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> number suffix]} {
-        ::solvind::fail "$what '$text' is not a number"
-    }
-    set value [expr {double($number)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
-
 proc ::solvind::lut::load {path kit device corner temp} {
     variable tables
     variable columns
@@ -890,7 +878,7 @@ proc ::solvind::lut::value {device corner temp quantity args} {
     set order [dict get $table order]
     set groups [dict get $table values [lindex $order 0]]
     if {$kind eq "mos"} {
-        set length [expr {[si [dict get $options -l] length] * 1e6}]
+        set length [expr {[::solvind::spice_number [dict get $options -l] length] * 1e6}]
         if {$length < [lindex $groups 0] * 0.999 || $length > [lindex $groups end] * 1.001} {
             ::solvind::fail "length [format %g $length] um is outside the table's [lindex $groups 0] to [lindex $groups end] um"
         }
@@ -944,5 +932,99 @@ proc ::solvind::lut::value {device corner temp quantity args} {
 
 proc ::solvind::lut::forget {} {
     variable tables
+    variable grids
     set tables [dict create]
+    set grids [dict create]
+}
+
+# FAST MOS READER
+# A solver reads a MOS table thousands of times, so the table is held once more as its uniform
+# axes and one row list per length, and read without option parsing.
+
+proc ::solvind::lut::mos_grid {dir kit device corner temp} {
+    variable grids
+    set key [list $dir $kit $device $corner $temp]
+    if {[info exists grids] && [dict exists $grids $key]} {
+        return [dict get $grids $key]
+    }
+    if {[kind $kit $device] ne "mos"} {
+        ::solvind::fail "the fast reader takes MOS tables only, not $device"
+    }
+    set table [load [table_path $dir $kit $device $corner $temp] $kit $device $corner $temp]
+    set axes {}
+    foreach axis {vsb vds vgs} {
+        set values [dict get $table values $axis]
+        set step [expr {([lindex $values end] - [lindex $values 0]) / ([llength $values] - 1)}]
+        set index 0
+        foreach value $values {
+            if {abs($value - ([lindex $values 0] + $index * $step)) > 1e-6} {
+                ::solvind::fail "[table_path $dir $kit $device $corner $temp]: the $axis axis is not evenly spaced"
+            }
+            incr index
+        }
+        lappend axes [list [lindex $values 0] $step [llength $values]]
+    }
+    set lengths [dict get $table values l]
+    set rows [dict get $table rows]
+    set per [expr {[llength $rows] / [llength $lengths]}]
+    set groups {}
+    for {set index 0} {$index < [llength $lengths]} {incr index} {
+        lappend groups [lrange $rows [expr {$index * $per}] [expr {($index + 1) * $per - 1}]]
+    }
+    set columns [dict create]
+    foreach name [dict get $table names] {
+        dict set columns $name [lsearch -exact [dict get $table names] $name]
+    }
+    set grid [dict create axes $axes lengths $lengths groups $groups columns $columns]
+    dict set grids $key $grid
+    return $grid
+}
+
+# One figure per um, trilinear in VSB, VDS and VGS at the nearest drawn length, as value reads it.
+# The bias must lie on the table.
+proc ::solvind::lut::mos_point {grid quantity vgs vds vsb length} {
+    set chosen 0
+    set best 1e9
+    set index 0
+    foreach drawn [dict get $grid lengths] {
+        if {abs($drawn - $length) < $best} {
+            set best [expr {abs($drawn - $length)}]
+            set chosen $index
+        }
+        incr index
+    }
+    set rows [lindex [dict get $grid groups] $chosen]
+    if {![dict exists $grid columns $quantity]} {
+        ::solvind::fail "MOS tables hold no '$quantity'"
+    }
+    set column [dict get $grid columns $quantity]
+
+    set lows {}
+    set fractions {}
+    set counts {}
+    foreach axis [dict get $grid axes] x [list $vsb $vds $vgs] name {vsb vds vgs} {
+        lassign $axis first step count
+        set position [expr {($x - $first) / $step}]
+        if {$position < -1e-6 || $position > $count - 1 + 1e-6} {
+            ::solvind::fail "$name $x is outside the table's $first to [expr {$first + $step * ($count - 1)}]"
+        }
+        set position [expr {min($count - 1.0, max(0.0, $position))}]
+        set low [expr {min($count - 2, int($position))}]
+        lappend lows $low
+        lappend fractions [expr {$position - $low}]
+        lappend counts $count
+    }
+    lassign $lows a b c
+    lassign $fractions fa fb fc
+    lassign $counts na nb nc
+    set result 0.0
+    foreach da {0 1} wa [list [expr {1 - $fa}] $fa] {
+        foreach db {0 1} wb [list [expr {1 - $fb}] $fb] {
+            foreach dc {0 1} wc [list [expr {1 - $fc}] $fc] {
+                set row [expr {(($a + $da) * $nb + $b + $db) * $nc + $c + $dc}]
+                set result [expr {$result + $wa * $wb * $wc * [lindex $rows $row $column]}]
+            }
+        }
+    }
+    return $result
 }

@@ -4,7 +4,6 @@ namespace eval ::solvind::schematic {
     variable pitch_y 200
     variable ports_x -360
     variable port_pitch 40
-    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
 # SYMBOLS
@@ -243,12 +242,10 @@ proc ::solvind::schematic::netlist {sch kit build} {
 
 # A SPICE number as a plain one with six digits, or an empty string when it is none.
 proc ::solvind::schematic::number {text} {
-    variable scales
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|mil|[tgkmunpfa])?$} $text -> mantissa suffix]} {
+    if {[catch {::solvind::spice_number $text value} value]} {
         return ""
     }
-    set scale [expr {$suffix eq "" ? 1 : [dict get $scales [string tolower $suffix]]}]
-    return [format %.6g [expr {$mantissa * $scale}]]
+    return [format %.6g $value]
 }
 
 # One subcircuit as a dict of cell, ports and devices, each device a dict of model, nets and parameters. Anything not understood fails, so that nothing is passed over unread.

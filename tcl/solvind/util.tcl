@@ -71,3 +71,16 @@ proc ::solvind::exit_reason {options message} {
     }
     return [string trim $message]
 }
+
+# A SPICE number such as 0.13u, 130n or 1meg, in SI.
+proc ::solvind::spice_number {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f|a)?$} $text -> number suffix]} {
+        fail "$what '$text' is not a number"
+    }
+    set value [expr {double($number)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
