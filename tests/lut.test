@@ -81,6 +81,17 @@ test lut-1.4 {the run folders keep the deck and the log and drop the raw sweeps}
     lsort [glob -tails -directory [file join $built runs ihp-sg13g2 mos_tt_27C] *]
 } -result {run.log run.sp}
 
+test lut-1.5 {the HBT table draws every emitter count from 1 to 10 and none over} -body {
+    set counts {}
+    foreach line [lrange [split [string trim [text_of [file join $built ihp-sg13g2 npn hbt_typ_27C.tsv]]] \n] 2 end] {
+        set count [lindex [split $line \t] 0]
+        if {$count ni $counts} {
+            lappend counts $count
+        }
+    }
+    set counts
+} -result {1 2 3 4 5 6 7 8 9 10}
+
 # MOS FIGURES AGAINST A SECOND SIMULATION
 # The check deck puts the table's reference device (5 um, two fingers) at one grid point, takes gm, go and gmb
 # as central differences of the drain current over 1 mV, and the capacitances from the imaginary terminal
@@ -199,6 +210,19 @@ proc read_case {quantity args} {
 }
 reader_case {}
 
+set npn_folder [file join $table_folder ihp-sg13g2 npn]
+file mkdir $npn_folder
+variant lut_npn_table.tsv $npn_folder hbt_typ_27C.tsv [list @MD5@ [::solvind::lut::fingerprint ihp-sg13g2]]
+proc read_npn {quantity args} {
+    ::solvind::lut::value npn hbt_typ 27 $quantity -dir $::table_folder {*}$args
+}
+
+# Exit status and output of the command line, without the note that exec adds on a failed exit.
+proc command_line {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin solvind] {*}$args 2>@1} output]
+    list $status [string trim [regsub {child process exited abnormally$} $output {}]]
+}
+
 test lut-4.1 {a value on a grid point is the table's} -body {
     list [read_case id -vgs 0.5 -vds 1.0 -vsb 0.3 -l 0.13u] [read_case go -vgs 0.6 -vds 0.5 -vsb 0 -l 0.3u]
 } -result {4e-6 6e-7}
@@ -275,11 +299,61 @@ test lut-4.8 {garbled tables fail with the line} -body {
     set found
 } -match glob -result {{*line 13: '4e-O6' is not a number} {*23 rows do not fill the grid of 24 points} {*header gives corner 'mos_ss', not 'mos_tt'} {*columns are 'l vgz vds vsb *} {*line 11: 13 fields, not 14} {*was built from other models than kit ihp-sg13g2 has now; rebuild it}}
 
-test lut-4.9 {an HBT figure needs an emitter count that was drawn} -body {
+test lut-4.9 {an HBT figure needs an emitter count that was drawn and a bias on the table} -body {
     list [format %.4g [table npn hbt_typ ic -vbe 0.875 -vce 1.0 -nx 1]] \
-        [failure {table npn hbt_typ ic -vbe 0.875 -vce 1.0 -nx 3}] \
+        [failure {read_npn ic -vbe 0.85 -vce 1.0 -nx 4}] \
         [failure {table npn hbt_typ ic -vbe 0.925 -vce 1.0 -nx 1}]
-} -result {0.0009726 {emitter count '3' is not in the table; it holds 1, 2, 4, 6, 8, 10, 12, 16, 20} {vbe 0.925 is outside the table's 0.6 to 0.92}}
+} -result {0.0009725 {emitter count 4 is not in the table; it holds 1, 10} {vbe 0.925 is outside the table's 0.6 to 0.92}}
+
+test lut-4.9a {npn13G2 reads at 10 emitters and is refused at 11, in the reader and on the command line} -body {
+    list [format %.4g [table npn hbt_typ ic -vbe 0.8 -vce 1.0 -nx 10]] \
+        [failure {table npn hbt_typ ic -vbe 0.8 -vce 1.0 -nx 11}] \
+        [failure {read_npn ic -vbe 0.85 -vce 1.0 -nx 11}] \
+        [lindex [command_line lut value npn hbt_typ 27 ic -vbe 0.8 -vce 1.0 -nx 10 -dir $built] 0] \
+        [command_line lut value npn hbt_typ 27 ic -vbe 0.8 -vce 1.0 -nx 11 -dir $built]
+} -match glob -result {0.001* {emitter count 11 is outside the 1 to 10 that the kit's npn13G2 model card and device generator allow; more emitters are drawn as several equal devices} {emitter count 11 is outside the 1 to 10 *} 0 {1 {solvind: emitter count 11 is outside the 1 to 10 that the kit's npn13G2 model card and device generator allow; more emitters are drawn as several equal devices}}}
+
+test lut-4.9b {an emitter count of zero, a negative, a fraction and a word fail} -body {
+    lmap count {0 -1 2.5 ten {}} {failure {read_npn ic -vbe 0.85 -vce 1.0 -nx $count}}
+} -result {{emitter count 0 is outside the 1 to 10 that the kit's npn13G2 model card and device generator allow} {emitter count '-1' is not a whole number} {emitter count '2.5' is not a whole number} {emitter count 'ten' is not a whole number} {emitter count '' is not a whole number}}
+
+# The case table crosses 3 mA per emitter at vbe 0.875 V with one emitter and at 0.8667 V with ten, at vce 1 V.
+test lut-4.9c {a point just under 3 mA per emitter reads and one just over fails, at one and at ten emitters} -body {
+    list [format %.4g [read_npn ic -vbe 0.874 -vce 1.0 -nx 1]] \
+        [failure {read_npn ic -vbe 0.876 -vce 1.0 -nx 1}] \
+        [format %.4g [read_npn ic -vbe 0.866 -vce 1.0 -nx 10]] \
+        [failure {read_npn ic -vbe 0.868 -vce 1.0 -nx 10}] \
+        [failure {read_npn gm -vbe 0.868 -vce 1.0 -nx 10}]
+} -result {0.00296 {npn Nx=1 at vbe 0.876 and vce 1.0 carries 3.04 mA, and the kit's npn13G2 model card is valid only under 3 mA per emitter (3 mA here)} 0.0298 {npn Nx=10 at vbe 0.868 and vce 1.0 carries 30.4 mA, and the kit's npn13G2 model card is valid only under 3 mA per emitter (30 mA here)} {npn Nx=10 at vbe 0.868 and vce 1.0 carries 30.4 mA, and the kit's npn13G2 model card is valid only under 3 mA per emitter (30 mA here)}}
+
+# At 27 C the table stays under 2.3 mA per emitter, so the built limit is read on a -40 C table. The crossing
+# of 3 mA per emitter is found on the table's own rows, and the reader is tried 0.1 mV either side of it.
+test lut-4.9d {on a built -40 C table the same limit holds at one and at ten emitters} -body {
+    ::solvind::lut::build -hbt hbt_typ -temps -40 -out $built -jobs 1
+    set rows [lrange [split [string trim [text_of [file join $built ihp-sg13g2 npn hbt_typ_-40C.tsv]]] \n] 2 end]
+    set found {}
+    foreach count {1 10} {
+        set limit [expr {3e-3 * $count}]
+        set previous {}
+        unset -nocomplain crossing
+        foreach line $rows {
+            lassign [split $line \t] nx vbe vce ic
+            if {$nx != $count || $vce != 1.0} {
+                continue
+            }
+            if {$previous ne "" && [lindex $previous 1] < $limit && $ic >= $limit} {
+                lassign $previous low_vbe low_ic
+                set crossing [expr {$low_vbe + ($limit - $low_ic) / ($ic - $low_ic) * ($vbe - $low_vbe)}]
+                break
+            }
+            set previous [list $vbe $ic]
+        }
+        set under [::solvind::lut::value npn hbt_typ -40 ic -vbe [format %.5f [expr {$crossing - 1e-4}]] -vce 1.0 -nx $count -dir $built]
+        lappend found [expr {$under < $limit && $under > 0.99 * $limit}] \
+            [failure {::solvind::lut::value npn hbt_typ -40 gm -vbe [format %.5f [expr {$crossing + 1e-4}]] -vce 1.0 -nx $count -dir $built}]
+    }
+    set found
+} -match glob -result {1 {npn Nx=1 at vbe * and vce 1.0 carries 3.00* mA, and the kit's npn13G2 model card is valid only under 3 mA per emitter (3 mA here)} 1 {npn Nx=10 at vbe * and vce 1.0 carries 30.0* mA, and the kit's npn13G2 model card is valid only under 3 mA per emitter (30 mA here)}}
 
 test lut-4.10 {the VBE axis moves 1.5 mV a kelvin, rounded to its 5 mV step} -body {
     set settings [::solvind::lut::settings ihp-sg13g2 hbt]
@@ -358,6 +432,30 @@ test lut-6.6 {a bad job count, an unknown option and an output that is a file fa
         [failure {::solvind::lut::build -corners mos_tt -out $file_out}] [expr {[snapshot $guarded] eq $before}]
 } -match glob -result {{{jobs must be a whole number (0 for one per core), not 'two'} 1} {{unknown lut build option -speed; known: -kit, -corners, -hbt, -temps, -out, -jobs} 1} {output */mos_tt_27C.tsv exists and is not a folder} 1}
 
+# A change to the kit's entry for the length of SCRIPT.
+proc with_kit {change script} {
+    set saved [dict get $::solvind::kit::kits ihp-sg13g2]
+    try {
+        uplevel 1 $change
+        uplevel 1 $script
+    } finally {
+        dict set ::solvind::kit::kits ihp-sg13g2 $saved
+        ::solvind::lut::forget
+    }
+}
+
+test lut-6.6a {a kit entry that would draw npn13G2 at 11 or 0 emitters, or at a word, fails before anything is written} -body {
+    lmap emitters {{1 10 11} {0 1 10} {1 two}} {
+        with_kit {dict set ::solvind::kit::kits ihp-sg13g2 lut hbt emitters $emitters} {refused -hbt hbt_typ}
+    }
+} -result {{{kit ihp-sg13g2 draws npn at 11 emitters, outside the 1 to 10 of its npn13G2 model card and device generator} 1} {{kit ihp-sg13g2 draws npn at 0 emitters, outside the 1 to 10 of its npn13G2 model card and device generator} 1} {{kit ihp-sg13g2 draws npn at two emitters, outside the 1 to 10 of its npn13G2 model card and device generator} 1}}
+
+test lut-6.6b {a kit entry without the npn13G2 current limit fails the build and the reader} -body {
+    with_kit {dict unset ::solvind::kit::kits ihp-sg13g2 devices npn ic_per_emitter} {
+        list [refused -hbt hbt_typ] [failure {read_npn ic -vbe 0.85 -vce 1.0 -nx 1}]
+    }
+} -result {{{kit ihp-sg13g2 gives no ic_per_emitter for npn} 1} {kit ihp-sg13g2 gives no ic_per_emitter for npn}}
+
 test lut-6.7 {an ngspice run that fails leaves no table and names its log} -body {
     set fake [file join $work fake]
     file mkdir $fake
@@ -370,5 +468,25 @@ test lut-6.7 {an ngspice run that fails leaves no table and names its log} -body
 } -match glob -result {{1 of 1 lookup-table runs failed:
 mos_ss 27C: ngspice ended with status 3 (see */runs/ihp-sg13g2/mos_ss_27C/run.log)} 0 {an older table
 }}
+
+# EMITTER SPLIT
+test lut-7.1 {a total of up to 10 emitters is one device, and 11 is refused with the nearest totals that split} -body {
+    list [::solvind::lut::emitter_split 1] [::solvind::lut::emitter_split 10] [failure {::solvind::lut::emitter_split 11}]
+} -result {{1 1} {1 10} {11 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 10 (1 device of 10) and 12 (2 devices of 6)}}
+
+test lut-7.2 {above 10 emitters the fewest equal devices of at most 10 are taken} -body {
+    lmap total {12 14 15 16 18 20 21 24 27 30} {::solvind::lut::emitter_split $total}
+} -result {{2 6} {2 7} {3 5} {2 8} {2 9} {2 10} {3 7} {3 8} {3 9} {3 10}}
+
+test lut-7.3 {a total whose devices would exceed 10 emitters or fall under 5 is refused} -body {
+    list [failure {::solvind::lut::emitter_split 22}] [failure {::solvind::lut::emitter_split 13}] \
+        [failure {::solvind::lut::emitter_split 17}] [failure {::solvind::lut::emitter_split 19}] \
+        [failure {::solvind::lut::emitter_split 44}] [::solvind::lut::emitter_split 45]
+} -result {{22 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 21 (3 devices of 7) and 24 (3 devices of 8)} {13 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 12 (2 devices of 6) and 14 (2 devices of 7)} {17 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 16 (2 devices of 8) and 18 (2 devices of 9)} {19 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 18 (2 devices of 9) and 20 (2 devices of 10)} {44 emitters do not split into equal devices of 5 to 10 emitters; the nearest totals that do are 42 (6 devices of 7) and 45 (5 devices of 9)} {5 9}}
+
+test lut-7.4 {a total that is a word, zero, negative, a fraction or empty fails, and so does an unknown kit} -body {
+    concat [lmap total {sixteen 0 -16 16.0 {}} {failure {::solvind::lut::emitter_split $total}}] \
+        [list [failure {::solvind::lut::emitter_split 16 nokit}]]
+} -result {{total emitter count 'sixteen' is not a whole number} {total emitter count 0 is under 1} {total emitter count '-16' is not a whole number} {total emitter count '16.0' is not a whole number} {total emitter count '' is not a whole number} {unknown kit 'nokit'; known kits: ihp-sg13g2}}
 
 cleanupTests

@@ -3,6 +3,7 @@ namespace eval ::solvind::kit {
 }
 
 # IHP SG13G2. The lut part names the device internals that the lookup-table decks read through @-vectors, %s standing for the instance name.
+# The npn emitter range is the kit's device generator's, and its current per emitter is the limit of the model card's valid range.
 dict set ::solvind::kit::kits ihp-sg13g2 {
     pdk ihp-sg13g2
     models libs.tech/ngspice/models
@@ -22,7 +23,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
         rhigh {model rhigh pins {1 2 bn} class res}
         rppd  {model rppd pins {1 2 bn} class res}
         mim   {model cap_cmim pins {PLUS MINUS} class cap}
-        npn   {model npn13G2 pins {c b e bn} class hbt}
+        npn   {model npn13G2 pins {c b e bn} class hbt emitters {1 10} ic_per_emitter 3e-3}
     }
 
     lut {
@@ -40,7 +41,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
             inner q.%s.qnpn13g2
             model %s:npn13g2_nx_vbic
             thermal %s.t
-            emitters {1 2 4 6 8 10 12 16 20}
+            emitters {1 2 3 4 5 6 7 8 9 10}
             vbe {0.6 0.92 0.005} vbe_per_kelvin -0.0015 vce {0.4 1.3 0.1}
             small_signal_hz 1e9 sweep_from_hz 1e6
         }

@@ -100,6 +100,16 @@ proc ::solvind::lut::options {arguments} {
             lappend seen $corner
         }
     }
+    if {[llength $hbt] > 0} {
+        foreach device [dict get [settings $kit hbt] devices] {
+            lassign [emitter_range $kit $device] lowest highest
+            foreach count [dict get [settings $kit hbt] emitters] {
+                if {![string is digit -strict $count] || $count < $lowest || $count > $highest} {
+                    ::solvind::fail "kit $kit draws $device at $count emitters, outside the $lowest to $highest of its [dict get [::solvind::kit::device $kit $device] model] model card and device generator"
+                }
+            }
+        }
+    }
 
     set temps [dict get $options -temps]
     if {[catch {llength $temps}] || [llength $temps] == 0} {
@@ -184,7 +194,7 @@ proc ::solvind::lut::hbt_deck {kit corner temp} {
     set lines [list "lut $corner [temperature_label $temp] (solvind lut build)" ".temp $temp"]
     lappend lines {*}[::solvind::kit::model_lines $kit [::solvind::kit::section $kit $corner]]
 
-    # Nine self-heated devices in one matrix meet pivots under the default pivot tolerance, and at 85 C the
+    # The self-heated devices in one matrix meet pivots under the default pivot tolerance, and at 85 C the
     # operating point of a few bias points then failed with the default solver. KLU, a lower pivot tolerance,
     # a 1 Tohm shunt on every node (under a thousandth of the least go) and 500 iterations for the operating
     # point and for source stepping carry them through.
@@ -700,6 +710,83 @@ proc ::solvind::lut::build {args} {
     return $written
 }
 
+# EMITTER RANGE
+
+# Lowest and highest emitter count and the greatest collector current per emitter of an HBT device.
+proc ::solvind::lut::emitter_range {kit device} {
+    set entry [::solvind::kit::device $kit $device]
+    foreach key {emitters ic_per_emitter} {
+        if {![dict exists $entry $key]} {
+            ::solvind::fail "kit $kit gives no $key for $device"
+        }
+    }
+    lassign [dict get $entry emitters] lowest highest
+    return [list $lowest $highest [dict get $entry ic_per_emitter]]
+}
+
+proc ::solvind::lut::whole {text what} {
+    if {![regexp {^[0-9]+$} $text]} {
+        ::solvind::fail "$what '$text' is not a whole number"
+    }
+    set digits [string trimleft $text 0]
+    return [expr {$digits eq "" ? 0 : $digits}]
+}
+
+proc ::solvind::lut::emitter_count {kit device text} {
+    lassign [emitter_range $kit $device] lowest highest
+    set count [whole $text "emitter count"]
+    if {$count < $lowest || $count > $highest} {
+        set model [dict get [::solvind::kit::device $kit $device] model]
+        set message "emitter count $count is outside the $lowest to $highest that the kit's $model model card and device generator allow"
+        if {$count > $highest} {
+            append message "; more emitters are drawn as several equal devices"
+        }
+        ::solvind::fail $message
+    }
+    return $count
+}
+
+# A total emitter count as the fewest equal devices of at most the kit's largest count, as {devices emitters}.
+# Devices under half that count are refused. Each brings its own ring section and collector-substrate junction,
+# which the model grows as Nx to the 0.8, so many small devices load the collector more than a few large ones.
+proc ::solvind::lut::emitter_split {total {kit ihp-sg13g2}} {
+    lassign [emitter_range $kit npn] lowest highest
+    set count [whole $total "total emitter count"]
+    if {$count < $lowest} {
+        ::solvind::fail "total emitter count $count is under $lowest"
+    }
+    set split [split_of $count $highest]
+    if {$split ne ""} {
+        return $split
+    }
+    set below [expr {$count - 1}]
+    while {[split_of $below $highest] eq ""} {
+        incr below -1
+    }
+    set above [expr {$count + 1}]
+    while {[split_of $above $highest] eq ""} {
+        incr above
+    }
+    ::solvind::fail "$count emitters do not split into equal devices of [expr {($highest + 1) / 2}] to $highest emitters; the nearest totals that do are $below ([split_text [split_of $below $highest]]) and $above ([split_text [split_of $above $highest]])"
+}
+
+proc ::solvind::lut::split_text {split} {
+    lassign $split devices each
+    return "$devices [expr {$devices == 1 ? {device} : {devices}}] of $each"
+}
+
+proc ::solvind::lut::split_of {count highest} {
+    if {$count <= $highest} {
+        return [list 1 $count]
+    }
+    for {set each $highest} {$each >= ($highest + 1) / 2} {incr each -1} {
+        if {$count % $each == 0} {
+            return [list [expr {$count / $each}] $each]
+        }
+    }
+    return ""
+}
+
 # READER
 
 proc ::solvind::lut::kind {kit device} {
@@ -867,6 +954,10 @@ proc ::solvind::lut::value {device corner temp quantity args} {
         }
     }
 
+    if {$kind eq "hbt"} {
+        set count [emitter_count $kit $device [dict get $options -nx]]
+    }
+
     set table [load [table_path [dict get $options -dir] $kit $device $corner $temp] $kit $device $corner $temp]
     set names [dict get $table names]
     set column [lsearch -exact $names $quantity]
@@ -892,10 +983,9 @@ proc ::solvind::lut::value {device corner temp quantity args} {
             incr group_index
         }
     } else {
-        set count [dict get $options -nx]
         set chosen [lsearch -exact -real $groups $count]
-        if {![string is digit -strict $count] || $chosen < 0} {
-            ::solvind::fail "emitter count '$count' is not in the table; it holds [join $groups {, }]"
+        if {$chosen < 0} {
+            ::solvind::fail "emitter count $count is not in the table; it holds [join $groups {, }]"
         }
     }
 
@@ -911,10 +1001,28 @@ proc ::solvind::lut::value {device corner temp quantity args} {
         lappend sizes [llength [dict get $table values $axis]]
     }
     set rows [dict get $table rows]
+    set result [blend $rows $chosen $brackets $sizes $column]
+
+    # collector current inside the model's valid range
+    if {$kind eq "hbt"} {
+        lassign [emitter_range $kit $device] lowest highest per_emitter
+        set ic [blend $rows $chosen $brackets $sizes [lsearch -exact $names ic]]
+        set limit [expr {$per_emitter * $count}]
+        if {$ic >= $limit} {
+            ::solvind::fail [format "%s Nx=%d at vbe %s and vce %s carries %.4g mA, and the kit's %s model card is valid only under %g mA per emitter (%g mA here)" \
+                $device $count [dict get $options -vbe] [dict get $options -vce] [expr {$ic * 1e3}] \
+                [dict get [::solvind::kit::device $kit $device] model] [expr {$per_emitter * 1e3}] [expr {$limit * 1e3}]]
+        }
+    }
+    return $result
+}
+
+# Multilinear blend of one column over the grid cell that BRACKETS give, outermost axis first.
+proc ::solvind::lut::blend {rows group brackets sizes column} {
     set result 0.0
     set dimensions [llength $brackets]
     for {set corner_bits 0} {$corner_bits < (1 << $dimensions)} {incr corner_bits} {
-        set index $chosen
+        set index $group
         set weight 1.0
         for {set axis 0} {$axis < $dimensions} {incr axis} {
             lassign [lindex $brackets $axis] low fraction
