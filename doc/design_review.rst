@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, and a review of the built cell raised DR11 to DR14. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, a review of the built cell raised DR11 to DR14, and a review of the layout plan raised DR15 to DR22. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
 
 First review
 ------------
@@ -18,7 +18,7 @@ First review
    * - DR1
      - The npn13G2 model has an emitter resistance of 28.5 ohm over Nx, so at one emitter and 1 mA the terminal gm is 19 mS against 41 mS for IC/VT. The first plan gave S21 of 5.7 dB to 9.6 dB and S11 of -9.3 dB.
      - critical
-     - Q1 gets 10 to 20 emitters, and the LUT stores the terminal gm, rb and re from a small-signal run.
+     - Q1 gets 10 to 20 emitters, as one device of ten or several equal devices (DR17), and the LUT stores the terminal gm, rb and re from a small-signal run.
      - The data is covered by tests lut-3.1 to lut-3.3 of tests/lut.test. They check the terminal gm against an isothermal finite difference of IC at 1 and 10 emitters, and rb and re against the DC drop. At one emitter and 0.97 mA the table gives 15.6 mS against 36 mS for IC/VT (doc/lut.md). The LNA schematic benches at three corners are open.
    * - DR2
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
@@ -130,6 +130,26 @@ The cell as built changed the plan's active inductor, and a second review looked
      - critical
      - A PMOS switch between VDD and Rdc, opened by PD, and the follower's gate bias cut in power-down.
      - Open. Written into the power-down row of signoff/pending, with the op bench at the three corners and at ff, bcs, 85 C, 1.26 V.
+
+Review of the layout plan
+-------------------------
+
+The layout plan changed to one generator that reads a floorplan for each topology, and a review of it and of the LNA's sign-off after extraction raised DR15 to DR22. Rows are added here as their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - The kit's npn13G2 device generator draws 1 to 10 emitters, and its model card gives Nx = 1 to 10 and IC under 3 mA per emitter as the valid range. The plan gave Q1 10 to 20 emitters, and the HBT tables held points at 12, 16 and 20 emitters. The model's substrate capacitance is 23 fF less 1.5 fF per emitter, so it is -1 fF at 16 emitters, and ngspice takes it without a warning.
+     - major
+     - The HBT tables draw every emitter count from 1 to 10. The table reader, and with it `solvind lut value`, refuses an emitter count outside 1 to 10 and every point whose interpolated IC is not under 3 mA per emitter, and names the limit and the model card. The rows over 3 mA per emitter stay in the tables as neighbours for interpolation. A Q1 of more emitters is several equal devices, and `::solvind::lut::emitter_split` gives the fewest equal devices of 5 to 10 emitters for a total, or refuses it and names the nearest totals that split (Lookup tables, Model range). The sizer and the LNA layout are not built yet.
+     - A table test that refuses Nx over 10: lut-4.9a of `tclsh tests/lut.test` refuses 11 emitters in the reader and on the command line and reads 10. lut-1.5 reads the emitter counts 1 to 10 back from a built table, lut-4.9b refuses a count of 0, a negative, a fraction and a word, lut-4.9c and lut-4.9d read just under 3 mA per emitter and refuse just over at one and at ten emitters (on a case table and on a built -40 C table), lut-6.6a and lut-6.6b fail a build whose kit entry draws 0 or 11 emitters or lacks the current limit, and lut-7.1 to lut-7.4 check the split. LVS of the LNA with Q1 as drawn is open.
 
 Found while building the lookup tables
 --------------------------------------
