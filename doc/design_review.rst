@@ -24,7 +24,7 @@ First review
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
      - The cell uses NMOS input devices and a PMOS follower in its own well tied to the port, so the follower has no body effect. X is set one PMOS diode drop above the follower's gate, and the level-shift diode's drop cancels the follower's, so X tracks only the NMOS input device. At ss, -40 C, 1.14 V X sits at 0.700 V with 174 mV over J2's saturation voltage (`make crossings`). See doc/gyrator_wk4n.md.
-     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and the other 42 crossings of signoff/gyrator_wk4n_crossings.toml, which fails below 50 mV of saturation margin for J2, M3, M1 and mpj4. It runs in `make test`. `solvind size gyrator` refuses a design with X less than 50 mV above J2's saturation voltage (taken as 2 ID / gm from the tables) at ss, -40 C, 1.14 V. Test headroom-refused of tests/gyrator.test moves that point to 1.0 V and checks the refusal. For gyrator_wk4n the sizer predicts X at 0.724 V with 67 mV over the estimate (build/gyrator_wk4n/prediction.txt).
+     - The headroom study (`make crossings`, benches/gyrator_headroom.sp) at ss, -40 C, 1.14 V and the other 42 crossings of signoff/gyrator_wk4n_crossings.toml, which fails below 50 mV of saturation margin for J2, M3, M1 and mpj4. It runs in `make test`. `solvind size gyrator` refuses a design with X less than 50 mV above J2's saturation voltage (taken as 2 ID / gm from the tables) at ss, -40 C, 1.14 V. Test headroom-refused of tests/gyrator.test moves that point to 1.0 V and checks the refusal. The sizer also refuses a design whose tables put the shifter's feed g under 45 mV at fs, bcs, 85 C, 1.26 V, the crossing where g is least, because the tables read g 19 mV to 23 mV above the schematic (`tclsh studies/shifter_feed.tcl`) and the crossings hold 20 mV. Test e2e-past-reach refuses a target on that limit. For gyrator_wk4n the sizer predicts X at 0.724 V with 67 mV over the estimate (build/gyrator_wk4n/prediction.txt).
    * - DR3
      - J2's drain capacitance and the other devices on X are two to four times Cgs2, so the simulated L is far above the textbook closed form.
      - major

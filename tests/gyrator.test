@@ -130,6 +130,85 @@ test nearer-negative {a figure at or under zero fails} {
     failure {::solvind::gyrator::nearer 1.0 -1.0 a 2.0 b}
 } {figures compared as ratios must be above zero: 1.0, -1.0, 2.0}
 
+# WINDOW CHOICE
+# Candidates as the solver keeps them, with L in H at the slow and fast corners. The window for
+# 3 nH at tol 0.3 is 2.1 nH to 3.9 nH, centred at 2.862 nH.
+
+proc candidate {units w2 slow fast {q 5.0} {margin 0.1}} {
+    set figures [dict create typ [dict create l [expr {sqrt($slow * $fast)}] q $q] \
+        slow [dict create l $slow q $q] fast [dict create l $fast q $q]]
+    dict create units $units w2 $w2 verdict ok figures $figures centre [expr {sqrt($slow * $fast)}] \
+        headroom [dict create j2_margin $margin] headroom_at "ss, -40 C, 1.14 V"
+}
+
+set window [::solvind::gyrator::window 3e-9 0.3]
+
+test window-edges {3 nH at 0.3 gives 2.1 nH, 2.862 nH and 3.9 nH} {
+    lmap edge $window {format %.4g [expr {$edge * 1e9}]}
+} {2.1 2.862 3.9}
+
+test choose-both-orders {the candidate nearer the centre is taken, given first or second} {
+    set near [candidate 50 60 3.5e-9 2.4e-9]
+    set far [candidate 52 40 3.8e-9 2.6e-9]
+    list [dict get [::solvind::gyrator::nearest [list $near $far] $window 3 1.0] w2] \
+        [dict get [::solvind::gyrator::nearest [list $far $near] $window 3 1.0] w2]
+} {60 60}
+
+test choose-below-centre {nearness is a ratio on either side of the centre, in both orders} {
+    set low [candidate 50 60 3.2e-9 2.3e-9]
+    set high [candidate 40 70 3.9e-9 2.5e-9]
+    list [dict get [::solvind::gyrator::nearest [list $low $high] $window 3 1.0] w2] \
+        [dict get [::solvind::gyrator::nearest [list $high $low] $window 3 1.0] w2]
+} {60 60}
+
+test choose-tie {an equal centre goes to more units, in both orders} {
+    set more [candidate 52 60 3.5e-9 2.4e-9]
+    set fewer [candidate 48 60 3.5e-9 2.4e-9]
+    list [dict get [::solvind::gyrator::nearest [list $more $fewer] $window 3 1.0] units] \
+        [dict get [::solvind::gyrator::nearest [list $fewer $more] $window 3 1.0] units]
+} {52 52}
+
+test window-slow-outside {slow L just over the top is refused, and just under is taken} {
+    set over [candidate 50 60 3.901e-9 2.4e-9]
+    set under [candidate 50 60 3.899e-9 2.4e-9]
+    list [::solvind::gyrator::shortfalls $over $window 3 1.0] [::solvind::gyrator::nearest [list $over] $window 3 1.0] \
+        [::solvind::gyrator::shortfalls $under $window 3 1.0]
+} {{{slow L 3.9 nH above the window's top of 3.9 nH}} {} {}}
+
+test window-fast-outside {fast L just under the bottom is refused, and just over is taken} {
+    set under [candidate 50 60 3.5e-9 2.099e-9]
+    set over [candidate 50 60 3.5e-9 2.101e-9]
+    list [::solvind::gyrator::shortfalls $under $window 3 1.0] [::solvind::gyrator::shortfalls $over $window 3 1.0]
+} {{{fast L 2.1 nH under the window's bottom of 2.1 nH}} {}}
+
+test window-outside-nearer {a candidate outside the window loses to a farther one inside it, in both orders} {
+    set outside [candidate 50 60 3.91e-9 2.1e-9]
+    set inside [candidate 45 50 3.8e-9 2.6e-9]
+    list [dict get [::solvind::gyrator::nearest [list $outside $inside] $window 3 1.0] units] \
+        [dict get [::solvind::gyrator::nearest [list $inside $outside] $window 3 1.0] units] \
+        [dict get [::solvind::gyrator::nearest [list $inside $outside] $window 3 1.0 0] units]
+} {45 45 50}
+
+test window-corner-scale {each corner takes its own ratio of simulated to predicted L} {
+    set design [candidate 50 60 3.6e-9 2.4e-9]
+    list [::solvind::gyrator::shortfalls $design $window 3 {slow 1.1 fast 0.95}] \
+        [::solvind::gyrator::shortfalls $design $window 3 {slow 1.0 fast 0.95}] \
+        [::solvind::gyrator::shortfalls $design $window 3 {slow 1.0 fast 0.87}]
+} {{{slow L 3.96 nH above the window's top of 3.9 nH}} {} {{fast L 2.09 nH under the window's bottom of 2.1 nH}}}
+
+test window-q-headroom {Q just under Qmin and X just under 50 mV of headroom are refused, just over are taken} {
+    list [::solvind::gyrator::shortfalls [candidate 50 60 3.5e-9 2.4e-9 2.99] $window 3 1.0] \
+        [::solvind::gyrator::shortfalls [candidate 50 60 3.5e-9 2.4e-9 3.01] $window 3 1.0] \
+        [::solvind::gyrator::shortfalls [candidate 50 60 3.5e-9 2.4e-9 5.0 0.0499] $window 3 1.0] \
+        [::solvind::gyrator::shortfalls [candidate 50 60 3.5e-9 2.4e-9 5.0 0.0501] $window 3 1.0]
+} {{{Q 2.99 at typ under Qmin 3} {Q 2.99 at slow under Qmin 3} {Q 2.99 at fast under Qmin 3}} {} {{X only 50 mV above J2's saturation voltage at ss, -40 C, 1.14 V, under 50 mV}} {}}
+
+test window-garbled {a candidate with a garbled centre fails, and one with no figures is passed over} {
+    set garbled [dict replace [candidate 50 60 3.5e-9 2.4e-9] centre 3.1n]
+    set empty [dict create units 50 w2 60 verdict none figures {} trouble "no width of M2 biases the shifter"]
+    list [failure {::solvind::gyrator::nearest [list $garbled] $window 3 1.0}] [::solvind::gyrator::nearest [list $empty] $window 3 1.0 0]
+} {{a candidate's centre must be an inductance above zero, not '3.1n'} {}}
+
 # FINGERS
 
 test fingers-even {widths split into an even count of fingers no wider than the limit} {
@@ -191,7 +270,7 @@ test bad-sweep-order {J1 currents not rising} {
 
 test bad-qmin-unreachable {a Qmin that Weng-Kuo cannot reach at 2.4 GHz says so} {
     lassign [refused qmin -topology wengkuo -L 4n -f 2.4G -Qmin 30] status exists stage output
-    list $status $exists $stage [regexp {^solvind: Qmin 30 cannot be reached by wengkuo at 2.4e\+09 Hz for 4e-09 H: the best design reaches Q [0-9.]+ at its worst corner$} $output]
+    list $status $exists $stage [regexp {^solvind: no wengkuo design puts L at 2.4e\+09 Hz inside the window of 2.8 nH to 5.2 nH for 4e-09 H with Qmin 30 at a supply budget of 0.0015 A: the nearest, \d+ units with M2 at [0-9.]+ um, puts slow at [0-9.]+ nH and fast at [0-9.]+ nH, centred at [0-9.]+ nH against 3.82 nH, and is stopped by Q [0-9.]+ at typ under Qmin 30, Q [0-9.]+ at slow under Qmin 30, Q [0-9.]+ at fast under Qmin 30; Q at the worst corner reaches [0-9.]+ at best over the \d+ unit counts tried$} $output]
 } {1 0 {} 1}
 
 # X HEADROOM (DR2)
@@ -208,7 +287,7 @@ test headroom-refused {a solution with X too close to J2's saturation voltage is
         dict set points $name [dict merge $point [::solvind::gyrator::passives ihp-sg13g2 $template $point [file join $work headroom_$name]]]
     }
     set message [failure {::solvind::gyrator::solve wengkuo 4e-9 2.4e9 3 [dict create template $template points $points tol 0.3 scale 1.0 idd 1.5e-3 margin 0.02]}]
-    regexp {^no wengkuo design meets 4e-09 H at 2.4e\+09 Hz: 5\d units: X only -\d+ mV above J2's saturation voltage at ss, -40 C, 1.0 V} $message
+    regexp {^no wengkuo design puts L .*: the nearest, 5\d units with M2 at [0-9.]+ um, puts slow at [0-9.]+ nH and fast at [0-9.]+ nH, .* and is stopped by X only -\d+ mV above J2's saturation voltage at ss, -40 C, 1.0 V, under 50 mV;} $message
 } 1
 
 # END TO END
@@ -254,6 +333,30 @@ test e2e-wengkuo-cell {the 4 nH sizes are those of the fixed test input the othe
     set fixed [::solvind::sizes::load [file join $cases sizes_wk4n.tcl]]
     expr {$generated eq $fixed}
 } 1
+
+# TEMPLATE REACH
+# 3 nH at 2.4 GHz at the default budget stands in signoff/pending while the sizer refuses it. The
+# test fails when the sizer sizes it and the row is still listed, and when the row goes and the
+# sizer refuses it or puts a simulated corner outside 2.1 nH to 3.9 nH.
+
+test e2e-wengkuo-3n {3 nH at 2.4 GHz at the default budget is sized with slow and fast L inside the window, or listed} {
+    set out [file join $work wk3n]
+    lassign [size -topology wengkuo -L 3n -f 2.4G -Qmin 3 -out $out -lut $lut] status output
+    set listed [expr {"solvind:sizer:wengkuo_3n_2g4" in [pending_rows solvind:sizer:]}]
+    if {$status} {
+        set outcome [expr {[string match "solvind: no wengkuo design puts L at 2.4e+09 Hz inside the window of 2.1 nH to 3.9 nH *" $output] ? "refused" : $output}]
+    } elseif {[regexp {Window 2.1 nH to 3.9 nH at 2.4e\+09 Hz: slow ([0-9.]+) nH, fast ([0-9.]+) nH simulated} $output -> slow fast]} {
+        set outcome [expr {$slow <= 3.9 && $fast >= 2.1 ? "inside" : "outside"}]
+    } else {
+        set outcome "no window line"
+    }
+    list $outcome [expr {$listed ? "listed" : "not listed"}]
+} [expr {"solvind:sizer:wengkuo_3n_2g4" in [pending_rows solvind:sizer:] ? {refused listed} : {inside {not listed}}}]
+
+test e2e-past-reach {3.6 nH, just under what the default budget reaches, is refused with the window and the nearest corners, and writes nothing} {
+    lassign [refused reach -topology wengkuo -L 3.6n -f 2.4G -Qmin 3] status exists stage output
+    list $status $exists $stage [regexp {^solvind: no wengkuo design puts L at 2.4e\+09 Hz inside the window of 2.52 nH to 4.68 nH for 3.6e-09 H with Qmin 3 at a supply budget of 0.0015 A: the nearest, \d+ units with M2 at [0-9.]+ um, the narrowest that holds g at the shifter's floor at fs, 85 C, 1.26 V, puts slow at ([0-9.]+) nH and fast at [0-9.]+ nH, .* and is stopped by slow L [0-9.]+ nH above the window's top of 4.68 nH;} $output]
+} {1 0 {} 1}
 
 test e2e-schematic {xschem netlists the written schematic to the written netlist} {
     ::solvind::schematic::compare [file join $work wk4n gyrator_wk4n.sch] [file join $work wk4n gyrator_wk4n.spice] ihp-sg13g2 [file join $work xschem]

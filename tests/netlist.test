@@ -132,6 +132,19 @@ foreach {number title replacements expected} $edges {
     } -match glob -result $expected
 }
 
+# Emitter count of npn13G2 (DR17)
+test netlist-4.7 {an npn13G2 of 11 emitters fails and the folder keeps its netlist} -body {
+    bad_sizes [variant sizes_every_kind.tcl $work emitters-11.tcl {{nx 4} {nx 11}}]
+} -match glob -result {{*: device q1 has 11 emitters, outside the 1 to 10 of the kit's npn13G2; more emitters are several equal devices} {* previous netlist
+} cell.spice}
+
+test netlist-4.8 {an npn13G2 of 10 emitters is written} -body {
+    set sizes [variant sizes_every_kind.tcl $work emitters-10.tcl {{nx 4} {nx 10}}]
+    set out [file join $work emitters-10.spice]
+    ::solvind::netlist::write $sizes $out
+    regexp -line {^xq1 .* npn13G2 Nx=10$} [text_of $out]
+} -result 1
+
 # Supplies and substrate
 set supplies {
     5.1 {supplies and substrate}       {supplies {VDD VSS} substrate VSS}       {no failure}

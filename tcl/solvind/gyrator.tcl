@@ -95,7 +95,9 @@ proc ::solvind::gyrator::quality {f l rs rp cp {loop {1.0 0.0}}} {
 # TEMPLATES
 # The NMOS-input form with the diode level shifter (DR2). The shifter, the cascode bias stack, the
 # mirror units and the decoupling capacitors were sized over the crossings of gyrator_wk4n and stay
-# as drawn; the sizer picks the signal path. The signal currents are split by the fractions and
+# as drawn; the sizer picks the signal path. The feed point is the crossing where g sits lowest on
+# gyrator_wk4n. The tables put g 19 mV to 23 mV above the schematic's operating point, so the
+# floor is 45 mV for the 20 mV that the crossings hold (studies/shifter_feed.tcl). The signal currents are split by the fractions and
 # M1 and M3 run at the densities given (uA/um); finger_width is the widest finger of each. The well
 # estimate of M2 comes from gyrator_wk4n's well report: a finger pitch of 0.756 um and 0.174 um of
 # well beyond the device.
@@ -119,7 +121,9 @@ namespace eval ::solvind::gyrator {
                 slow {mos ss res wcs cap wcs dio ss temp 85 vdd 1.14}
                 fast {mos ff res bcs cap bcs dio ff temp -40 vdd 1.26}
                 headroom {mos ss res typ cap typ dio ss temp -40 vdd 1.14}
+                feed {mos fs res bcs cap bcs dio tt temp 85 vdd 1.26}
             }
+            feed_floor 0.045
         }
     }
 }
@@ -261,8 +265,9 @@ proc ::solvind::gyrator::operating_point {design point} {
     }
 
     # the shifter needs a few tens of millivolts across rls to stay biased
-    if {$g < 0.02} {
-        ::solvind::fail "M2 holds g at [format %.0f [expr {1000 * $g}]] mV at [dict get $point label], too little to feed the level shifter"
+    set floor [dict get $template feed_floor]
+    if {$g < $floor} {
+        ::solvind::fail "M2 holds g at [format %.0f [expr {1000 * $g}]] mV at [dict get $point label], under the [format %.0f [expr {1000 * $floor}]] mV that feeds the level shifter"
     }
 
     # devices at their bias
@@ -574,12 +579,14 @@ proc ::solvind::gyrator::evaluate {design point f} {
 }
 
 # SOLVER
-# The signal path spends the supply budget at the fast corner, less a margin, and M2's width
-# centres L at F between the slow and fast corners: their geometric mean is L sqrt(1 - tol^2).
-# Fewer units are tried when even the widest M2 leaves L under the centre. SCALE carries the
-# ratio of simulated to predicted L once the bench has run.
+# The signal path spends the supply budget at the fast corner, less a margin. For each unit count,
+# from the most down, M2's width centres L at F between the slow and fast corners on the window's
+# geometric centre, L sqrt(1 - tol^2), or sits at the end of its range nearest that centre. Of the
+# designs whose slow and fast L lie inside the window and that meet Qmin and the X headroom, the one
+# centred nearest is taken. SCALE carries the ratio of simulated to predicted L once the bench has run.
 
 proc ::solvind::gyrator::centre_spread {design points f} {
+    operating_point $design [dict get $points feed]
     set slow [evaluate $design [dict get $points slow] $f]
     set fast [evaluate $design [dict get $points fast] $f]
     if {[dict get $slow l] <= 0 || [dict get $fast l] <= 0} {
@@ -588,25 +595,39 @@ proc ::solvind::gyrator::centre_spread {design points f} {
     return [expr {sqrt([dict get $slow l] * [dict get $fast l])}]
 }
 
+# M2's width for a unit count, with a verdict: ok when it centres L, high when even the narrowest
+# width that biases the shifter centres above, low when the widest centres below, none when no
+# width biases the shifter. L rises with M2's width, because Cgs2 grows faster than gm2.
 proc ::solvind::gyrator::centre_w2 {topology template units points f centre} {
     lassign [dict get $template w2_range] low high
-
-    # a narrow M2 can pull g below ground, where the shifter has no bias
-    while {[catch {centre_spread [design $topology $template $units $low] $points $f} at_low]} {
-        set low [expr {$low * 1.25}]
-        if {$low >= $high} {
-            return [list none $high]
-        }
-    }
     if {[catch {centre_spread [design $topology $template $units $high] $points $f} at_high]} {
         return [list none $high]
-    }
-    if {$at_low > $centre} {
-        return [list high $low]
     }
     if {$at_high < $centre} {
         return [list low $high]
     }
+
+    # a narrow M2 pulls g below ground, where the shifter has no bias
+    if {[catch {centre_spread [design $topology $template $units $low] $points $f} at_low]} {
+        set biased $high
+        for {set step 0} {$step < 12} {incr step} {
+            set middle [expr {0.5 * ($low + $biased)}]
+            if {[catch {centre_spread [design $topology $template $units $middle] $points $f} spread]} {
+                set low $middle
+            } else {
+                set biased $middle
+                set at_low $spread
+            }
+        }
+        set low $biased
+        if {$low == $high} {
+            return [list high $high]
+        }
+    }
+    if {$at_low > $centre} {
+        return [list high $low]
+    }
+
     for {set step 0} {$step < 18} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
         if {[catch {centre_spread [design $topology $template $units $middle] $points $f} spread]} {
@@ -618,97 +639,239 @@ proc ::solvind::gyrator::centre_w2 {topology template units points f centre} {
             set high $middle
         }
     }
-    return [list ok [expr {0.5 * ($low + $high)}]]
+
+    # Widths round to whole fingers of 10 nm, so the two ends of the bracket are the two widths
+    # either side of the centre, and the nearer one is taken whatever bracket the search began with.
+    set pair {}
+    foreach width [list $low $high] {
+        set trial [design $topology $template $units $width]
+        if {![catch {centre_spread $trial $points $f} spread]} {
+            lappend pair [list [expr {abs(log($spread / $centre))}] [dict get $trial w2]]
+        }
+    }
+    if {$pair eq ""} {
+        return [list none $high]
+    }
+    return [list ok [lindex [lsort -real -index 0 [lsort -real -index 1 $pair]] 0 1]]
+}
+
+# The ratio of simulated to predicted L at a corner. SCALE is one number for both corners, or a
+# dict of them by corner.
+proc ::solvind::gyrator::factor {scale corner} {
+    if {[llength $scale] == 1} {
+        return $scale
+    }
+    if {$corner eq "centre"} {
+        return [expr {sqrt([dict get $scale slow] * [dict get $scale fast])}]
+    }
+    return [dict get $scale $corner]
+}
+
+# The L window at F as {low centre high}, in H.
+proc ::solvind::gyrator::window {target tol} {
+    return [list [expr {$target * (1 - $tol)}] [expr {$target * sqrt(1 - $tol * $tol)}] [expr {$target * (1 + $tol)}]]
+}
+
+# Every limit a candidate misses, as text; an empty list when it meets them all. Its L figures are
+# predictions, which SCALE turns into the bench's corner by corner, because the tables give a
+# narrower spread than the bench.
+proc ::solvind::gyrator::shortfalls {candidate window qmin scale} {
+    lassign $window bottom centre top
+    set found {}
+    if {[dict exists $candidate trouble]} {
+        lappend found [dict get $candidate trouble]
+    }
+    set figures [dict get $candidate figures]
+    if {[dict exists $figures slow]} {
+        set slow [expr {[dict get $figures slow l] * [factor $scale slow]}]
+        if {$slow > $top} {
+            lappend found [format "slow L %.3g nH above the window's top of %.3g nH" [expr {$slow * 1e9}] [expr {$top * 1e9}]]
+        }
+    }
+    if {[dict exists $figures fast]} {
+        set fast [expr {[dict get $figures fast l] * [factor $scale fast]}]
+        if {$fast < $bottom} {
+            lappend found [format "fast L %.3g nH under the window's bottom of %.3g nH" [expr {$fast * 1e9}] [expr {$bottom * 1e9}]]
+        }
+    }
+    foreach name {typ slow fast} {
+        if {[dict exists $figures $name] && [dict get $figures $name q] < $qmin} {
+            lappend found [format "Q %.2f at %s under Qmin %g" [dict get $figures $name q] $name $qmin]
+        }
+    }
+    if {[dict exists $candidate headroom]} {
+        set margin [dict get $candidate headroom j2_margin]
+        if {$margin < 0.05} {
+            set where [expr {[dict exists $candidate headroom_at] ? [dict get $candidate headroom_at] : "the headroom point"}]
+            lappend found [format "X only %.0f mV above J2's saturation voltage at %s, under 50 mV" [expr {1000 * $margin}] $where]
+        }
+    }
+    return $found
+}
+
+# Distance of a candidate's centre from the window's centre, as a ratio.
+proc ::solvind::gyrator::distance {candidate window scale} {
+    set centre [dict get $candidate centre]
+    if {![string is double -strict $centre] || $centre <= 0} {
+        ::solvind::fail "a candidate's centre must be an inductance above zero, not '$centre'"
+    }
+    set centre [expr {$centre * [factor $scale centre]}]
+    return [expr {abs(log($centre / [lindex $window 1]))}]
+}
+
+# The candidate nearest the window's centre, among those given that meet every limit when FEASIBLE
+# is 1, or among all of them otherwise. Ties go to more units, then to the narrower M2, so the
+# order of CANDIDATES never matters. "" when there is none.
+proc ::solvind::gyrator::nearest {candidates window qmin scale {feasible 1}} {
+    set best ""
+    foreach candidate $candidates {
+        if {![dict exists $candidate centre]} {
+            continue
+        }
+        if {$feasible && [llength [shortfalls $candidate $window $qmin $scale]] > 0} {
+            continue
+        }
+        set key [list [distance $candidate $window $scale] [expr {-[dict get $candidate units]}] [dict get $candidate w2]]
+        if {$best eq "" || [compare $key $best_key] < 0} {
+            set best $candidate
+            set best_key $key
+        }
+    }
+    return $best
+}
+
+# Orders two keys of numbers element by element.
+proc ::solvind::gyrator::compare {first second} {
+    foreach a $first b $second {
+        if {$a < $b} {
+            return -1
+        }
+        if {$a > $b} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# One unit count at its M2 width, with its figures at every point.
+proc ::solvind::gyrator::candidate {topology template units points f centre} {
+    lassign [centre_w2 $topology $template $units $points $f $centre] verdict w2
+    set candidate [dict create units $units w2 $w2 verdict $verdict figures {}]
+    if {$verdict eq "none"} {
+        dict set candidate trouble "no width of M2 biases the shifter"
+        return $candidate
+    }
+    set design [design $topology $template $units $w2]
+    dict set candidate design $design
+    set point [dict get $points headroom]
+    dict set candidate headroom_at "[dict get $point mos], [dict get $point temp] C, [dict get $point vdd] V"
+    foreach name {slow fast typ headroom feed} {
+        if {[catch {evaluate $design [dict get $points $name] $f} result caught]} {
+            if {[dict get $caught -errorcode] ne "SOLVIND"} {
+                return -options $caught $result
+            }
+            dict set candidate trouble $result
+            break
+        }
+        if {$name in {headroom feed}} {
+            dict set candidate $name $result
+        } else {
+            dict set candidate figures $name $result
+        }
+    }
+    set figures [dict get $candidate figures]
+    if {[dict exists $figures slow] && [dict exists $figures fast]} {
+        dict set candidate centre [expr {sqrt([dict get $figures slow l] * [dict get $figures fast l])}]
+    }
+    return $candidate
 }
 
 proc ::solvind::gyrator::solve {topology target f qmin options} {
     set template [dict get $options template]
     set points [dict get $options points]
-    set tol [dict get $options tol]
-    set centre [expr {$target * sqrt(1 - $tol * $tol) / [dict get $options scale]}]
+    set scale [dict get $options scale]
+    set window [window $target [dict get $options tol]]
+    set centre [expr {[lindex $window 1] / [factor $scale centre]}]
     set budget [expr {[dict get $options idd] * (1 - [dict get $options margin])}]
-    set unit [dict get $template unit_current]
 
-    # the most units the budget allows at the fast corner
+    # The most units the budget allows at the fast corner. M2 is not sized yet, so the shifter's
+    # floor is lifted here and only the supply decides.
+    set trial_template [dict replace $template feed_floor -1.0]
     set units 4
     while {$units < 400} {
-        set trial [design $topology $template [expr {$units + 1}] [dict get $template w2_start]]
+        set trial [design $topology $trial_template [expr {$units + 1}] [dict get $template w2_start]]
         if {[catch {operating_point $trial [dict get $points fast]} op] || [supply $trial $op] > $budget} {
             break
         }
         incr units
     }
-    set trial [design $topology $template $units [dict get $template w2_start]]
+    set trial [design $topology $trial_template $units [dict get $template w2_start]]
     if {[catch {operating_point $trial [dict get $points fast]} op] || [supply $trial $op] > $budget} {
         ::solvind::fail "a supply budget of [format %.3g [dict get $options idd]] A cannot carry the $topology signal path at the fast corner"
     }
 
-    set best_q ""
-    set reasons {}
+    # Fewer units only raise L, so the scan stops at the first centred design that meets every
+    # limit, and once M2 at its narrowest centres above the window's centre with a design already
+    # found or with slow L above the window.
+    set candidates {}
     for {} {$units >= 3} {incr units -1} {
-        lassign [centre_w2 $topology $template $units $points $f $centre] verdict w2
-        if {$verdict eq "high"} {
-            if {$reasons eq ""} {
-                ::solvind::fail "[format %.3g $target] H is too small for $topology at a supply budget of [format %.3g [dict get $options idd]] A: with every unit and M2 at [format %.3g $w2] um, the narrowest that biases the shifter, L at the corners centres at [format %.3g [expr {[centre_spread [design $topology $template $units $w2] $points $f] * [dict get $options scale]}]] H"
-            }
+        set candidate [candidate $topology $template $units $points $f $centre]
+        lappend candidates $candidate
+        set verdict [dict get $candidate verdict]
+        set feasible [expr {[llength [shortfalls $candidate $window $qmin $scale]] == 0}]
+        if {$feasible && $verdict eq "ok"} {
             break
         }
-        if {$verdict eq "none"} {
-            lappend reasons "$units units: no width of M2 biases the shifter"
-            continue
-        }
-        if {$verdict eq "low"} {
-            lappend reasons "$units units: L stays under the centre with M2 at $w2 um"
-            continue
-        }
-        set design [design $topology $template $units $w2]
-        set figures [dict create]
-        set qworst 1e9
-        set trouble ""
-        foreach name {typ slow fast headroom} {
-            if {[catch {evaluate $design [dict get $points $name] $f} result caught]} {
-                if {[dict get $caught -errorcode] ne "SOLVIND"} {
-                    return -options $caught $result
-                }
-                set trouble $result
+        if {$verdict eq "high"} {
+            set figures [dict get $candidate figures]
+            set above [expr {[dict exists $figures slow] && [dict get $figures slow l] * [factor $scale slow] > [lindex $window 2]}]
+            if {$above || [nearest $candidates $window $qmin $scale] ne ""} {
                 break
             }
-            dict set figures $name $result
-            if {$name ne "headroom"} {
-                set qworst [expr {min($qworst, [dict get $result q])}]
-            }
         }
-        if {$trouble ne ""} {
-            lappend reasons "$units units: $trouble"
-            continue
-        }
-        set headroom [dict get $figures headroom]
-        set figures [dict remove $figures headroom]
-        if {$best_q eq "" || $qworst > $best_q} {
-            set best_q $qworst
-        }
-        if {$qworst < $qmin} {
-            lappend reasons "$units units: Q [format %.2f $qworst] at the worst corner"
-            continue
-        }
-        if {[dict get $headroom j2_margin] < 0.05} {
-            set point [dict get $points headroom]
-            lappend reasons "$units units: X only [format %.0f [expr {1000 * [dict get $headroom j2_margin]}]] mV above J2's saturation voltage at [dict get $point mos], [dict get $point temp] C, [dict get $point vdd] V"
-            continue
-        }
-        dict set design figures $figures
+    }
+
+    set chosen [nearest $candidates $window $qmin $scale]
+    if {$chosen ne ""} {
+        set design [dict get $chosen design]
+        set headroom [dict get $chosen headroom]
+        dict set design figures [dict get $chosen figures]
         dict set design headroom [dict get $headroom j2_margin]
         dict set design x_headroom [dict get $headroom op x]
+        dict set design verdict [dict get $chosen verdict]
+        dict set design feed [dict get $chosen feed op g]
         return $design
     }
-    if {$best_q ne "" && $best_q < $qmin} {
-        ::solvind::fail "Qmin $qmin cannot be reached by $topology at [format %g $f] Hz for [format %.3g $target] H: the best design reaches Q [format %.2f $best_q] at its worst corner"
+    set requested [expr {[dict exists $options requested] ? [dict get $options requested] : [dict get $options idd]}]
+    ::solvind::fail [refusal $topology $target $f $qmin $window $scale $candidates $requested [dict get $points feed]]
+}
+
+# Why no design was taken: the window, and the design centred nearest with what stopped it.
+proc ::solvind::gyrator::refusal {topology target f qmin window scale candidates idd feed} {
+    lassign $window bottom middle top
+    set head [format "no %s design puts L at %g Hz inside the window of %.3g nH to %.3g nH for %.3g H with Qmin %g at a supply budget of %.3g A" \
+        $topology $f [expr {$bottom * 1e9}] [expr {$top * 1e9}] $target $qmin $idd]
+    set closest [nearest $candidates $window $qmin $scale 0]
+    if {$closest eq ""} {
+        set reasons [lsort -unique [lmap candidate $candidates {shortfalls $candidate $window $qmin $scale}]]
+        return "$head: no unit count gives a design with L at both corners ([join [lrange $reasons 0 2] {; }])"
     }
-    set shown [lrange $reasons 0 2]
-    if {[llength $reasons] > 3} {
-        lappend shown "[expr {[llength $reasons] - 3}] more"
-    }
-    ::solvind::fail "no $topology design meets [format %.3g $target] H at [format %g $f] Hz: [join $shown {; }]"
+    set figures [dict get $closest figures]
+    set slow [expr {[dict get $figures slow l] * [factor $scale slow] * 1e9}]
+    set fast [expr {[dict get $figures fast l] * [factor $scale fast] * 1e9}]
+    set narrowest [format ", the narrowest that holds g at the shifter's floor at %s, %g C, %g V" [dict get $feed mos] [dict get $feed temp] [dict get $feed vdd]]
+    set width [dict get [list ok "" high $narrowest low ", the widest in the template"] [dict get $closest verdict]]
+    set best_q [tcl::mathfunc::max {*}[lmap candidate $candidates {
+        set worst 1e30
+        dict for {name point} [dict get $candidate figures] {
+            set worst [expr {min($worst, [dict get $point q])}]
+        }
+        expr {$worst == 1e30 ? 0 : $worst}
+    }]]
+    set tried [expr {[llength $candidates] == 1 ? "the one unit count tried" : "the [llength $candidates] unit counts tried"}]
+    return [format "%s: the nearest, %d units with M2 at %.4g um%s, puts slow at %.3g nH and fast at %.3g nH, centred at %.3g nH against %.3g nH, and is stopped by %s; Q at the worst corner reaches %.2f at best over %s" \
+        $head [dict get $closest units] [dict get $closest w2] $width $slow $fast [expr {sqrt($slow * $fast)}] [expr {$middle * 1e9}] \
+        [join [shortfalls $closest $window $qmin $scale] {, }] $best_q $tried]
 }
 
 # SIZES
@@ -1060,11 +1223,13 @@ proc ::solvind::gyrator::size {args} {
 
         # solve from the tables, then once more with the simulated spread and supply
         set settings [dict create template $template points $points tol [dict get $options -tol] scale 1.0 \
-            idd [dict get $options -idd] margin 0.02]
+            idd [dict get $options -idd] requested [dict get $options -idd] margin 0.02]
         set design [solve $topology $target $f $qmin $settings]
         set simulated [simulate_design $design $cell $kit $stage $bench $points {slow fast} $runs first]
-        set scale [expr {sqrt([dict get $simulated slow l_f_nh] * [dict get $simulated fast l_f_nh]) * 1e-9 \
-            / sqrt([dict get $design figures slow l] * [dict get $design figures fast l])}]
+        set scale [dict create]
+        foreach corner {slow fast} {
+            dict set scale $corner [expr {[dict get $simulated $corner l_f_nh] * 1e-9 / [dict get $design figures $corner l]}]
+        }
         set supply [expr {[dict get $simulated fast idd_ma] * 1e-3 / [dict get $design figures fast idd]}]
         dict set settings scale $scale
         dict set settings idd [expr {[dict get $options -idd] / $supply}]
@@ -1188,6 +1353,24 @@ proc ::solvind::gyrator::report {design points simulated f options} {
         lappend lines [format "%-6s %10.4g %10.4g %10.4g %10.4g %10.4g" $name [dict get $figures l_f_nh] [dict get $figures q_f] \
             [dict get $figures fsr_ghz] [dict get $figures idd_ma] [expr {[dict get $design figures $name l] * 1e9}]]
     }
+
+    # simulated corners against the window
+    lassign [window [dict get $options -L] [dict get $options -tol]] bottom centre top
+    set outside {}
+    foreach {name edge sense} [list slow $top above fast $bottom under] {
+        set value [dict get $simulated $name l_f_nh]
+        if {($sense eq "above" && $value > $edge * 1e9) || ($sense eq "under" && $value < $edge * 1e9)} {
+            lappend outside [format "%s L %.4g nH %s the window's %s of %.3g nH" $name $value $sense [expr {$sense eq "above" ? "top" : "bottom"}] [expr {$edge * 1e9}]]
+        }
+    }
+    lappend lines [format "Window %.3g nH to %.3g nH at %g Hz: slow %.4g nH, fast %.4g nH simulated%s" [expr {$bottom * 1e9}] [expr {$top * 1e9}] $f \
+        [dict get $simulated slow l_f_nh] [dict get $simulated fast l_f_nh] [expr {$outside eq {} ? ", both inside" : ""}]]
+    foreach text $outside {
+        lappend misses "solvind:window:[dict get $options -name] $text"
+    }
+    set point [dict get $points feed]
+    lappend lines [format "g at %s, %g C, %g V: %.0f mV from the tables, floor %.0f mV" [dict get $point mos] [dict get $point temp] [dict get $point vdd] \
+        [expr {1000 * [dict get $design feed]}] [expr {1000 * [dict get $design template feed_floor]}]]
     foreach miss $misses {
         lappend lines "MISS $miss"
     }

@@ -107,6 +107,14 @@ proc ::solvind::sizes::check {sizes where} {
                 }
             }
         }
+
+        # emitters inside the kit's model range (DR17)
+        if {[dict exists $kind emitters] && [dict exists $device nx]} {
+            lassign [dict get $kind emitters] lowest highest
+            if {[dict get $device nx] < $lowest || [dict get $device nx] > $highest} {
+                ::solvind::fail "$where: device $name has [dict get $device nx] emitters, outside the $lowest to $highest of the kit's [dict get $kind model]; more emitters are several equal devices"
+            }
+        }
     }
     foreach port $ports {
         if {$port ni $used} {

@@ -1,9 +1,9 @@
 # Lookup tables
 
-The sizers read device data from tables that `solvind lut build` simulates from the kit's own models. Each ngspice run loads one corner section at one temperature and sweeps every device of that section, so `make lut` (three MOS corners and three HBT corners at -40 C, 27 C and 85 C) is 18 runs and 27 tables under build/lut/ihp-sg13g2/DEVICE/CORNER_TEMPC.tsv. The tables are built, not committed.
+The sizers read device data from tables that `solvind lut build` simulates from the kit's own models. Each ngspice run loads one corner section at one temperature and sweeps every device of that section, so `make lut` (the MOS corners tt, ss, ff and fs and three HBT corners, at -40 C, 27 C and 85 C) is 21 runs and 33 tables under build/lut/ihp-sg13g2/DEVICE/CORNER_TEMPC.tsv. The gyrator sizer reads fs at 85 C for its shifter-feed point (doc/gyrator_sizing.md). The tables are built, not committed.
 
 ```
-bin/solvind lut build -corners "mos_tt mos_ss mos_ff" -hbt "hbt_typ hbt_bcs hbt_wcs" -temps "27 -40 85"
+bin/solvind lut build -corners "mos_tt mos_ss mos_ff mos_fs" -hbt "hbt_typ hbt_bcs hbt_wcs" -temps "27 -40 85"
 bin/solvind lut value nmos mos_tt 27 gm -vgs 0.6 -vds 0.6 -vsb 0 -l 0.13u
 bin/solvind lut value npn hbt_typ 27 gm -vbe 0.875 -vce 1.0 -nx 1
 ```
@@ -49,7 +49,7 @@ gm and go are small-signal values at 1 GHz, well above the self-heating pole (ne
 
 ### Model range
 
-The kit's npn13G2 device generator (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/npn13G2_code.py) takes Nx from 1 to 10. The header of the kit's HBT model card (libs.tech/ngspice/models/sg13g2_hbt_mod.lib, "Valid range for model") gives Nx = 1 to 10 and IC under 0.003 Nx A. Outside that range the model is not merely unverified. Its substrate capacitance is 23 fF less 1.5 fF per emitter, so a device of 16 emitters gets -1 fF and one of 20 gets -7 fF, and ngspice takes both without a warning (DR17). The tables therefore stop at ten emitters.
+The kit's KLayout device generator for npn13G2 takes Nx from 1 to 10. The header of the kit's HBT model card, under "Valid range for model", gives Nx = 1 to 10 and IC under 0.003 Nx A. Outside that range the model is not merely unverified. Its substrate capacitance is 23 fF less 1.5 fF per emitter, so a device of 16 emitters gets -1 fF and one of 20 gets -7 fF, and ngspice takes both without a warning (DR17). The tables therefore stop at ten emitters.
 
 The reader refuses an emitter count outside 1 to 10 before it opens a table. It also refuses every point whose interpolated IC is not under 3 mA per emitter, whichever figure is asked for, and the message names the current and the limit. The rows over the limit stay in the tables, because a point just under it is interpolated from a row under and a row over. In the tables of `make lut` they lie at the top of the VBE axis, in three tables only:
 
@@ -101,4 +101,4 @@ At one emitter and 0.97 mA the terminal gm is 15.6 mS against 36 mS for IC/VT at
 - each MOS run finishes in 4 s to 9 s and each HBT run in 9 s to 11 s, parsing included
 - the tables are parsed one at a time in the main process, which sets the spread
 
-`make lut` with 18 runs took 28.4 s on 8 cores and 44.4 s on two. These figures and the ones above were measured with nine emitter counts. With the ten counts of today, `make lut` took 33.6 s on 8 cores, on a machine shared with other jobs, and was not repeated on two cores. Run with make lut's corners and temperatures and `-jobs 3`, the build took 49.2 s with nine counts and 49.8 s with ten.
+`make lut` with 18 runs took 28.4 s on 8 cores and 44.4 s on two. These figures and the ones above were measured with nine emitter counts. With the ten counts of today, `make lut` took 33.6 s on 8 cores, on a machine shared with other jobs, and was not repeated on two cores. Run with make lut's corners and temperatures and `-jobs 3`, the build took 49.2 s with nine counts and 49.8 s with ten. With mos_fs added (21 runs), `make lut` took 39.1 s on 8 cores, again on a shared machine.
