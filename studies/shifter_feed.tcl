@@ -29,10 +29,7 @@ foreach w2 {64.8 50 40} {
     set design [::solvind::gyrator::design wengkuo $template 50 $w2]
     set folder [file join $out w2_$w2]
     file mkdir $folder
-    set sizes [::solvind::gyrator::sizes $design gyrator_wk4n $kit]
-    ::solvind::write_file [file join $folder sizes.tcl] [::solvind::gyrator::sizes_text $sizes studies/shifter_feed.tcl]
-    set netlist [file join $folder gyrator_wk4n.spice]
-    ::solvind::write_file $netlist [::solvind::netlist::subckt [::solvind::sizes::load [file join $folder sizes.tcl]] sizes.tcl]
+    set netlist [lindex [::solvind::gyrator::write_netlist $design gyrator_wk4n $kit $folder] 0]
     foreach name {typ slow fast feed} {
         set point [dict get $points $name]
         if {[catch {::solvind::gyrator::operating_point $design $point} op]} {

@@ -20,12 +20,11 @@ foreach {units w2} {50 30.6 50 40 50 45 50 50 50 55 50 60 50 64.8 69 93.42} {
     set design [::solvind::gyrator::design wengkuo $template $units $w2]
     set folder [file join $out ${units}_$w2]
     file mkdir $folder
-    set sizes [::solvind::gyrator::sizes $design gyrator_wk4n $kit]
-    ::solvind::write_file [file join $folder sizes.tcl] [::solvind::gyrator::sizes_text $sizes studies/narrow_m2_crossings.tcl]
-    set netlist [file join $folder gyrator_wk4n.spice]
-    ::solvind::write_file $netlist [::solvind::netlist::subckt [::solvind::sizes::load [file join $folder sizes.tcl]] sizes.tcl]
+    lassign [::solvind::gyrator::write_netlist $design gyrator_wk4n $kit $folder] netlist well
+
+    # the configuration's bench places the layout's wells subcircuit
     set wells [file join $folder gyrator_wk4n_wells.spice]
-    ::solvind::write_file $wells [string map {gyrator_wk4n_well gyrator_wk4n_wells} [::solvind::gyrator::well_text gyrator_wk4n $kit $template $design]]
+    ::solvind::write_file $wells [string map {gyrator_wk4n_well gyrator_wk4n_wells} [::solvind::read_file $well]]
     set toml [file join $folder crossings.toml]
     ::solvind::write_file $toml [string map [list build/gyrator_wk4n/gyrator_wk4n.spice $netlist build/gyrator_wk4n/gyrator_wk4n_wells.spice $wells] $config]
 

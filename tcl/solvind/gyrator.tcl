@@ -1036,7 +1036,14 @@ while k <= last
   let k = k + 1
 end
 
-print l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms
+* LEAST RE Y11 OVER THE SWEEP
+* The least sweep point, not interpolated. Its frequency is within one step (1.2 %) of the true minimum.
+meas ac re_min min rey
+meas ac re_min_hz min_at rey
+let re_min_ms = 1000 * re_min
+let re_min_ghz = re_min_hz / 1e9
+
+print l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms re_min_ms re_min_ghz
 .endc
 .end
 }]
@@ -1046,7 +1053,7 @@ print l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms
 proc ::solvind::gyrator::simulate {bench netlist well point kit runs} {
     set corner [dict create mos [dict get $point mos] res [dict get $point res] cap [dict get $point cap] dio [dict get $point dio]]
     return [::solvind::bench::run $bench $netlist $runs -kit $kit -corner $corner -vdd [dict get $point vdd] \
-        -temp [dict get $point temp] -include [list $well] -require {idd_ma l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms}]
+        -temp [dict get $point temp] -include [list $well] -require {idd_ma l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms re_min_ms re_min_ghz}]
 }
 
 # PREDICTION REPORT
@@ -1275,13 +1282,19 @@ proc ::solvind::gyrator::size {args} {
     return [dict create misses [concat [dict get $report misses] [expr {$sweep eq "" ? {} : [dict get $sweep misses]}]] out $out]
 }
 
-# The bench on the design's netlist at some points; the netlist and well go into FOLDER first.
-proc ::solvind::gyrator::simulate_design {design cell kit folder bench points names runs tag} {
+# The design's netlist and well estimate in FOLDER, as {netlist well}.
+proc ::solvind::gyrator::write_netlist {design cell kit folder} {
     set sizes [sizes $design $cell $kit]
     set netlist [file join $folder $cell.spice]
     ::solvind::write_file $netlist [::solvind::netlist::subckt $sizes sizes.tcl]
     set well [file join $folder ${cell}_well.spice]
     ::solvind::write_file $well [well_text $cell $kit [dict get $design template] $design]
+    return [list $netlist $well]
+}
+
+# The bench on the design's netlist at some points; the netlist and well go into FOLDER first.
+proc ::solvind::gyrator::simulate_design {design cell kit folder bench points names runs tag} {
+    lassign [write_netlist $design $cell $kit $folder] netlist well
     set parent [file join $runs $tag]
     file mkdir $parent
     set figures [dict create]
@@ -1347,11 +1360,12 @@ proc ::solvind::gyrator::report {design points simulated f options} {
     }
 
     # corners
-    lappend lines "" [format "%-6s %10s %10s %10s %10s %10s" point "L_f (nH)" "Q_f" "fsr (GHz)" "idd (mA)" "L_f pred"]
+    lappend lines "" [format "%-6s %10s %10s %10s %10s %10s %22s" point "L_f (nH)" "Q_f" "fsr (GHz)" "idd (mA)" "L_f pred" "least Re Y11"]
     foreach name {typ slow fast} {
         set figures [dict get $simulated $name]
-        lappend lines [format "%-6s %10.4g %10.4g %10.4g %10.4g %10.4g" $name [dict get $figures l_f_nh] [dict get $figures q_f] \
-            [dict get $figures fsr_ghz] [dict get $figures idd_ma] [expr {[dict get $design figures $name l] * 1e9}]]
+        lappend lines [format "%-6s %10.4g %10.4g %10.4g %10.4g %10.4g %22s" $name [dict get $figures l_f_nh] [dict get $figures q_f] \
+            [dict get $figures fsr_ghz] [dict get $figures idd_ma] [expr {[dict get $design figures $name l] * 1e9}] \
+            [format "%.3g mS at %.3g GHz" [dict get $figures re_min_ms] [dict get $figures re_min_ghz]]]
     }
 
     # simulated corners against the window
