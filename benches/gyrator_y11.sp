@@ -47,6 +47,13 @@ while k <= last
   let k = k + 1
 end
 
-print l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz
+* LEAST RE Y11 OVER THE SWEEP
+* The least sweep point, not interpolated. Its frequency is within one step (1.2 %) of the true minimum.
+meas ac re_min min rey
+meas ac re_min_hz min_at rey
+let re_min_ms = 1000 * re_min
+let re_min_ghz = re_min_hz / 1e9
+
+print l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz re_min_ms re_min_ghz
 .endc
 .end

@@ -64,6 +64,8 @@ set orders {
     1.23 l_2g4_nh     3.1 5.0 {0.2 hot}
     1.24 idd_ma       1.2 1.4 {0.1 hot}
     1.25 idd_ma       1.4 1.2 {0.1 cold}
+    1.29 re_min_ms    0.4 1.2 {0.4 cold}
+    1.30 re_min_ms    1.2 0.4 {0.4 hot}
 }
 foreach {number figure cold hot expected} $orders {
     test crossings-$number "the least margin of $figure and where, $cold then $hot" -body {
@@ -311,11 +313,11 @@ test crossings-5.17 {two files that include each other fail} -body {
 } -match glob -result {*loop_b.toml:2: including */loop_a.toml again makes a loop}
 
 # Limits of the limits file
-test crossings-6.1 {the judged rows and their bounds are read from the limits file} -body {
+test crossings-6.1 {the judged rows and their bounds are read from the limits file and the configuration} -body {
     lmap limit [::solvind::crossings::spec_limits $config] {
         list [dict get $limit figure] [::solvind::crossings::bounds $limit] [dict get $limit unit]
     }
-} -result {{l_2g4_nh {min 2.8 max 5.2} nH} {q_2g4 {min 3} {}} {fsr_ghz {min 4.8} GHz} {idd_ma {max 1.5} mA}}
+} -result {{l_2g4_nh {min 2.8 max 5.2} nH} {q_2g4 {min 3} {}} {fsr_ghz {min 4.8} GHz} {idd_ma {max 1.5} mA} {re_min_ms {min 0} mS}}
 
 test crossings-6.2 {a limit changed in a copy of the limits file moves the judge} -body {
     set limitsfile [file join $work changed.limits.toml]

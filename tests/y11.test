@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder y11]
 set bench [file join $root benches gyrator_y11.sp]
-set figures {l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz idd_ma}
+set figures {l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz idd_ma re_min_ms re_min_ghz}
 
 set no_wells [file join $cases wells_none.spice]
 
@@ -72,5 +72,76 @@ test y11-4.3 {a garbled deck fails} -body {
 test y11-4.4 {the bench without the wells subcircuit fails} -body {
     failure {::solvind::bench::run $bench [file join $cases y11_rlc.sp] $work -require $figures}
 } -match glob -result {ngspice on *gyrator_y11.sp: *gyrator_wk4n_wells*}
+
+test y11-4.5 {the bench cut off before its least Re Y11 fails} -body {
+    set lines [split [text_of $bench] \n]
+    set cut [file join $work gyrator_y11_no_least.sp]
+    set keep [lrange $lines 0 [expr {[lsearch $lines "* LEAST RE Y11 OVER THE SWEEP"] - 1}]]
+    ::solvind::write_file $cut "[join $keep \n]\nprint l_2g4_nh q_2g4 l_1g_nh q_1g fsr_ghz\n.endc\n.end\n"
+    failure {::solvind::bench::run $cut [file join $cases y11_rlc.sp] $work -require $figures -include [list $no_wells]}
+} -match glob -result {*gyrator_y11_no_least.sp did not print re_min_ms; see *}
+
+# Least Re Y11
+# Re Y11 of each case in closed form, in mS at F in GHz
+proc re_series_rl {r l f} {
+    set w [expr {2 * acos(-1) * $f * 1e9}]
+    expr {1000 * $r / ($r * $r + $w * $w * $l * $l)}
+}
+
+proc re_rising {r c shunt f} {
+    set wcr [expr {2 * acos(-1) * $f * 1e9 * $c * $r}]
+    expr {1000 * (1.0 / $shunt + $wcr * $wcr / $r / (1 + $wcr * $wcr))}
+}
+
+# Series rs into a parallel tank: Re Y = (rs D + G) / (rs^2 D + 2 rs G + 1) with D = G^2 + B^2, least where B = 0
+proc re_dip {rs rt l c shunt f} {
+    set w [expr {2 * acos(-1) * $f * 1e9}]
+    set g [expr {1.0 / $rt}]
+    set b [expr {$w * $c - 1.0 / ($w * $l)}]
+    set d [expr {$g * $g + $b * $b}]
+    expr {1000 * (($rs * $d + $g) / ($rs * $rs * $d + 2 * $rs * $g + 1) + 1.0 / $shunt)}
+}
+
+# The bench's value against the closed form at the bench's own frequency, and both against the true least and where it lies.
+# The sweep has 200 points a decade, so the frequency may lie one step (1.16 %) from the true one.
+proc least_misses {figures least ghz closed} {
+    set found {}
+    set value [dict get $figures re_min_ms]
+    set at [dict get $figures re_min_ghz]
+    set there [{*}$closed $at]
+    if {abs($value - $there) > 1e-4 * abs($there)} {
+        lappend found "re_min_ms = $value, closed form at $at GHz $there"
+    }
+    if {abs($value - $least) > 0.005 * abs($least)} {
+        lappend found "re_min_ms = $value, least $least"
+    }
+    if {abs($at - $ghz) > 0.0117 * $ghz} {
+        lappend found "re_min_ghz = $at, least at $ghz"
+    }
+    return $found
+}
+
+test y11-5.1 {least at the sweep start where Re Y11 rises} -body {
+    least_misses [y11 y11_re_rising.sp] [re_rising 50 1e-12 1e4 0.1] 0.1 {re_rising 50 1e-12 1e4}
+} -result {}
+
+test y11-5.2 {least at the sweep end where Re Y11 falls} -body {
+    least_misses [y11 y11_rlc.sp] [re_series_rl 5 4e-9 20] 20 {re_series_rl 5 4e-9}
+} -result {}
+
+test y11-5.3 {least in the middle, at a tank resonance of 3 GHz} -body {
+    least_misses [y11 y11_re_dip.sp] [expr {1000.0 / 220}] 3 {re_dip 20 200 1e-9 2.81448e-12 1e300}
+} -result {}
+
+test y11-5.4 {a negative least in the middle stays negative} -body {
+    set dip [y11 y11_re_dip_negative.sp]
+    list [expr {[dict get $dip re_min_ms] < 0}] \
+        [least_misses $dip [expr {1000.0 / 220 - 1000.0 / 150}] 3 {re_dip 20 200 1e-9 2.81448e-12 -150}]
+} -result {1 {}}
+
+test y11-5.5 {a negative least at the sweep start stays negative} -body {
+    set start [y11 y11_negative.sp]
+    list [expr {[dict get $start re_min_ms] < 0}] [least_misses $start [re_series_rl -5 4e-9 0.1] 0.1 {re_series_rl -5 4e-9}]
+} -result {1 {}}
 
 cleanupTests
