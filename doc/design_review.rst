@@ -114,12 +114,12 @@ The cell as built changed the plan's active inductor, and a second review looked
      - M2's n-well is tied to P, and its junction to the substrate (about 18 fF) is in neither the schematic nor the extraction, because the PMOS model has no substrate pin and Magic's extraction of this kit carries no well diode. Added to the bench, it took the extracted slow L of the first cell from 5.11 nH to 5.22 nH, over the 5.2 nH row, while `signoff run` passed.
      - major
      - The layout step reports the area and perimeter of every n-well tied to a signal net (KLayout connectivity on the finished GDS), and `solvind wells` turns the report into the kit's ddnwpsub diode from that net to the substrate. The y11 bench instantiates it on schematic and extracted runs through the configuration's spice include. L was re-centred with the diode in the bench. The sizer estimates the well from M2's fingers before any layout exists, counts its capacitance in C2, and places the same diode in its own bench. For gyrator_wk4n the estimate is 54.1 um2 against 53.9 um2 in the layout's report.
-     - tests/wells.test: the diode's capacitance from an .ac run at 0.6 V against the hand value from its area, perimeter and corner terms, a layout with no well on a signal net, and garbled and missing reports. `signoff run` and `make crossings` run the y11 bench with the diode.
+     - tests/wells.test: the diode's capacitance from an .ac run at 0.6 V against the hand value from its area, perimeter and corner terms, a layout with no well on a signal net, and garbled and missing reports. `signoff run` and `make crossings` run the y11 bench with the diode, and studies/re_y11.tcl runs on the extraction with it.
    * - DR12
      - n was an IR drop on rppd while X follows the level shifter, so the two moved apart at the resistor corners. M3 had 15.7 mV at fs, wcs, 85 C, 1.26 V, J2 43.7 mV at sf, bcs, 85 C, 1.14 V and M1 48.9 mV at fs, bcs, 85 C, 1.14 V, against 50 mV. mpj4 sat 86 mV below its saturation voltage at the slow corner. The extracted L reached 5.56 nH at ss, bcs, 85 C, 1.14 V. The crossing list ran typical passives only.
      - major
      - vb3 comes from mb3 on a diode-connected NMOS mr in parallel with mt, an NMOS in triode whose gate is on vb3, so n follows the NMOS threshold like X does and no resistor sets it. mpj4 is fed by its own low-density PMOS mirror (mp4, 16 units, from mn2), so it stays in saturation. `make crossings` runs 43 crossings and the three corners, with mos {ss, ff, sf, fs} against res and cap {bcs, wcs} at both supply and temperature ends, judges the headroom margins (mpj4 among them) and every y11 row with the limits read from the limits file, and runs the same crossings on the extraction through `signoff sim`.
-     - `make crossings` in `make test`, tests/crossings.test, and the [[corner]] entries of signoff/gyrator_wk4n.toml for the crossings with the least margin. studies/cascode_bias.tcl compares the three vb3 generators.
+     - `make crossings` in `make test`, tests/crossings.test, and the [[corner]] entries of signoff/gyrator_wk4n.toml for the crossings with the least margin, which studies/crossing_margins.tcl ranks from the extracted run (tests/values.test). The crossings also fail any point where the least Re Y11 from 0.1 GHz to 20 GHz is negative (tests/y11.test). studies/cascode_bias.tcl compares the three vb3 generators.
    * - DR13
      - In the LNA, vb3 as an IR drop of the tuned current moves n by about 30 mV for each 10 % of bias while X moves 3 mV, so M3 and M1 leave saturation at the fs crossings and L spreads by about 2.2 times.
      - major

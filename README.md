@@ -26,7 +26,7 @@ The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH,
 | VSS | ground | |
 | IBIAS | input | reference current in, 25 uA |
 
-The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3` writes into build/gyrator_wk4n/sizes.tcl, and the layout generator reads it. doc/gyrator_sizing.md describes the sizer and its prediction report. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance and the supply current. benches/gyrator_headroom.sp prints the saturation margins of J2, M3, M1 and J4 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
+The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3` writes into build/gyrator_wk4n/sizes.tcl, and the layout generator reads it. doc/gyrator_sizing.md describes the sizer and its prediction report. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance, the supply current, and the least Re Y11 over its sweep with the frequency where it lies. benches/gyrator_headroom.sp prints the saturation margins of J2, M3, M1 and J4 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
 
 ## Lookup tables
 

@@ -70,7 +70,7 @@ The layout is drawn by tcl/solvind/layout/ in Magic from the same sizes file, wi
 - cb3 and cpb sit at the left edge, over the ends of the Metal3 lines that carry the quiet nets, at least 5 um from cls.
 - x, n, g, vb3, vr, pb and p4 are labelled in the top cell, and the ports on metal.
 
-At typ the extracted L is 3.89 nH against 3.77 nH on the schematic, both with the well diode. Most of what x and g carry is inside the devices themselves, and by Magic's Metal5-to-substrate coefficients the 19.2 um bottom plate of cls alone puts about 4.7 fF on g.
+At typ the extracted L is 3.91 nH against 3.80 nH on the schematic, both with the well diode (the two halves of `make crossings` at commit 0df7256 with a clean tree, after `make gyrator_wk4n`). Most of what x and g carry is inside the devices themselves, and by Magic's Metal5-to-substrate coefficients the 19.2 um bottom plate of cls alone puts about 4.7 fF on g.
 
 ## Ports
 
@@ -83,31 +83,35 @@ At typ the extracted L is 3.89 nH against 3.77 nH on the schematic, both with th
 
 ## Results
 
-The figures below are from `signoff run signoff/gyrator_wk4n.toml` on the generated sizes (the run after `make gyrator_wk4n` in the work that brought the sizer), on the extracted netlist with the well diode. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias. The configuration adds the four crossings with the least margin as corners of its own, so that `signoff run` holds every row there too.
+The figures below are from `signoff run signoff/gyrator_wk4n.toml` at commit 0df7256 with a clean tree, after `make gyrator_wk4n`, on the extracted netlist with the well diode. The y11 bench drives P through a DC block and feeds IBIAS with 25 uA from VDD, so the supply current includes the bias. The configuration adds the four crossings with the least margin (see Crossings) as corners of its own, so that `signoff run` holds every row there too.
 
-| row | typ | slow | fast | ss, bcs, 85 C, 1.14 V | sf, bcs, 85 C, 1.14 V | fs, bcs, 85 C, 1.14 V | ff, wcs, -40 C, 1.26 V | limit |
+| row | typ | slow | fast | ss, bcs, 85 C, 1.14 V | sf, bcs, 85 C, 1.14 V | ff, wcs, -40 C, 1.26 V | ff, wcs, 85 C, 1.26 V | limit |
 |---|---|---|---|---|---|---|---|---|
-| L at 2.4 GHz (nH) | 3.91 | 4.96 | 3.03 | 5.09 | 5.07 | 5.03 | 2.98 | 2.8 to 5.2 |
-| Q at 2.4 GHz | 7.61 | 7.26 | 7.68 | 5.36 | 4.80 | 4.54 | 10.2 | at least 3 |
-| self-resonance (GHz) | 6.34 | 5.75 | 6.96 | 5.70 | 5.64 | 5.79 | 7.01 | at least 4.8 |
-| supply current (mA) | 1.379 | 1.309 | 1.459 | 1.307 | 1.352 | 1.355 | 1.460 | at most 1.5 |
+| L at 2.4 GHz (nH) | 3.91 | 4.96 | 3.03 | 5.09 | 5.06 | 2.97 | 4.42 | 2.8 to 5.2 |
+| Q at 2.4 GHz | 7.61 | 7.26 | 7.68 | 5.36 | 4.80 | 10.2 | 6.25 | at least 3 |
+| self-resonance (GHz) | 6.34 | 5.75 | 6.96 | 5.70 | 5.64 | 7.01 | 6.11 | at least 4.8 |
+| supply current (mA) | 1.379 | 1.309 | 1.459 | 1.307 | 1.352 | 1.460 | 1.456 | at most 1.5 |
 | L at 1 GHz (nH) | 3.72 | 4.54 | 3.01 | | | | | measured only |
 | Q at 1 GHz | 2.93 | 2.98 | 2.80 | | | | | measured only |
 
-Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.67 nH and 4.21 nH and Q between 7.23 and 8.05 (same run). The area is 2124.5 um2 against 2500 um2. The thinnest margin is L at ss with bcs passives, 85 C and 1.14 V, 2.2 % under its limit, and then the supply current at ff, wcs, -40 C, 1.26 V, 2.7 % under. The hand-sized cell had 5.05 nH there. The sizer's wider M2 spends 0.7 % of that margin.
+Over 20 mismatch samples at typ, L at 2.4 GHz lies between 3.67 nH and 4.21 nH and Q between 7.23 and 8.05 (same run). The area is 2124.5 um2 against 2500 um2. The thinnest margin is L at ss with bcs passives, 85 C and 1.14 V, 2.2 % under its limit. The hand-sized cell had 5.05 nH there, so the sizer's wider M2 spends 0.7 % of that margin.
 
-studies/re_y11.tcl checks that the real part of Y11 stays positive from 10 MHz to 40 GHz. On the extraction of the hand-sized cell from `signoff extract signoff/gyrator_wk4n.toml` (without the well diode) its least values were 1.05 mS at typ, 1.04 mS at slow and 1.04 mS at fast, all near 4 GHz. It was not rerun on the generated sizes.
+### Real part of Y11
+
+The LNA's stability row assumes that its load never turns active, so the y11 bench also prints the least Re Y11 over its sweep from 0.1 GHz to 20 GHz (re_min_ms) and the frequency where it lies (re_min_ghz). It is the least sweep point, so the frequency is good to one step of the sweep (1.2 %). The crossings configuration fails any point where re_min_ms is negative (see Crossings). On the extraction at typ it is 1.075 mS at 3.99 GHz (the extracted half of the crossings, at the same commit).
+
+studies/re_y11.tcl sweeps from 10 MHz to 40 GHz on the extraction with the well diode, at all 46 points of the crossings configuration, and extracts the layout with `signoff extract` itself. Run with `tclsh studies/re_y11.tcl` at the same commit, its least values agree with the bench's at every point within the step of either sweep, and every one lies between 3.77 GHz and 4.32 GHz, inside the bench's sweep. The bench's figure therefore replaces the study for the least value. The study is kept for the two bands that the bench does not reach. Above 20 GHz Re Y11 rises at every point, so it is least at 20 GHz, where it is at least 4.27 mS (slow). Below 0.1 GHz it is at least 77.6 mS (fs, bcs, 85 C, 1.14 V).
 
 ### Mismatch at the slow and fast corners
 
-The mismatch rows of the specification run at typ only. As a score that gates nothing, on the hand-sized cell, `signoff sim signoff/gyrator_wk4n.toml y11 --corner slow --samples 40`, and the same with `--corner fast`, ran 40 samples on the extraction at commit 54888ce.
+The mismatch rows of the specification run at typ only. As a score that gates nothing, `signoff sim signoff/gyrator_wk4n.toml y11 --corner slow --samples 40 --out build/signoff/mismatch_slow`, and the same with `--corner fast` into build/signoff/mismatch_fast, ran 40 samples on the extraction at the same commit. `tclsh studies/corner_mismatch.tcl slow build/signoff/mismatch_slow fast build/signoff/mismatch_fast` makes the table from the values.csv of each run. The margin is the distance from the nominal L to the nearer limit of 2.8 nH to 5.2 nH, in sigma.
 
-| corner | nominal L (nH) | L over 40 samples (nH) | sigma (nH) | margin to the nearer limit | samples outside |
-|---|---|---|---|---|---|
-| slow | 4.93 | 4.56 to 5.18 | 0.152 | 1.8 sigma to 5.2 nH | none |
-| fast | 3.02 | 2.71 to 3.22 | 0.121 | 1.8 sigma to 2.8 nH | 1 (2.71 nH) |
+| corner | nominal L (nH) | L over 40 samples (nH) | sigma (nH) | margin to the nearer limit | samples outside | least Q |
+|---|---|---|---|---|---|---|
+| slow | 4.96 | 4.70 to 5.31 | 0.132 | 1.84 sigma to 5.2 nH | 2 (5.31 nH and 5.28 nH) | 6.92 |
+| fast | 3.03 | 2.82 to 3.29 | 0.108 | 2.16 sigma to 2.8 nH | none | 7.18 |
 
-At fast the supply current over the same samples reaches 1.566 mA (sigma 0.039 mA), because the mirror units of 1.4 / 0.3 um match to about 3 %. Q holds at least 6.93 at slow and 7.24 at fast.
+At fast the supply current over the same samples reaches 1.537 mA (sigma 0.033 mA), and 6 of the 40 samples lie above the supply row's 1.5 mA. At slow it stays below 1.360 mA. values.csv holds samples only for rows that have them, so the script reads the supply current of each sample from that sample's run log.
 
 ### Crossings
 
@@ -126,8 +130,9 @@ signoff/gyrator_wk4n_crossings.toml lists the process crossings that the three c
 | J4 margin, VDD less vb3 less J4's vdss | at least 50 mV | headroom bench |
 | level-shift feed, the voltage at g | at least 20 mV | headroom bench |
 | every y11 row with a limit, no samples and no stretch | as in the limits file | y11 bench |
+| least Re Y11 from 0.1 GHz to 20 GHz | at least 0 mS | y11 bench, a row of the crossings configuration |
 
-The y11 limits are read from the limits file at each run, and the headroom limits are our own. mpj4 only feeds the vb3 stack, but it is held to the 50 mV of the signal-path sources. `make crossings` on the generated sizes misses nothing. These are the least margins on the schematic over the 46 corners and crossings, with the well diode (build/crossings/crossings.csv of that run).
+The y11 limits are read from the limits file at each run. The headroom limits and the least Re Y11 are our own, and the latter is a row of signoff/gyrator_wk4n_crossings.toml, so both halves judge it, with a second row that prints its frequency and gates nothing. mpj4 only feeds the vb3 stack, but it is held to the 50 mV of the signal-path sources. The two halves of `make crossings` miss nothing at commit 0df7256 with a clean tree, after `make gyrator_wk4n`. These are the least margins on the schematic over the 46 corners and crossings, with the well diode (build/crossings/crossings.csv of that run).
 
 | figure | worst | where | limit |
 |---|---|---|---|
@@ -140,7 +145,23 @@ The y11 limits are read from the limits file at each run, and the headroom limit
 | Q at 2.4 GHz | 3.93 | ff, bcs, 85 C, 1.14 V | 3 |
 | self-resonance (GHz) | 6.44 | sf, bcs, 85 C, 1.14 V | 4.8 |
 | supply current (mA) | 1.460 | ff, wcs, -40 C, 1.26 V | 1.5 |
+| least Re Y11 (mS) | 0.834 | ss, wcs, -40 C, 1.26 V | 0 |
 
-X stays between 0.527 V and 0.769 V, n between 0.245 V and 0.335 V, and vb3 between 0.771 V and 0.943 V. The extracted half (`signoff sim signoff/gyrator_wk4n_crossings.toml y11`, same run) holds every row at all 46 points. Its four worst crossings are the extra corners of signoff/gyrator_wk4n.toml, chosen on the hand-sized cell, and the table of results above gives their figures.
+X stays between 0.527 V and 0.769 V, n between 0.245 V and 0.335 V, and vb3 between 0.771 V and 0.943 V. The extracted half (`signoff sim signoff/gyrator_wk4n_crossings.toml y11`, same run) holds every row at all 46 points. Its least Re Y11 is 0.414 mS, at 3.85 GHz at ss, wcs, -40 C, 1.26 V, and it is lowest where the cell is cold, at 1.26 V and with wcs passives. Every point has its least between 3.76 GHz and 4.32 GHz, and none is negative.
 
-The headroom bench reads device saturation voltages through @-vectors, so it runs on the schematic only. The well diode is not in studies/re_y11.sp.
+We rank the points of the extracted half by their margin. A point's margin is the least, over the rows of the limits file that the y11 bench holds at every corner (L, Q and the self-resonance at 2.4 GHz, and the supply current), of the figure's distance inside its nearer limit as a share of that limit. `tclsh studies/crossing_margins.tcl` ranks them from the run's values.csv. The four crossings with the least margin are kept as corners of signoff/gyrator_wk4n.toml. The corners of the limits file and the crossings with their settings (ss_wcs_hot_low is slow, ff_bcs_cold_high is fast) are not counted, because `signoff run` already holds them.
+
+| rank | point | margin | row that sets it |
+|---|---|---|---|
+| 1 | ss, bcs, 85 C, 1.14 V | 2.21 % | L at 2.4 GHz |
+| 2 | sf, bcs, 85 C, 1.14 V | 2.60 % | L at 2.4 GHz |
+| 3 | ff, wcs, -40 C, 1.26 V | 2.66 % | supply current |
+| 4 | fast, and ff, bcs, -40 C, 1.26 V | 2.73 % | supply current |
+| 5 | ff, wcs, 85 C, 1.26 V | 2.94 % | supply current |
+| 6 | ff, typ, 85 C, 1.26 V | 2.98 % | supply current |
+| 7 | ff, bcs, 85 C, 1.26 V | 3.03 % | supply current |
+| 8 | fs, bcs, 85 C, 1.14 V | 3.25 % | L at 2.4 GHz |
+
+On the hand-sized cell the fourth kept crossing was fs with bcs passives at 85 C and 1.14 V. On the generated sizes ff with wcs passives at 85 C and 1.26 V has less margin, so it replaces that crossing. The fourth kept crossing and the next one, ff with typical passives at 85 C and 1.26 V, differ by 0.04 % of margin, so the choice can move with a small change of the cell.
+
+The headroom bench reads device saturation voltages through @-vectors, so it runs on the schematic only.
