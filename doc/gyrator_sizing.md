@@ -18,7 +18,7 @@ solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3 -out build/gyrator_
 | -lut | build/lut | lookup tables (doc/lut.md) |
 | -sweep | | J1 and four rising currents in whole mirror units |
 
-The output folder gets sizes.tcl, CELL.spice, CELL.sch (kit symbols, netlisted by xschem and compared device by device with CELL.spice on every run), CELL_well.spice, the bench CELL_y11.sp, prediction.csv, prediction.txt, sweep.csv with -sweep, and the run folders. Everything is staged beside the folder and moved in at the end, so a bad input or a failed run leaves nothing.
+The output folder gets sizes.tcl, CELL.spice, CELL.sch (kit symbols, netlisted by xschem and compared device by device with CELL.spice on every run), CELL_well.spice, the bench CELL_y11.sp, prediction.csv, prediction.txt, sweep.csv with -sweep, and the run folders. Everything is staged beside the folder and moved in at the end, so a bad input or a failed run leaves nothing. Below the prediction, prediction.txt gives the simulated L, Q, self-resonance, supply current and least Re Y11 (with its frequency) at typ, slow and fast, the simulated slow and fast L against the window, and g at the feed point from the tables. A corner outside the window is printed as a MISS row.
 
 ## Circuit
 
