@@ -91,6 +91,11 @@ proc ::solvind::crossings::bounds {limit} {
 
 # JUDGE
 
+# How far VALUE lies inside a min or max BOUND, negative when past it.
+proc ::solvind::crossings::inside {value side bound} {
+    return [expr {$side eq "min" ? $value - $bound : $bound - $value}]
+}
+
 # RESULTS is a dict of crossing name to figures. Gives the misses, as {crossing figure value bounds}, and each limit's least margin.
 proc ::solvind::crossings::judge {limits results} {
     if {[dict size $results] == 0} {
@@ -121,7 +126,7 @@ proc ::solvind::crossings::judge {limits results} {
                     continue
                 }
                 set bound [dict get $limit $side]
-                set margin [expr {$side eq "min" ? $value - $bound : $bound - $value}]
+                set margin [inside $value $side $bound]
                 lappend margins $margin
                 if {$margin < 0} {
                     lappend misses [list $crossing $figure $value [list $side $bound]]

@@ -97,8 +97,8 @@ proc ::solvind::gyrator::quality {f l rs rp cp {loop {1.0 0.0}}} {
 # mirror units and the decoupling capacitors were sized over the crossings of gyrator_wk4n and stay
 # as drawn; the sizer picks the signal path. The feed point is the crossing where g sits lowest on
 # gyrator_wk4n. The tables put g 19 mV to 23 mV above the schematic's operating point, so the
-# floor is 45 mV for the 20 mV that the crossings hold (studies/shifter_feed.tcl). The signal currents are split by the fractions and
-# M1 and M3 run at the densities given (uA/um); finger_width is the widest finger of each. The well
+# floor is 45 mV for the 20 mV that the crossings hold (studies/shifter_feed.tcl). The signal
+# currents are split by the fractions and M1 and M3 run at the densities given (uA/um); finger_width is the widest finger of each. The well
 # estimate of M2 comes from gyrator_wk4n's well report: a finger pitch of 0.756 um and 0.174 um of
 # well beyond the device.
 namespace eval ::solvind::gyrator {
@@ -672,28 +672,33 @@ proc ::solvind::gyrator::window {target tol} {
     return [list [expr {$target * (1 - $tol)}] [expr {$target * sqrt(1 - $tol * $tol)}] [expr {$target * (1 + $tol)}]]
 }
 
+# Slow L over the window's top and fast L under its bottom, as text. Either L may be "" when not known.
+proc ::solvind::gyrator::outside_window {window slow fast} {
+    lassign $window bottom centre top
+    set found {}
+    if {$slow ne "" && $slow > $top} {
+        lappend found [format "slow L %.3g nH above the window's top of %.3g nH" [expr {$slow * 1e9}] [expr {$top * 1e9}]]
+    }
+    if {$fast ne "" && $fast < $bottom} {
+        lappend found [format "fast L %.3g nH under the window's bottom of %.3g nH" [expr {$fast * 1e9}] [expr {$bottom * 1e9}]]
+    }
+    return $found
+}
+
 # Every limit a candidate misses, as text; an empty list when it meets them all. Its L figures are
 # predictions, which SCALE turns into the bench's corner by corner, because the tables give a
 # narrower spread than the bench.
 proc ::solvind::gyrator::shortfalls {candidate window qmin scale} {
-    lassign $window bottom centre top
     set found {}
     if {[dict exists $candidate trouble]} {
         lappend found [dict get $candidate trouble]
     }
     set figures [dict get $candidate figures]
-    if {[dict exists $figures slow]} {
-        set slow [expr {[dict get $figures slow l] * [factor $scale slow]}]
-        if {$slow > $top} {
-            lappend found [format "slow L %.3g nH above the window's top of %.3g nH" [expr {$slow * 1e9}] [expr {$top * 1e9}]]
-        }
+    set corners {}
+    foreach corner {slow fast} {
+        lappend corners [expr {[dict exists $figures $corner] ? [dict get $figures $corner l] * [factor $scale $corner] : ""}]
     }
-    if {[dict exists $figures fast]} {
-        set fast [expr {[dict get $figures fast l] * [factor $scale fast]}]
-        if {$fast < $bottom} {
-            lappend found [format "fast L %.3g nH under the window's bottom of %.3g nH" [expr {$fast * 1e9}] [expr {$bottom * 1e9}]]
-        }
-    }
+    lappend found {*}[outside_window $window {*}$corners]
     foreach name {typ slow fast} {
         if {[dict exists $figures $name] && [dict get $figures $name q] < $qmin} {
             lappend found [format "Q %.2f at %s under Qmin %g" [dict get $figures $name q] $name $qmin]
@@ -838,7 +843,6 @@ proc ::solvind::gyrator::solve {topology target f qmin options} {
         dict set design figures [dict get $chosen figures]
         dict set design headroom [dict get $headroom j2_margin]
         dict set design x_headroom [dict get $headroom op x]
-        dict set design verdict [dict get $chosen verdict]
         dict set design feed [dict get $chosen feed op g]
         return $design
     }
@@ -1369,14 +1373,9 @@ proc ::solvind::gyrator::report {design points simulated f options} {
     }
 
     # simulated corners against the window
-    lassign [window [dict get $options -L] [dict get $options -tol]] bottom centre top
-    set outside {}
-    foreach {name edge sense} [list slow $top above fast $bottom under] {
-        set value [dict get $simulated $name l_f_nh]
-        if {($sense eq "above" && $value > $edge * 1e9) || ($sense eq "under" && $value < $edge * 1e9)} {
-            lappend outside [format "%s L %.4g nH %s the window's %s of %.3g nH" $name $value $sense [expr {$sense eq "above" ? "top" : "bottom"}] [expr {$edge * 1e9}]]
-        }
-    }
+    set window [window [dict get $options -L] [dict get $options -tol]]
+    lassign $window bottom centre top
+    set outside [outside_window $window [expr {[dict get $simulated slow l_f_nh] * 1e-9}] [expr {[dict get $simulated fast l_f_nh] * 1e-9}]]
     lappend lines [format "Window %.3g nH to %.3g nH at %g Hz: slow %.4g nH, fast %.4g nH simulated%s" [expr {$bottom * 1e9}] [expr {$top * 1e9}] $f \
         [dict get $simulated slow l_f_nh] [dict get $simulated fast l_f_nh] [expr {$outside eq {} ? ", both inside" : ""}]]
     foreach text $outside {

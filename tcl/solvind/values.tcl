@@ -66,7 +66,7 @@ proc ::solvind::values::margin {value side bound} {
     if {$bound == 0} {
         ::solvind::fail "a bound of 0 has no relative margin"
     }
-    expr {($side eq "min" ? $value - $bound : $bound - $value) / abs(double($bound))}
+    expr {[::solvind::crossings::inside $value $side $bound] / abs(double($bound))}
 }
 
 # Each place as {where margin row}, least margin first, with ties in the order of the names.
@@ -146,7 +146,7 @@ proc ::solvind::values::against {limit nominal sigma} {
             continue
         }
         set bound [dict get $limit $side]
-        set distance [expr {($side eq "min" ? $nominal - $bound : $bound - $nominal) / double($sigma)}]
+        set distance [expr {[::solvind::crossings::inside $nominal $side $bound] / double($sigma)}]
         if {$nearest eq "" || $distance < [lindex $nearest 0]} {
             set nearest [list $distance $bound]
         }
@@ -164,8 +164,11 @@ proc ::solvind::values::outside {limit numbers} {
     }
     set count 0
     foreach number $numbers {
-        if {([dict exists $limit min] && $number < [dict get $limit min]) || ([dict exists $limit max] && $number > [dict get $limit max])} {
-            incr count
+        foreach side {min max} {
+            if {[dict exists $limit $side] && [::solvind::crossings::inside $number $side [dict get $limit $side]] < 0} {
+                incr count
+                break
+            }
         }
     }
     return $count
