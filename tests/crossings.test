@@ -274,15 +274,15 @@ test crossings-5.1 {a good file with its include} -body {
 
 set lines {
     5.2 {a garbled line}          {vdd 1.2}                 {*config-5.2.toml:6: not a comment, header or key = value line: 'vdd 1.2'}
-    5.3 {an inline table}         {params = {vddio = 3.0}}  {*config-5.3.toml:6: inline tables are not read, write params as a \[table\]: *}
+    5.3 {an inline table without commas} {params = {vddio = 3.0 vdd = 1}} {*config-5.3.toml:6: the inline table params must close with \} on its own line: *}
     5.4 {an unterminated string}  {res = "wcs}              {*config-5.4.toml:6: unterminated string: "wcs}
     5.5 {a key set twice}         {name = "slow"}           {*config-5.5.toml:6: name is set twice in this \[\[corner\]\]}
     5.6 {a dotted key}            {corner.vdd = 1.2}        {*config-5.6.toml:6: not a comment, header or key = value line: *}
     5.7 {a literal string}        {res = 'wcs'}             {*config-5.7.toml:6: literal strings are not read, *}
     5.8 {an array over two lines} {include = ["a.spice",}   {*config-5.8.toml:6: the array include must close on its own line}
-    5.9 {an array of numbers}     {temp = [-40, 85]}        {*config-5.9.toml:6: the array temp may hold only strings: *}
+    5.9 {a mixed array}           {tags = ["a", 1]}         {*config-5.9.toml:6: the array tags mixes strings and numbers: *}
     5.10 {text after a value}     {vdd = 1.2 V}             {*config-5.10.toml:6: text after the value of vdd: 'V'}
-    5.11 {a bad number}           {vdd = 1.2.3}             {*config-5.11.toml:6: vdd is not a string, number, true, false or array of strings: '1.2.3'}
+    5.11 {a bad number}           {vdd = 1.2.3}             {*config-5.11.toml:6: vdd is not a string, number, true, false, array or inline table: '1.2.3'}
     5.12 {a dotted table}         {[spice.options]}         {*config-5.12.toml:6: a header must be \[name\] or \[\[name\]\] with a bare name: *}
     5.13 {a table over a key}     {[kind]}                  {*config-5.13.toml:6: \[kind\] after kind was set as a string}
 }
@@ -291,6 +291,15 @@ foreach {number title line expected} $lines {
         failure {::solvind::config::read [variant config_line.toml $work config-$number.toml [list @LINE@ $line]]}
     } -match glob -result $expected
 }
+
+test crossings-5.18 {an inline table of a number array is read as a dict} -body {
+    set path [variant config_line.toml $work config-5.18.toml [list @LINE@ {at = {vtune = [0.3, 0.6, 0.9], vdd = 1.2}}]]
+    dict get [lindex [dict get [::solvind::config::read $path] corner] 0] at
+} -result {vtune {0.3 0.6 0.9} vdd 1.2}
+
+test crossings-5.19 {a name twice in an inline table fails} -body {
+    failure {::solvind::config::read [variant config_line.toml $work config-5.19.toml [list @LINE@ {at = {vdd = 1.2, vdd = 1.3}}]]}
+} -match glob -result {*config-5.19.toml:6: vdd is given twice in the inline table at}
 
 test crossings-5.14 {a missing include fails with the including file and line} -body {
     failure {::solvind::config::read [file join $cases config_missing_include.toml] $cases}

@@ -164,4 +164,26 @@ foreach {number title keys expected} $supplies {
     } -match glob -result $expected
 }
 
+# Instances of other cells
+set instances {
+    6.1 {an instance on a port}           {a {cell sub ports {P Q} pins {IN mid}}}  {no failure}
+    6.2 {an instance with a pin short}    {a {cell sub ports {P Q} pins {IN}}}      {*: instance a has 1 pins, its cell sub has 2 ports}
+    6.3 {an instance without a cell}      {a {ports {P Q} pins {IN mid}}}           {*: instance a needs a cell, its ports and pins}
+    6.4 {an instance named as a device}   {m1 {cell sub ports {P Q} pins {IN mid}}} {*: instance name 'm1' must be *}
+    6.5 {an instance with a bad net}      {a {cell sub ports {P Q} pins {IN 3x}}}   {*: instance a has a bad net name '3x'}
+    6.6 {instances that are not a dict}   {a}                                       {*: 'instances' must be a dict}
+}
+foreach {number title instances expected} $instances {
+    test netlist-$number $title -body {
+        set sizes [file join $work instances-$number.tcl]
+        ::solvind::write_file $sizes "dict create cell top kit ihp-sg13g2 ports {IN VSS} supplies VSS substrate VSS devices {m1 {type nmos pins {mid IN VSS VSS} w 1 l 0.13 ng 1}} instances [list $instances]\n"
+        failure {::solvind::netlist::write $sizes [file join $work instances-$number.spice]}
+    } -match glob -result $expected
+}
+
+test netlist-6.7 {an instance is written after the devices with its cell} -body {
+    set spice [text_of [file join $work instances-6.1.spice]]
+    lrange [split [string trim $spice] \n] end-1 end
+} -result {{xa IN mid sub} {.ends top}}
+
 cleanupTests

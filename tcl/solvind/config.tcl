@@ -167,18 +167,45 @@ proc ::solvind::config::value {text where key} {
         return [list {*}[array_value $text $where $key] array]
     }
     if {$first eq "\{"} {
-        ::solvind::fail "$where: inline tables are not read, write $key as a \[table\]: '$text'"
+        return [list {*}[inline_table $text $where $key] table]
     }
     if {$first eq "'"} {
         ::solvind::fail "$where: literal strings are not read, quote $key with \": '$text'"
     }
-    if {[regexp {^(true|false)(\s.*|#.*)?$} $text -> word rest]} {
+    if {[regexp {^(true|false)([\s,\}\]#].*)?$} $text -> word rest]} {
         return [list $word $rest boolean]
     }
-    if {[regexp {^([-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?)(\s.*|#.*)?$} $text -> word - - - rest]} {
+    if {[regexp {^([-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?)([\s,\}\]#].*)?$} $text -> word - - - rest]} {
         return [list $word $rest number]
     }
-    ::solvind::fail "$where: $key is not a string, number, true, false or array of strings: '$text'"
+    ::solvind::fail "$where: $key is not a string, number, true, false, array or inline table: '$text'"
+}
+
+# An inline table on one line, such as {vtune = [0.3, 0.6, 0.9]}, as a dict.
+proc ::solvind::config::inline_table {text where key} {
+    set table [dict create]
+    set rest [string trimleft [string range $text 1 end]]
+    if {[string index $rest 0] eq "\}"} {
+        return [list $table [string range $rest 1 end]]
+    }
+    while {1} {
+        if {![regexp {^([A-Za-z0-9_-]+)\s*=\s*(.*)$} $rest -> name rest]} {
+            ::solvind::fail "$where: the inline table $key needs name = value pairs: '$text'"
+        }
+        if {[dict exists $table $name]} {
+            ::solvind::fail "$where: $name is given twice in the inline table $key"
+        }
+        lassign [value $rest $where $key.$name] item rest
+        dict set table $name $item
+        set rest [string trimleft $rest]
+        switch -- [string index $rest 0] {
+            , {set rest [string trimleft [string range $rest 1 end]]}
+            \} {return [list $table [string range $rest 1 end]]}
+            default {
+                ::solvind::fail "$where: the inline table $key must close with \} on its own line: '$text'"
+            }
+        }
+    }
 }
 
 proc ::solvind::config::string_value {text where} {
@@ -214,9 +241,10 @@ proc ::solvind::config::string_value {text where} {
     ::solvind::fail "$where: unterminated string: $text"
 }
 
-# Arrays of strings on one line, with an optional comma after the last.
+# Arrays of strings or of numbers on one line, with an optional comma after the last.
 proc ::solvind::config::array_value {text where key} {
     set items {}
+    set kinds {}
     set rest [string trimleft [string range $text 1 end]]
     while {1} {
         if {$rest eq "" || [string index $rest 0] eq "#"} {
@@ -225,16 +253,23 @@ proc ::solvind::config::array_value {text where key} {
         if {[string index $rest 0] eq "\]"} {
             return [list $items [string range $rest 1 end]]
         }
-        if {[string index $rest 0] ne "\""} {
-            ::solvind::fail "$where: the array $key may hold only strings: '$text'"
+        if {[string index $rest 0] eq "\""} {
+            lassign [string_value $rest $where] item rest
+            lappend kinds string
+        } elseif {[regexp {^([-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?)(.*)$} $rest -> item - - - rest]} {
+            lappend kinds number
+        } else {
+            ::solvind::fail "$where: the array $key may hold only strings or numbers: '$text'"
         }
-        lassign [string_value $rest $where] item rest
+        if {[llength [lsort -unique $kinds]] > 1} {
+            ::solvind::fail "$where: the array $key mixes strings and numbers: '$text'"
+        }
         lappend items $item
         set rest [string trimleft $rest]
         if {[string index $rest 0] eq ","} {
             set rest [string trimleft [string range $rest 1 end]]
         } elseif {[string index $rest 0] ne "\]"} {
-            ::solvind::fail "$where: the array $key needs a comma between its strings: '$text'"
+            ::solvind::fail "$where: the array $key needs a comma between its items: '$text'"
         }
     }
 }

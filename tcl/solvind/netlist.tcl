@@ -32,6 +32,11 @@ proc ::solvind::netlist::subckt {sizes {source ""}} {
     dict for {name device} [dict get $sizes devices] {
         lappend lines [line $kit $name $device]
     }
+    if {[dict exists $sizes instances]} {
+        dict for {name instance} [dict get $sizes instances] {
+            lappend lines [join [list x$name {*}[dict get $instance pins] [dict get $instance cell]]]
+        }
+    }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"
 }

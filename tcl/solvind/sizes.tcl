@@ -116,6 +116,35 @@ proc ::solvind::sizes::check {sizes where} {
             }
         }
     }
+
+    # instances of other cells, each with the ports of its own subcircuit
+    if {[dict exists $sizes instances]} {
+        if {[catch {dict size [dict get $sizes instances]}]} {
+            ::solvind::fail "$where: 'instances' must be a dict"
+        }
+        dict for {name instance} [dict get $sizes instances] {
+            if {![regexp {^[a-z][a-z0-9_]*$} $name] || [dict exists $sizes devices $name]} {
+                ::solvind::fail "$where: instance name '$name' must be lower case letters, digits and _, and no device's"
+            }
+            foreach key {cell ports pins} {
+                if {[catch {dict exists $instance $key} found] || !$found} {
+                    ::solvind::fail "$where: instance $name needs a cell, its ports and pins"
+                }
+            }
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $instance cell]]} {
+                ::solvind::fail "$where: instance $name has a bad cell name '[dict get $instance cell]'"
+            }
+            if {[llength [dict get $instance pins]] != [llength [dict get $instance ports]]} {
+                ::solvind::fail "$where: instance $name has [llength [dict get $instance pins]] pins, its cell [dict get $instance cell] has [llength [dict get $instance ports]] ports"
+            }
+            foreach net [dict get $instance pins] {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                    ::solvind::fail "$where: instance $name has a bad net name '$net'"
+                }
+                lappend used $net
+            }
+        }
+    }
     foreach port $ports {
         if {$port ni $used} {
             ::solvind::fail "$where: port $port is on no device"

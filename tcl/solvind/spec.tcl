@@ -171,6 +171,15 @@ proc ::solvind::spec::against_limits {spec root} {
                 lappend differences "$name $key: spec $ours, limits $theirs"
             }
         }
+
+        # a row held over TUNE takes the spec's settings
+        if {[dict exists $entry at vtune]} {
+            set theirs [dict get $entry at vtune]
+            set ours [dict get $spec tune]
+            if {[llength $ours] != [llength $theirs] || ![tcl::mathop::* 1 {*}[lmap a $ours b $theirs {same $a $b}]]} {
+                lappend differences "$name vtune: spec $ours, limits $theirs"
+            }
+        }
     }
     foreach name [dict keys $rows] {
         if {$name ni $names} {
@@ -203,28 +212,11 @@ proc ::solvind::spec::against_limits {spec root} {
     return
 }
 
-# config::read takes no inline tables, and the limits file has one in the `at` of a row. That key is not compared here, so its
-# line is blanked in a copy, which keeps the line numbers of any message.
 proc ::solvind::spec::limits_file {path root} {
     if {![file isfile $path]} {
         ::solvind::fail "limits file $path does not exist"
     }
-    set lines {}
-    foreach line [split [::solvind::read_file $path] \n] {
-        if {[regexp {^\s*[A-Za-z0-9_-]+\s*=\s*\{} $line]} {
-            set line ""
-        }
-        lappend lines $line
-    }
-    set channel [file tempfile copy solvind_limits.toml]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    set status [catch {::solvind::config::read $copy $root} result options]
-    file delete $copy
-    if {$status} {
-        return -options $options [string map [list [file normalize $copy] $path] $result]
-    }
-    return $result
+    return [::solvind::config::read $path $root]
 }
 
 proc ::solvind::spec::value {table key default} {
