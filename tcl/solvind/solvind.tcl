@@ -3,7 +3,7 @@ namespace eval ::solvind {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {util kit sizes netlist schematic layout wells bench config crossings values lut gyrator} {
+foreach part {util kit sizes netlist schematic layout wells bench decks config crossings values lut gyrator} {
     source [file join $::solvind::home $part.tcl]
 }
 

@@ -1,0 +1,6 @@
+* Noiseless gain of 10 behind a noisy 50 ohm input resistor
+.subckt lna_wlan24 RFIN RFOUT VDD VSS PD TUNE
+rin RFIN VSS 50
+egain drive VSS RFIN VSS 10
+rout drive RFOUT 1m
+.ends lna_wlan24

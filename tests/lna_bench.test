@@ -1,0 +1,496 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set work [work_folder lna_bench]
+set wlan24 {CELL lna_wlan24 F 2.4e9 BAND_LOW 0.5e9 BAND_HIGH 3e9 SWEEP_LOW 0.1e9 SWEEP_HIGH 20e9 Z0 50 CLOAD 1e-12 TUNE 0.6}
+set figures {
+    op {idd_ma idd_pd_ua}
+    sp {s21_db bw_ghz s11_max_db s12_max_db s22_max_db mu_min s21_ac_diff_db}
+    noise {nf_db}
+    wake {t_on_us}
+}
+
+proc template {bench} {
+    file join $::root benches lna_$bench.sp
+}
+
+# The wlan24 values that the template of BENCH holds, with CHANGES over them
+proc values_for {bench {changes {}}} {
+    set names [::solvind::decks::placeholders [text_of [template $bench]]]
+    dict filter [dict merge $::wlan24 $changes] script {name value} {expr {$name in $names}}
+}
+
+# The figures of BENCH, filled with the wlan24 values and CHANGES, on the cell in NETLIST
+proc lna {bench netlist {changes {}} args} {
+    set deck [::solvind::decks::fill [template $bench] [values_for $bench $changes] [file join $::work lna_$bench.sp]]
+    ::solvind::bench::run $deck $netlist $::work -corner {} -require [dict get $::figures $bench] {*}$args
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected within $tolerance"
+}
+
+# COMPLEX ARITHMETIC
+# A complex number is a list of its real and imaginary parts.
+proc complex_add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc complex_subtract {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+proc complex_abs {a} {
+    lassign $a ar ai
+    expr {hypot($ar, $ai)}
+}
+
+proc complex_conjugate {a} {
+    lassign $a ar ai
+    list $ar [expr {-$ai}]
+}
+
+proc complex_db {a} {
+    expr {20 * log10([complex_abs $a])}
+}
+
+proc omega {f} {
+    expr {2 * acos(-1) * $f}
+}
+
+# S-parameters {s11 s12 s21 s22} of a two-port from its Y-parameters, for ports of z0
+proc s_from_y {y11 y12 y21 y22 {z0 50}} {
+    foreach name {y11 y12 y21 y22} {
+        set $name [complex_multiply [set $name] [list $z0 0]]
+    }
+    set one {1 0}
+    set feedback [complex_multiply $y12 $y21]
+    set d [complex_subtract [complex_multiply [complex_add $one $y11] [complex_add $one $y22]] $feedback]
+    set s11 [complex_divide [complex_add [complex_multiply [complex_subtract $one $y11] [complex_add $one $y22]] $feedback] $d]
+    set s22 [complex_divide [complex_add [complex_multiply [complex_add $one $y11] [complex_subtract $one $y22]] $feedback] $d]
+    set s12 [complex_divide [complex_multiply {-2 0} $y12] $d]
+    set s21 [complex_divide [complex_multiply {-2 0} $y21] $d]
+    list $s11 $s12 $s21 $s22
+}
+
+# Edwards-Sinsky: mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21
+proc mu {s} {
+    lassign $s s11 s12 s21 s22
+    set d [complex_subtract [complex_multiply $s11 $s22] [complex_multiply $s12 $s21]]
+    set numerator [expr {1 - [complex_abs $s11] ** 2}]
+    set denominator [expr {[complex_abs [complex_subtract $s22 [complex_multiply $d [complex_conjugate $s11]]]] \
+        + [complex_abs [complex_multiply $s12 $s21]]}]
+    expr {$numerator / $denominator}
+}
+
+# SWEEP
+# 200 points a decade from 0.1 GHz up to the first at or above 20 GHz, which is 20.18 GHz
+proc sweep {} {
+    set points {}
+    set k 0
+    while 1 {
+        set f [expr {0.1e9 * 10 ** ($k / 200.0)}]
+        lappend points $f
+        if {$f >= 20e9 * (1 - 1e-12)} {
+            return $points
+        }
+        incr k
+    }
+}
+set sweep_end [lindex [sweep] end]
+
+# The frequency in LOW..HIGH where the command FUNCTION crosses LEVEL, by bisection
+proc crossing {function low high level} {
+    set below [expr {[{*}$function $low] < $level}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {([{*}$function $middle] < $level) == $below} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {0.5 * ($low + $high)}
+}
+
+# The largest value of FUNCTION over LOW..HIGH, both ends included
+proc largest {function low high {count 4000}} {
+    set best -1e300
+    for {set k 0} {$k <= $count} {incr k} {
+        set best [expr {max($best, [{*}$function [expr {$low + ($high - $low) * $k / double($count)}]])}]
+    }
+    return $best
+}
+
+# BANDWIDTH
+# S21 of these cells is their transfer from RFIN to RFOUT, because the input is a matched
+# 50 ohm and the output is stiff, so RFIN carries half the source voltage. 3 dB is 10^0.3 in power.
+proc lowpass_db {f} {
+    set fc [expr {1 / (2 * acos(-1) * 1e3 * 31.831e-15)}]
+    complex_db [complex_divide {8 0} [list 1 [expr {$f / $fc}]]]
+}
+
+proc highpass_db {capacitance f} {
+    set x [expr {[omega $f] * 1e3 * $capacitance}]
+    complex_db [complex_divide [list 0 [expr {4 * $x}]] [list 1 $x]]
+}
+
+# Lowpass of 0.3 GHz with gain 6 plus a series RLC bandpass of 2.4 GHz with gain 4.5, from the values in lna_dip.sp
+proc dip_db {f} {
+    set w [omega $f]
+    set low [complex_divide {6 0} [list 1 [expr {$w * 1e3 * 530.52e-15}]]]
+    set band [complex_divide {225 0} [list 50 [expr {$w * 3.3157e-9 - 1 / ($w * 1.3263e-12)}]]]
+    complex_db [complex_add $low $band]
+}
+
+proc highpass_case {capacitance} {
+    variant lna_highpass.sp $::work lna_highpass_$capacitance.sp [list @CAP@ $capacitance]
+}
+
+# Lowpass of 5 GHz: the peak is at the sweep start and the upper edge solves
+# 1 + (f/fc)^2 = 10^0.3 (1 + (0.1 GHz/fc)^2), f = 4.9901 GHz, so the width is 4.8901 GHz.
+test lna-bw-1.1 {a band touching the sweep start} -body {
+    set sp [lna sp [case lna_lowpass.sp]]
+    set fc [expr {1 / (2 * acos(-1) * 1e3 * 31.831e-15)}]
+    set edge [expr {$fc * sqrt(10 ** 0.3 * (1 + (0.1e9 / $fc) ** 2) - 1)}]
+    list [near [dict get $sp bw_ghz] [expr {($edge - 0.1e9) / 1e9}] 0.002] \
+        [near [dict get $sp s21_db] [lowpass_db 2.4e9] 0.005]
+} -result {ok ok}
+
+# Highpass of 1 GHz: the peak is at the sweep end, x = f/fc, and the lower edge solves
+# x^2 / (1 + x^2) = r with r = 10^-0.3 xe^2 / (1 + xe^2) at the sweep end, so x^2 = r / (1 - r), f = 0.9999 GHz
+# and the width is 19.1837 GHz.
+test lna-bw-1.2 {a band touching the sweep end} -body {
+    set capacitance 159.155f
+    set sp [lna sp [highpass_case $capacitance]]
+    set fc [expr {1 / (2 * acos(-1) * 1e3 * 159.155e-15)}]
+    set x [expr {$::sweep_end / $fc}]
+    set r [expr {10 ** -0.3 * $x * $x / (1 + $x * $x)}]
+    set edge [expr {$fc * sqrt($r / (1 - $r))}]
+    near [dict get $sp bw_ghz] [expr {($::sweep_end - $edge) / 1e9}] 0.002
+} -result ok
+
+test lna-bw-1.3 {2.4 GHz far below a highpass of 8 GHz gives 0} -body {
+    dict get [lna sp [highpass_case 20f]] bw_ghz
+} -result 0.0
+
+# With 64 fF S21 at 2.4 GHz lies 3.10 dB below the peak at the sweep end, with 67 fF 2.91 dB.
+test lna-bw-1.4 {S21 at 2.4 GHz just over 3 dB below the peak gives 0} -body {
+    set below [expr {[highpass_db 64e-15 $::sweep_end] - [highpass_db 64e-15 2.4e9]}]
+    list [expr {$below > 3 && $below < 3.2}] [dict get [lna sp [highpass_case 64f]] bw_ghz]
+} -result {1 0.0}
+
+test lna-bw-1.5 {S21 at 2.4 GHz just under 3 dB below the peak gives the band up to the sweep end} -body {
+    set below [expr {[highpass_db 67e-15 $::sweep_end] - [highpass_db 67e-15 2.4e9]}]
+    set level [expr {[highpass_db 67e-15 $::sweep_end] - 3}]
+    set edge [crossing {highpass_db 67e-15} 1e9 2.4e9 $level]
+    list [expr {$below > 2.8 && $below < 3}] [expr {$edge < 2.4e9}] \
+        [near [dict get [lna sp [highpass_case 67f]] bw_ghz] [expr {($::sweep_end - $edge) / 1e9}] 0.002]
+} -result {1 1 ok}
+
+# S21 is 15.0 dB at 0.1 GHz, dips to 2.5 dB near 0.9 GHz and is 13.4 dB at 2.4 GHz.
+# The band is the run around 2.4 GHz above 12.0 dB, from 1.93 GHz to 3.43 GHz.
+test lna-bw-1.6 {a low-frequency peak above the in-band gain} -body {
+    set peak [largest dip_db 0.1e9 $::sweep_end]
+    set level [expr {$peak - 3}]
+    set low_edge [crossing dip_db 1.2e9 2.4e9 $level]
+    set high_edge [crossing dip_db 2.4e9 6e9 $level]
+    set sp [lna sp [case lna_dip.sp]]
+    list [expr {abs($peak - [dip_db 0.1e9]) < 1e-9}] [expr {[dip_db 2.4e9] < $peak - 1}] [expr {[dip_db 0.9e9] < $level}] \
+        [near [dict get $sp bw_ghz] [expr {($high_edge - $low_edge) / 1e9}] 0.002] \
+        [near [dict get $sp s21_db] [dip_db 2.4e9] 0.01]
+} -result {1 1 1 ok ok}
+
+# STABILITY
+# Each cell's Y-parameters with the fixture's load capacitance across port 2
+proc pad_s {capacitance f} {
+    set through [expr {1 / 37.5}]
+    set shunt [expr {1 / 150.0}]
+    s_from_y [list [expr {$shunt + $through}] 0] [list [expr {-$through}] 0] [list [expr {-$through}] 0] \
+        [list [expr {$shunt + $through}] [expr {[omega $f] * $capacitance}]]
+}
+
+proc negative_out_s {conductance inductance f} {
+    set w [omega $f]
+    s_from_y {0.021 0} {-0.001 0} {0.049 0} [list [expr {$conductance + 0.001}] [expr {$w * 1e-12 - 1 / ($w * $inductance)}]]
+}
+
+# The least mu over the sweep points, and whether it lies at the start or the end
+proc least_mu {function} {
+    set values [lmap f [sweep] {mu [{*}$function $f]}]
+    set least [tcl::mathfunc::min {*}$values]
+    set at [lsearch -exact $values $least]
+    list $least [expr {$at == 0 ? "start" : $at == [llength $values] - 1 ? "end" : "inside"}]
+}
+
+proc negative_out_case {conductance inductance} {
+    variant lna_negative_out.sp $::work lna_negative_out_$inductance.sp [list @GOUT@ $conductance @LOUT@ $inductance]
+}
+
+# S11 = S22 = 0 and S21 = S12 = 1/2, so D = -1/4 and mu = 1 / (1/4) = 4 at every frequency.
+test lna-mu-1.1 {a matched 6 dB pad without load capacitance} -body {
+    near [dict get [lna sp [case lna_pad.sp] {CLOAD 1e-18}] mu_min] 4.0 1e-4
+} -result ok
+
+# The load capacitance brings mu down to 3.78 at 0.1 GHz and 1.03 at the sweep end.
+test lna-mu-1.2 {the pad with 1 pF across its output, least at the sweep end} -body {
+    lassign [least_mu {pad_s 1e-12}] least at
+    list $at [near [dict get [lna sp [case lna_pad.sp]] mu_min] $least 1e-4]
+} -result {end ok}
+
+# Negative output conductance of 5 mS with the 1 pF: mu rises from 0.667 at 0.1 GHz to 0.99.
+test lna-mu-1.3 {conditionally stable, mu rising, least at the sweep start} -body {
+    lassign [least_mu {negative_out_s -0.005 1}] least at
+    list $at [expr {$least < 0.7}] [near [dict get [lna sp [negative_out_case -5m 1]] mu_min] $least 1e-4]
+} -result {start 1 ok}
+
+# Negative output conductance of 16 mS with 40 pH across the 1 pF, resonant at 25 GHz:
+# mu falls from 1.0 at 0.1 GHz to 0.90 at the sweep end.
+test lna-mu-1.4 {conditionally stable, mu falling, least at the sweep end} -body {
+    lassign [least_mu {negative_out_s -0.016 40e-12}] least at
+    list $at [expr {$least < 0.95}] [near [dict get [lna sp [negative_out_case -16m 40p]] mu_min] $least 1e-4]
+} -result {end 1 ok}
+
+# .SP AGAINST .AC
+# The tee's Z-parameters are Z11 = 25 + 200, Z12 = Z21 = 200, Z22 = 200 + jwL, inverted to Y
+# with the 1 pF added to Y22. S21 at 2.4 GHz is -3.48 dB.
+proc tee_s {f} {
+    set w [omega $f]
+    set z11 {225 0}
+    set z12 {200 0}
+    set z22 [list 200 [expr {$w * 2e-9}]]
+    set determinant [complex_subtract [complex_multiply $z11 $z22] [complex_multiply $z12 $z12]]
+    set y11 [complex_divide $z22 $determinant]
+    set y12 [complex_divide [complex_multiply {-1 0} $z12] $determinant]
+    set y22 [complex_add [complex_divide $z11 $determinant] [list 0 [expr {$w * 1e-12}]]]
+    s_from_y $y11 $y12 $y12 $y22
+}
+
+proc tee_db {term f} {
+    complex_db [lindex [tee_s $f] [lsearch {s11 s12 s21 s22} $term]]
+}
+
+test lna-ac-1.1 {a passive tee: S21 by hand, by .sp and by .ac} -body {
+    set sp [lna sp [case lna_tee.sp]]
+    list [near [dict get $sp s21_db] [tee_db s21 2.4e9] 0.005] [near [dict get $sp s21_ac_diff_db] 0 0.005]
+} -result {ok ok}
+
+# WORST IN THE BAND
+# The worst of each over 0.5 GHz to 3 GHz, against the largest of the closed form over the band.
+proc band_worst {function} {
+    largest $function 0.5e9 3e9
+}
+
+test lna-band-1.1 {the tee's worst reflections and isolation in the band} -body {
+    set sp [lna sp [case lna_tee.sp]]
+    lmap term {s11 s12 s22} {near [dict get $sp ${term}_max_db] [band_worst [list tee_db $term]] 0.01}
+} -result {ok ok ok}
+
+# Falling case: S11 = 1 / (1 + jw 100 ohm 2 pF), and S22 of 50 ohm with 2.068 nH and the 1 pF, resonant at 3.5 GHz.
+# Rising case: S11 = jwL / (100 ohm + jwL) with 2 nH, and S22 of 50 ohm with the 1 pF.
+proc reflection_db {kind port f} {
+    set w [omega $f]
+    if {$port eq "s11"} {
+        set z [expr {$kind eq "falling" ? [list 50 [expr {-1 / ($w * 2e-12)}]] : [list 50 [expr {$w * 2e-9}]]}]
+        return [complex_db [complex_divide [complex_subtract $z {50 0}] [complex_add $z {50 0}]]]
+    }
+    set susceptance [expr {$w * 1e-12 - ($kind eq "falling" ? 1 / ($w * 2.068e-9) : 0)}]
+    set y [list 1 [expr {50 * $susceptance}]]
+    complex_db [complex_divide [complex_subtract {1 0} $y] [complex_add {1 0} $y]]
+}
+
+proc reflection_case {kind} {
+    set parts [expr {$kind eq "falling" ? {@INPUT@ capacitor_2p @OUTPUT@ inductor_2n068} : {@INPUT@ inductor_2n @OUTPUT@ open}}]
+    variant lna_reflection.sp $::work lna_reflection_$kind.sp $parts
+}
+
+test lna-band-1.2 {reflections falling over the band, worst at 0.5 GHz} -body {
+    set sp [lna sp [reflection_case falling]]
+    list [expr {[reflection_db falling s11 0.5e9] > [reflection_db falling s11 3e9]}] \
+        [expr {[reflection_db falling s22 0.5e9] > [reflection_db falling s22 3e9]}] \
+        [near [dict get $sp s11_max_db] [reflection_db falling s11 0.5e9] 0.01] \
+        [near [dict get $sp s22_max_db] [reflection_db falling s22 0.5e9] 0.01] \
+        [expr {[dict get $sp s12_max_db] < -150}]
+} -result {1 1 ok ok 1}
+
+test lna-band-1.3 {reflections rising over the band, worst at 3 GHz} -body {
+    set sp [lna sp [reflection_case rising]]
+    list [expr {[reflection_db rising s11 3e9] > [reflection_db rising s11 0.5e9]}] \
+        [expr {[reflection_db rising s22 3e9] > [reflection_db rising s22 0.5e9]}] \
+        [near [dict get $sp s11_max_db] [reflection_db rising s11 3e9] 0.01] \
+        [near [dict get $sp s22_max_db] [reflection_db rising s22 3e9] 0.01]
+} -result {1 1 ok ok}
+
+# SWEEP LIMITS
+test lna-sp-2.1 {a spec frequency beyond the sweep fails} -body {
+    failure {lna sp [case lna_tee.sp] {F 30e9}}
+} -match glob -result {ngspice on *lna_sp.sp: Error: the spec frequency and the band must lie inside the sweep*}
+
+test lna-sp-2.2 {a band given high end first fails} -body {
+    failure {lna sp [case lna_tee.sp] {BAND_LOW 3e9 BAND_HIGH 0.5e9}}
+} -match glob -result {ngspice on *lna_sp.sp: Error: the spec frequency and the band must lie inside the sweep*}
+
+test lna-sp-2.3 {a band reaching below the sweep fails} -body {
+    failure {lna sp [case lna_tee.sp] {BAND_LOW 0.05e9}}
+} -match glob -result {ngspice on *lna_sp.sp: Error: the spec frequency and the band must lie inside the sweep*}
+
+# NOISE FIGURE
+# A matched pad of loss L at temperature T has F = 1 + (L - 1) T / 290 K: 4 at 290 K, 4.105 at 27 C.
+test lna-nf-1.1 {a 6 dB pad at 290 K} -body {
+    near [dict get [lna noise [case lna_pad.sp] {} -temp 16.85] nf_db] [expr {10 * log10(4)}] 0.005
+} -result ok
+
+test lna-nf-1.2 {the same pad at 27 C, still against the source at 290 K} -body {
+    near [dict get [lna noise [case lna_pad.sp] {} -temp 27] nf_db] [expr {10 * log10(1 + 3 * 300.15 / 290)}] 0.005
+} -result ok
+
+# A noisy 50 ohm shunt at the input of a noiseless amplifier: F = 1 + Rs / Rshunt = 2.
+test lna-nf-1.3 {a noisy 50 ohm input resistor ahead of a noiseless gain} -body {
+    near [dict get [lna noise [case lna_noise_shunt.sp] {} -temp 16.85] nf_db] [expr {10 * log10(2)}] 0.005
+} -result ok
+
+# OPERATING POINT
+# Enabled: VDD / 240k + 5 mS VDD + 1 mS TUNE. Powered down: VDD / 240k alone.
+proc supply_expected {vdd tune} {
+    list [expr {1e3 * ($vdd / 240e3 + 5e-3 * $vdd + 1e-3 * $tune)}] [expr {1e6 * $vdd / 240e3}]
+}
+
+proc supply_misses {figures expected} {
+    lassign $expected enabled powered_down
+    misses $figures [dict create idd_ma $enabled idd_pd_ua $powered_down] 1e-5
+}
+
+test lna-op-1.1 {supply current enabled and powered down} -body {
+    supply_misses [lna op [case lna_supply.sp]] [supply_expected 1.2 0.6]
+} -result {}
+
+test lna-op-1.2 {TUNE at 0.9 V} -body {
+    supply_misses [lna op [case lna_supply.sp] {TUNE 0.9}] [supply_expected 1.2 0.9]
+} -result {}
+
+test lna-op-1.3 {PD follows the supply at 1.14 V} -body {
+    supply_misses [lna op [case lna_supply.sp] {} -vdd 1.14] [supply_expected 1.14 0.6]
+} -result {}
+
+# WAKE-UP
+# A first-order rise with tau = 1k C is within 5 % after tau ln(1/0.05) = 2.9957 tau.
+proc wake_case {capacitance} {
+    variant lna_wake.sp $::work lna_wake_$capacitance.sp [list @CAP@ $capacitance]
+}
+
+test lna-wake-1.1 {tau of 200 ns} -body {
+    near [dict get [lna wake [wake_case 200p]] t_on_us] [expr {0.2 * log(20)}] 0.002
+} -result ok
+
+test lna-wake-1.2 {tau of 330 ns, just inside 1 us} -body {
+    near [dict get [lna wake [wake_case 330p]] t_on_us] [expr {0.33 * log(20)}] 0.002
+} -result ok
+
+test lna-wake-1.3 {tau of 350 ns, just past 1 us} -body {
+    set t_on [dict get [lna wake [wake_case 350p]] t_on_us]
+    list [expr {$t_on > 1}] [near $t_on [expr {0.35 * log(20)}] 0.002]
+} -result {1 ok}
+
+# 6 us to settle against 2.5 us of run after PD falls at 0.5 us
+test lna-wake-1.4 {a current still settling at the end of the run gives the run's length} -body {
+    set t_on [dict get [lna wake [wake_case 2n]] t_on_us]
+    list [expr {$t_on > 1}] [near $t_on 2.4995 0.001]
+} -result {1 ok}
+
+# I / 4.8 mA - 1 = -exp(-t / 50 ns) + 0.2 exp(-t / 400 ns) enters the 5 % band near 70 ns,
+# overshoots to +15 % and leaves the band for the last time near 0.4 ln 4 = 0.555 us.
+proc overshoot {t} {
+    expr {-exp(-$t / 0.05) + 0.2 * exp(-$t / 0.4)}
+}
+
+test lna-wake-1.5 {an overshoot: the last time outside 5 % counts} -body {
+    near [dict get [lna wake [case lna_wake_overshoot.sp]] t_on_us] [crossing overshoot 0.3 2.0 0.05] 0.002
+} -result ok
+
+# FILLING THE TEMPLATES
+test lna-fill-1.1 {placeholders of each template} -body {
+    lmap bench {op sp noise wake} {lsort [::solvind::decks::placeholders [text_of [template $bench]]]}
+} -result {{CELL TUNE} {BAND_HIGH BAND_LOW CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F TUNE Z0} {CELL CLOAD TUNE}}
+
+test lna-fill-1.2 {a filled deck keeps its title line first and holds no placeholder} -body {
+    lmap bench {op sp noise wake} {
+        set out [::solvind::decks::fill [template $bench] [values_for $bench] [file join $work filled_$bench.sp]]
+        set lines [split [text_of $out] \n]
+        list [lindex $lines 0] [lindex $lines 1] [regexp {@[A-Z]} [text_of $out]]
+    }
+} -result {{{lna_wlan24 operating-point bench} {.param vtune = 0.6} 0} {{lna_wlan24 S-parameter bench} {.param vtune = 0.6} 0} {{lna_wlan24 noise-figure bench} {.param vtune = 0.6} 0} {{lna_wlan24 wake-up bench} {.param vtune = 0.6} 0}}
+
+# Each failure must leave OUT as it was, and no temporary file beside it.
+proc fill_leaves {template values} {
+    set folder [file join $::work fill_[incr ::fills]]
+    file mkdir $folder
+    set out [file join $folder out.sp]
+    set message [failure {::solvind::decks::fill $template $values $out}]
+    list $message [file exists $out] [glob -nocomplain -directory $folder *]
+}
+set fills 0
+
+test lna-fill-2.1 {a missing template fails} -body {
+    fill_leaves [file join $work no_such.sp] [values_for op]
+} -match glob -result {{deck template */no_such.sp does not exist} 0 {}}
+
+test lna-fill-2.2 {a template that is a folder fails} -body {
+    fill_leaves $work [values_for op]
+} -match glob -result {{deck template * is not a readable file} 0 {}}
+
+test lna-fill-2.3 {a placeholder without a value fails} -body {
+    fill_leaves [template sp] [dict remove [values_for sp] F]
+} -match glob -result {{no value for F in */lna_sp.sp} 0 {}}
+
+test lna-fill-2.4 {a value for a placeholder the template does not hold fails} -body {
+    fill_leaves [template op] [dict merge [values_for op] {F 2.4e9}]
+} -match glob -result {{*lna_op.sp holds no placeholder F; it holds CELL, TUNE} 0 {}}
+
+test lna-fill-2.5 {a misspelt placeholder name fails} -body {
+    fill_leaves [template op] [dict merge [dict remove [values_for op] TUNE] {TUNING 0.6}]
+} -match glob -result {{*lna_op.sp holds no placeholder TUNING; *} 0 {}}
+
+test lna-fill-2.6 {values that are not pairs fail} -body {
+    fill_leaves [template op] {CELL lna_wlan24 TUNE}
+} -match glob -result {{values for */lna_op.sp must be pairs of name and value, not *} 0 {}}
+
+test lna-fill-2.7 {a value of two words fails} -body {
+    fill_leaves [template op] {CELL lna_wlan24 TUNE {0.6 0.9}}
+} -match glob -result {{value of TUNE for */lna_op.sp must be a plain number or a name, not '0.6 0.9'} 0 {}}
+
+test lna-fill-2.8 {a garbled number fails} -body {
+    fill_leaves [template sp] [dict merge [values_for sp] {F 2.4x9}]
+} -match glob -result {{value of F for */lna_sp.sp must be a plain number or a name, not '2.4x9'} 0 {}}
+
+test lna-fill-2.9 {a failed fill leaves an older deck untouched} -body {
+    set out [file join $work older.sp]
+    ::solvind::write_file $out "older deck\n"
+    set message [failure {::solvind::decks::fill [template op] {CELL lna_wlan24} $out}]
+    list $message [text_of $out]
+} -match glob -result {{no value for TUNE in */lna_op.sp} {older deck
+}}
+
+cleanupTests
