@@ -25,7 +25,7 @@ test kit-1.2 {ihp-sg13g2 loads with its device names} -body {
         lappend found $type [dict get $device model]
     }
     set found
-} -result {nmos sg13_lv_nmos pmos sg13_lv_pmos rhigh rhigh rppd rppd mim cap_cmim npn npn13G2}
+} -result {nmos sg13_lv_nmos pmos sg13_lv_pmos rhigh rhigh rppd rppd rsil rsil mim cap_cmim npn npn13G2}
 
 test kit-1.3 {model lines for the typical corner} -body {
     ::solvind::kit::model_lines ihp-sg13g2 {mos tt res typ cap typ hbt typ}
@@ -84,7 +84,7 @@ test kit-3.2 {a corner part the kit lacks fails} -body {
 
 test kit-3.3 {an unknown device type fails} -body {
     failure {::solvind::kit::device ihp-sg13g2 varactor}
-} -result {kit ihp-sg13g2 has no device type 'varactor'; it has: nmos, pmos, rhigh, rppd, mim, npn}
+} -result {kit ihp-sg13g2 has no device type 'varactor'; it has: nmos, pmos, rhigh, rppd, rsil, mim, npn}
 
 # Kit folder
 test kit-4.1 {PDK_ROOT unset fails} -body {

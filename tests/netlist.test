@@ -27,6 +27,7 @@ test netlist-1.1 {one device of each kind, in port order, in a complete file} -b
     "xmp OUT IN VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1" \
     "xrh VDD bias VSS rhigh w=0.5u l=10u b=0" \
     "xrp bias IN VSS rppd w=1u l=4u b=1" \
+    "xrs bias OUT VSS rsil w=0.5u l=50u b=0" \
     "xcm OUT VSS cap_cmim w=10u l=10u" \
     "xq1 VDD bias VSS VSS npn13G2 Nx=4" \
     ".ends kinds" \
@@ -108,7 +109,7 @@ test netlist-3.6 {a negative width fails} -body {
 
 test netlist-3.7 {an unknown device type fails and names the known ones} -body {
     bad_sizes [file join $cases sizes_unknown_type.tcl]
-} -match glob -result {{kit ihp-sg13g2 has no device type 'inductor'; it has: nmos, pmos, rhigh, rppd, mim, npn} {* previous netlist
+} -match glob -result {{kit ihp-sg13g2 has no device type 'inductor'; it has: nmos, pmos, rhigh, rppd, rsil, mim, npn} {* previous netlist
 } cell.spice}
 
 test netlist-3.8 {a port on no device fails} -body {

@@ -22,6 +22,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 {
         pmos  {model sg13_lv_pmos pins {d g s b} class mos}
         rhigh {model rhigh pins {1 2 bn} class res}
         rppd  {model rppd pins {1 2 bn} class res}
+        rsil  {model rsil pins {1 2 bn} class res}
         mim   {model cap_cmim pins {PLUS MINUS} class cap}
         npn   {model npn13G2 pins {c b e bn} class hbt emitters {1 10} ic_per_emitter 3e-3}
     }
@@ -57,6 +58,7 @@ dict set ::solvind::kit::kits ihp-sg13g2 xschem {
         pmos {D G S B}
         rhigh {P M @body}
         rppd {P M @body}
+        rsil {P M @body}
         mim {c0 c1}
         npn {C B E S}
     }

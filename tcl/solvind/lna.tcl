@@ -1,0 +1,552 @@
+namespace eval ::solvind::lna {
+    variable defaults {-spec {} -out {} -lut build/lut}
+}
+
+# TEMPLATES
+# Choices that the equations leave open, for each kit. Q1 runs at the kit's largest emitter count per
+# device and the sizer picks how many devices. The reference has two cores of one drawing: the PTAT
+# core feeds Mb through rppd, and the flat core feeds the MOS branches through rsil, whose
+# temperature coefficient cancels most of VT's, so that its current moves with the resistor corner
+# alone (about 14 %). Cc is a quarter of RL's reactance at the band's low edge, so the peaking branch
+# holds down to the band. Densities are uA/um, lengths and widths um.
+namespace eval ::solvind::lna {
+    variable templates {
+        ihp-sg13g2 {
+            points {
+                typ {mos tt res typ cap typ hbt typ temp 27 vdd 1.2}
+                slow {mos ss res wcs cap wcs hbt wcs temp 85 vdd 1.14}
+            }
+            q1 {current 3.4e-3 devices {1 2 3 4} share 0.6}
+            rdc {current 1.0e-3 w 2 drop 0.01}
+            mb {l 0.3 vsg 0.7 finger 5}
+            follower {current 2.2e-3 vout 0.3 ratio 100 mf {l 0.13 density 22 finger 10} ms {l 0.3 density 28 finger 4}}
+            gain_margin_db 4
+            peaking 1.414
+            cc_share 4
+            cf {w 26 l 26}
+            rfb {w 0.5 l 20 b 0}
+            rf_w 1
+            rl_w 2
+            ai {current 1.0e-3 qmin 3 tol 0.3 unit 25e-6 fixed 20e-6}
+            tune {rt 40e3 mt {w 2 l 1} mts {w 2 l 0.13} mp {w 4 l 1}}
+            reference {
+                ptat {model rppd r1 2700 w 1}
+                flat {model rsil r1 2700 w 0.5}
+                emitters 8
+                mp {w 8 l 1 ng 2}
+                current 20e-6
+                startup {inverter_p {w 0.3 l 8} inverter_n {w 1 l 0.3} enable {w 0.5 l 0.13} kick {w 0.5 l 1}}
+                switch {w 1 l 0.13}
+                mirror {w 2 l 1}
+            }
+            decoupling {w 25 l 25}
+            pd_inverter {p {w 1 l 0.13} n {w 0.5 l 0.13}}
+        }
+    }
+}
+
+proc ::solvind::lna::options {arguments} {
+    variable defaults
+    set options [::solvind::options $defaults $arguments "size lna"]
+    foreach key {-spec -out} {
+        if {[dict get $options $key] eq ""} {
+            ::solvind::fail "size lna needs $key"
+        }
+    }
+    return $options
+}
+
+# TABLE LOOKUPS
+# A point for the gyrator's table readers, which take the MOS corner, the temperature and the tables' folder.
+
+proc ::solvind::lna::point {template name kit lut} {
+    set point [dict get $template points $name]
+    dict set point label $name
+    dict set point kit $kit
+    dict set point lut $lut
+    return $point
+}
+
+proc ::solvind::lna::npn {point quantity vbe vce nx} {
+    return [::solvind::lut::value npn hbt_[dict get $point hbt] [dict get $point temp] $quantity \
+        -vbe $vbe -vce $vce -nx $nx -kit [dict get $point kit] -dir [dict get $point lut]]
+}
+
+# VBE at which one device of NX emitters carries CURRENT with VCE at VBE, by bisection inside the table.
+proc ::solvind::lna::base_voltage {point current nx} {
+    set low 0.6
+    set high 1.0
+    set table [::solvind::lut::load [::solvind::lut::table_path [dict get $point lut] [dict get $point kit] npn \
+        hbt_[dict get $point hbt] [dict get $point temp]] [dict get $point kit] npn hbt_[dict get $point hbt] [dict get $point temp]]
+    set values [dict get $table values vbe]
+    set high [lindex $values end]
+    if {[npn $point ic $high $high $nx] < $current} {
+        ::solvind::fail "npn of $nx emitters cannot carry [format %.3g $current] A inside the table's VBE at [dict get $point label]"
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[npn $point ic $middle $middle $nx] < $current} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc ::solvind::lna::transistor {point current nx} {
+    set vbe [base_voltage $point $current $nx]
+    set figures [dict create vbe $vbe]
+    foreach quantity {ic ib gm cbc ccs cbe} {
+        dict set figures $quantity [npn $point $quantity $vbe $vbe $nx]
+    }
+    return $figures
+}
+
+# Width on a whole number of fingers no wider than FINGER.
+proc ::solvind::lna::fingered {width finger} {
+    set count [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+    set each [expr {round(100.0 * $width / $count) / 100.0}]
+    return [list [expr {$each * $count}] $count]
+}
+
+# PASSIVES
+# rppd and rsil sheet resistance and the MIM's capacitance per um2, from a short run at a point.
+
+proc ::solvind::lna::passives {kit point folder} {
+    set ngspice [::solvind::program ngspice "the sizer measures the passives with it"]
+    set lines [list "solvind size lna: passives at [dict get $point label]"]
+    lappend lines {*}[::solvind::kit::model_lines $kit [dict create res [dict get $point res] cap [dict get $point cap]]]
+    lappend lines ".temp [dict get $point temp]"
+    lappend lines "vp p 0 dc 0.1" "xrp p 0 0 rppd w=1u l=10u b=0"
+    lappend lines "vs s 0 dc 0.1" "xrs s 0 0 rsil w=1u l=100u b=0"
+    lappend lines "vc c 0 dc 0 ac 1" "xc c 0 cap_cmim w=20u l=20u"
+    lappend lines ".control" "op" "let rppd_sq = 0.1 / (-vp#branch) / 10" "let rsil_sq = 0.1 / (-vs#branch) / 100"
+    lappend lines "print rppd_sq rsil_sq" "ac lin 1 1g 1g" "let mim_um2 = real(imag(-vc#branch) / (2 * pi * 1e9)) / 400" "print mim_um2" ".endc" ".end"
+
+    file mkdir $folder
+    ::solvind::write_file [file join $folder .spiceinit] [::solvind::bench::startup $kit 1]
+    ::solvind::write_file [file join $folder run.sp] "[join $lines \n]\n"
+    set status [::solvind::bench::simulate $ngspice $folder]
+    set log [::solvind::read_file [file join $folder run.log]]
+    set error [::solvind::bench::log_error $log]
+    if {$error ne "" || $status != 0} {
+        ::solvind::fail "ngspice on the passives at [dict get $point label]: [expr {$error eq {} ? "exit status $status" : $error}] (see $folder/run.log)"
+    }
+    set figures [::solvind::bench::figures $log $folder/run.log]
+    foreach name {rppd_sq rsil_sq mim_um2} {
+        if {![dict exists $figures $name] || [dict get $figures $name] <= 0} {
+            ::solvind::fail "the passives run at [dict get $point label] gave no positive $name (see $folder/run.log)"
+        }
+    }
+    return $figures
+}
+
+# EQUATIONS
+
+# Follower gain into Z0 in parallel with the load capacitance at F, as {magnitude re im}.
+proc ::solvind::lna::follower_gain {gm gmb z0 cload f} {
+    set w [expr {2 * acos(-1) * $f}]
+
+    # ZO = Z0 / (1 + j w Z0 C)
+    set b [expr {$w * $z0 * $cload}]
+    set zr [expr {$z0 / (1 + $b * $b)}]
+    set zi [expr {-$z0 * $b / (1 + $b * $b)}]
+
+    # A = gm ZO / (1 + (gm + gmb) ZO)
+    set nr [expr {$gm * $zr}]
+    set ni [expr {$gm * $zi}]
+    set dr [expr {1 + ($gm + $gmb) * $zr}]
+    set di [expr {($gm + $gmb) * $zi}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    set ar [expr {($nr * $dr + $ni * $di) / $d2}]
+    set ai [expr {($ni * $dr - $nr * $di) / $d2}]
+    return [list [expr {hypot($ar, $ai)}] $ar $ai]
+}
+
+# Load that matches Rin = (Rf + ZL) / (1 + gm ZL) to Z0.
+proc ::solvind::lna::matched_load {rf gm z0} {
+    if {$gm * $z0 <= 1} {
+        return Inf
+    }
+    return [expr {($rf - $z0) / ($gm * $z0 - 1)}]
+}
+
+# RL for which |RL + j w L| meets REFF with L = m RL^2 C.
+proc ::solvind::lna::peaking_resistor {reff m c f} {
+    set a [expr {pow(2 * acos(-1) * $f * $m * $c, 2)}]
+    set x [expr {(-1 + sqrt(1 + 4 * $a * $reff * $reff)) / (2 * $a)}]
+    return [expr {sqrt($x)}]
+}
+
+# SIZING
+
+proc ::solvind::lna::design {spec template kit lut passives} {
+    set f [dict get $spec frequency]
+    set z0 [dict get $spec z0]
+    set cload [dict get $spec cload]
+    set typ [point $template typ $kit $lut]
+    set slow [point $template slow $kit $lut]
+    set vdd [dict get $typ vdd]
+    set nx [lindex [dict get [::solvind::kit::device $kit npn] emitters] end]
+    set design [dict create]
+
+    # follower
+    set follower [dict get $template follower]
+    set current_f [dict get $follower current]
+    set vout [dict get $follower vout]
+    lassign [fingered [expr {1e6 * $current_f / [dict get $follower mf density]}] [dict get $follower mf finger]] wf ngf
+    set lf [dict get $follower mf l]
+    set vgsf [::solvind::gyrator::gate_voltage $typ nmos $current_f $wf [expr {$vdd - $vout}] $vout $lf]
+    set mf [::solvind::gyrator::device $typ nmos $wf $vgsf [expr {$vdd - $vout}] $vout $lf]
+    lassign [follower_gain [dict get $mf gm] [dict get $mf gmb] $z0 $cload $f] af
+    lassign [fingered [expr {1e6 * $current_f / [dict get $follower ms density]}] [dict get $follower ms finger]] ws ngs
+    dict set design follower [dict create current $current_f vout $vout wf $wf ngf $ngf lf $lf vgs $vgsf gain $af \
+        ws $ws ngs $ngs ls [dict get $follower ms l] gm [dict get $mf gm] gmb [dict get $mf gmb]]
+
+    # feedback resistor for the gain, with the follower's loss and a margin for the corners
+    set s21 [dict get $spec rows s21 min]
+    set av [expr {pow(10, ($s21 + [dict get $template gain_margin_db]) / 20.0) / $af}]
+    set rf [expr {$z0 * (1 + $av)}]
+
+    # collector and the DC load
+    set q1 [dict get $template q1]
+    set current_q [dict get $q1 current]
+    set current_dc [dict get $template rdc current]
+    set single [transistor $typ [expr {$current_q / 2.0}] $nx]
+    set vc [expr {[dict get $single vbe] + 2 * [dict get $single ib] * $rf}]
+    set rdc [expr {($vdd - $vc - [dict get $template rdc drop]) / $current_dc}]
+
+    # Mb from the tables at its drain voltage
+    set mb [dict get $template mb]
+    set current_b [expr {$current_q - $current_dc}]
+    set density [::solvind::gyrator::table $typ pmos id [dict get $mb vsg] [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    set finger [dict get $mb finger]
+    set count [expr {int(ceil($current_b / $density / $finger))}]
+    set wb [expr {$count * $finger}]
+    set vsgb [::solvind::gyrator::gate_voltage $typ pmos $current_b $wb [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    set device_b [::solvind::gyrator::device $typ pmos $wb $vsgb [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    set gob [dict get $device_b go]
+
+    # Q1: the fewest devices whose terminal gm at the slow point leaves RL its share of the load (DR1)
+    set ceiling [expr {[dict get $q1 share] / (1.0 / $rdc + $gob)}]
+    set chosen ""
+    set tried {}
+    foreach devices [dict get $q1 devices] {
+        set each [expr {$current_q / $devices}]
+        set gm_typ [expr {$devices * [dict get [transistor $typ $each $nx] gm]}]
+        set gm_slow [expr {$devices * [dict get [transistor $slow $each $nx] gm]}]
+        set load [matched_load $rf $gm_slow $z0]
+        lappend tried [list $devices $gm_typ $gm_slow $load]
+        if {$load <= $ceiling} {
+            set chosen $devices
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        set lines [lmap entry $tried {
+            lassign $entry devices gm_typ gm_slow load
+            format "%d x %d emitters: gm %.1f mS typ, %.1f mS slow, matched load %.0f ohm" $devices $nx [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load
+        }]
+        ::solvind::fail "no Q1 of up to [lindex [dict get $q1 devices] end] devices matches Rf [format %.0f $rf] ohm with the matched load under [format %.0f $ceiling] ohm at the slow point:\n[join $lines \n]"
+    }
+    set each [expr {$current_q / $chosen}]
+    set q_typ [transistor $typ $each $nx]
+    set gm [expr {$chosen * [dict get $q_typ gm]}]
+    set load [matched_load $rf $gm $z0]
+    dict set design q1 [dict create devices $chosen nx $nx current $current_q vbe [dict get $q_typ vbe] gm $gm tried $tried]
+
+    # collector capacitance (DR4): Q1, Mb, and the follower's gate through Cf
+    set cf_geometry [dict get $template cf]
+    set cf [expr {[dict get $cf_geometry w] * [dict get $cf_geometry l] * [dict get $passives typ mim_um2]}]
+    set gate [expr {[dict get $mf cgd] + [dict get $mf cgs] * (1 - $af)}]
+    set breakdown [dict create \
+        q1_cbc [expr {$chosen * [dict get $q_typ cbc]}] \
+        q1_ccs [expr {$chosen * [dict get $q_typ ccs]}] \
+        mb_cdb [dict get $device_b cdb] \
+        mb_cgd [dict get $device_b cgd] \
+        follower [expr {$gate * $cf / ($gate + $cf)}]]
+    set c [tcl::mathop::+ {*}[dict values $breakdown]]
+
+    # peaking load: RL in series with L = m RL^2 C, beside Rdc and Mb
+    set reff [expr {1.0 / (1.0 / $load - 1.0 / $rdc - $gob)}]
+    if {$reff <= 0} {
+        ::solvind::fail "Rdc [format %.0f $rdc] ohm and Mb's [format %.0f [expr {1 / $gob}]] ohm leave no room for the matched load of [format %.0f $load] ohm"
+    }
+    set m [dict get $template peaking]
+    set rl [peaking_resistor $reff $m $c $f]
+    set inductance [expr {$m * $rl * $rl * $c}]
+    set cc [expr {[dict get $template cc_share] / (2 * acos(-1) * [lindex [dict get $spec band] 0] * $rl)}]
+
+    # power-down switch for its drop at twice the Rdc current, from its on-conductance at 50 mV
+    set on [::solvind::gyrator::table $typ pmos id $vdd 0.05 0 0.13]
+    lassign [fingered [expr {2 * $current_dc / ($on / 0.05 * [dict get $template rdc drop])}] 5] wpd ngpd
+    dict set design switch [dict create w $wpd l 0.13 ng $ngpd]
+
+    dict set design passives [dict create rf $rf rdc $rdc rl $rl cc $cc cf $cf]
+    dict set design mb [dict create current $current_b w $wb ng $count l [dict get $mb l] vsg $vsgb go $gob]
+    dict set design collector [dict create vc $vc c $c breakdown $breakdown load $load reff $reff av $av]
+    dict set design ai [dict create l $inductance m $m]
+    return $design
+}
+
+# DEVICES
+
+proc ::solvind::lna::resistor {model pins ohms width sheet} {
+    set length [expr {round(100.0 * $ohms / $sheet * $width) / 100.0}]
+    return [list type $model pins $pins w $width l $length b 0]
+}
+
+proc ::solvind::lna::square {pins farads density} {
+    set side [expr {round(100.0 * sqrt($farads / $density)) / 100.0}]
+    return [list type mim pins $pins w $side l $side]
+}
+
+proc ::solvind::lna::mos {type pins w l ng} {
+    return [list type $type pins $pins w $w l $l ng $ng]
+}
+
+# One core: qa of one emitter, qb of several with r1 at its emitter, a PMOS mirror, a start-up that
+# pulls the mirror gate while node a is low, and the power-down switches.
+proc ::solvind::lna::core {devices suffix reference kind sheet} {
+    upvar $devices list
+    set mp [dict get $reference mp]
+    set startup [dict get $reference startup]
+    set switch [dict get $reference switch]
+    set core [dict get $reference $kind]
+    foreach {name pins} [list mpa "a_$suffix pg_$suffix VDD VDD" mpb "pg_$suffix pg_$suffix VDD VDD"] {
+        dict set list ${name}_$suffix [mos pmos $pins [dict get $mp w] [dict get $mp l] [dict get $mp ng]]
+    }
+    dict set list qa_$suffix [list type npn pins "a_$suffix a_$suffix VSS VSS" nx 1]
+    dict set list qb_$suffix [list type npn pins "pg_$suffix a_$suffix e_$suffix VSS" nx [dict get $reference emitters]]
+    dict set list r1_$suffix [resistor [dict get $core model] "e_$suffix VSS VSS" [dict get $core r1] [dict get $core w] $sheet]
+    dict set list msp_$suffix [mos pmos "su_$suffix a_$suffix sw_$suffix VDD" {*}[dict values [dict get $startup inverter_p]] 1]
+    dict set list mse_$suffix [mos pmos "sw_$suffix PD VDD VDD" {*}[dict values [dict get $startup enable]] 1]
+    dict set list msn_$suffix [mos nmos "su_$suffix a_$suffix VSS VSS" {*}[dict values [dict get $startup inverter_n]] 1]
+    dict set list msd_$suffix [mos nmos "su_$suffix PD VSS VSS" {*}[dict values [dict get $startup enable]] 1]
+    dict set list msk_$suffix [mos nmos "pg_$suffix su_$suffix VSS VSS" {*}[dict values [dict get $startup kick]] 1]
+    dict set list mpu_$suffix [mos pmos "pg_$suffix pdb VDD VDD" {*}[dict values $switch] 1]
+    dict set list mpn_$suffix [mos nmos "a_$suffix PD VSS VSS" {*}[dict values $switch] 1]
+}
+
+proc ::solvind::lna::sizes {design template spec passives aisizes} {
+    set cell [dict get $spec cell]
+    set kit [dict get $spec kit]
+    set rppd [dict get $passives typ rppd_sq]
+    set rsil [dict get $passives typ rsil_sq]
+    set mim [dict get $passives typ mim_um2]
+    set values [dict get $design passives]
+    set reference [dict get $template reference]
+    set switch [dict get $reference switch]
+    set mirror [dict get $reference mirror]
+    set unit [dict get $reference current]
+    set mp [dict get $reference mp]
+    set devices [dict create]
+
+    # Q1 stage
+    set q1 [dict get $design q1]
+    for {set index 0} {$index < [dict get $q1 devices]} {incr index} {
+        dict set devices q1[format %c [expr {97 + $index}]] [list type npn pins {c RFIN VSS VSS} nx [dict get $q1 nx]]
+    }
+    dict set devices rf [resistor rppd {c RFIN VSS} [dict get $values rf] [dict get $template rf_w] $rppd]
+
+    # DC load through the power-down switch (DR14)
+    set rdc [dict get $template rdc]
+    set switch_pd [dict get $design switch]
+    dict set devices mpd [mos pmos {vr PD VDD VDD} [dict get $switch_pd w] [dict get $switch_pd l] [dict get $switch_pd ng]]
+    dict set devices rdc [resistor rppd {vr c VSS} [dict get $values rdc] [dict get $rdc w] $rppd]
+
+    # Mb and its mirror from the PTAT core
+    set mb [dict get $design mb]
+    set ratio [dict get $mb ng]
+    dict set devices mb [mos pmos {c pbq VDD VDD} [dict get $mb w] [dict get $mb l] [dict get $mb ng]]
+    dict set devices mbr [mos pmos {pbq pbq VDD VDD} [expr {[dict get $mb w] / $ratio}] [dict get $mb l] 1]
+    dict set devices cpb [square {pbq VDD} [expr {[dict get $template decoupling w] * [dict get $template decoupling l] * $mim}] $mim]
+    dict set devices mbu [mos pmos {pbq pdb VDD VDD} {*}[dict values $switch] 1]
+    set reference_b [expr {[dict get $mb current] / $ratio}]
+    dict set devices mpt [mos pmos {nb pg_p VDD VDD} {*}[dict values $mp]]
+    dict set devices mnb [mos nmos {nb nb VSS VSS} [dict get $mirror w] [dict get $mirror l] 1]
+    set wide [expr {round(100.0 * [dict get $mirror w] * $reference_b / $unit) / 100.0}]
+    dict set devices mnbo [mos nmos {pbq nb VSS VSS} $wide [dict get $mirror l] [expr {max(1, int(round($wide / 5.0)))}]]
+    dict set devices mnbd [mos nmos {nb PD VSS VSS} {*}[dict values $switch] 1]
+
+    # peaking branch and the active inductor's bias
+    dict set devices cc [square {c cc1} [dict get $values cc] $mim]
+    dict set devices rl [resistor rppd {cc1 ai VSS} [dict get $values rl] [dict get $template rl_w] $rppd]
+    set ai [dict get $template ai]
+    set fixed_w [expr {round(100.0 * [dict get $mp w] * [dict get $ai fixed] / $unit) / 100.0}]
+    dict set devices mai [mos pmos {ibias pg_f VDD VDD} $fixed_w [dict get $mp l] [expr {max(1, int(round($fixed_w / 4.0)))}]]
+    dict set devices maid [mos nmos {ibias PD VSS VSS} {*}[dict values $switch] 1]
+
+    # TUNE adds (TUNE - VGS) / rt to the active inductor's bias
+    set tune [dict get $template tune]
+    dict set devices mt [mos nmos {pt TUNE st VSS} {*}[dict values [dict get $tune mt]] 1]
+    dict set devices mts [mos nmos {st pdb sx VSS} {*}[dict values [dict get $tune mts]] 1]
+    dict set devices rt [resistor rppd {sx VSS VSS} [dict get $tune rt] 0.5 $rppd]
+    dict set devices mtp [mos pmos {pt pt VDD VDD} {*}[dict values [dict get $tune mp]] 1]
+    dict set devices mto [mos pmos {ibias pt VDD VDD} {*}[dict values [dict get $tune mp]] 1]
+    dict set devices mtu [mos pmos {pt pdb VDD VDD} {*}[dict values $switch] 1]
+
+    # follower, its gate AC-coupled and biased by a replica at 1 / ratio: fb sits one VGS above vout
+    set follower [dict get $design follower]
+    set share [dict get $template follower ratio]
+    dict set devices cf [square {c fg} [dict get $values cf] $mim]
+    dict set devices rfb [list type rhigh pins {fg fb VSS} {*}[dict get $template rfb]]
+    dict set devices mf [mos nmos {VDD fg RFOUT VSS} [dict get $follower wf] [dict get $follower lf] [dict get $follower ngf]]
+    dict set devices ms [mos nmos {RFOUT gs VSS VSS} [dict get $follower ws] [dict get $follower ls] [dict get $follower ngs]]
+    set replica [expr {[dict get $follower current] / $share}]
+    dict set devices mfr [mos nmos {fb fb fbr VSS} [expr {[dict get $follower wf] / $share}] [dict get $follower lf] 1]
+    dict set devices rr [resistor rppd {fbr VSS VSS} [expr {[dict get $follower vout] / $replica}] 0.5 $rppd]
+    dict set devices msr [mos nmos {gs gs VSS VSS} [expr {[dict get $follower ws] / $share}] [dict get $follower ls] 1]
+    set feed_w [expr {round(100.0 * [dict get $mp w] * $replica / $unit) / 100.0}]
+    dict set devices mfb [mos pmos {fb pg_f VDD VDD} $feed_w [dict get $mp l] [expr {max(1, int(round($feed_w / 4.0)))}]]
+    dict set devices mgs [mos pmos {gs pg_f VDD VDD} $feed_w [dict get $mp l] [expr {max(1, int(round($feed_w / 4.0)))}]]
+    dict set devices mfbd [mos nmos {fb PD VSS VSS} {*}[dict values $switch] 1]
+    dict set devices mgsd [mos nmos {gs PD VSS VSS} {*}[dict values $switch] 1]
+
+    # reference: PTAT core on rppd, flat core on rsil, and the power-down inverter
+    core devices p $reference ptat $rppd
+    core devices f $reference flat $rsil
+    set inverter [dict get $template pd_inverter]
+    dict set devices mip [mos pmos {pdb PD VDD VDD} {*}[dict values [dict get $inverter p]] 1]
+    dict set devices min [mos nmos {pdb PD VSS VSS} {*}[dict values [dict get $inverter n]] 1]
+
+    set currents [list q1 [dict get $q1 current] mb [dict get $mb current] rdc [dict get $template rdc current] \
+        follower [dict get $follower current] replica $replica ai_fixed [dict get $ai fixed] reference $unit mb_reference $reference_b]
+    set instances [dict create ai [list cell [dict get $aisizes cell] ports [dict get $aisizes ports] pins {ai VDD VSS ibias}]]
+    return [dict create cell $cell kit $kit topology wideband ports {RFIN RFOUT VDD VSS PD TUNE} supplies {VDD VSS} \
+        substrate VSS currents $currents devices $devices instances $instances]
+}
+
+proc ::solvind::lna::sizes_text {sizes command} {
+    set lines [list "# Written by: $command" "# Generated by solvind size lna from the spec file and the lookup tables; edit the spec, not this file." "" "dict create \\"]
+    foreach key {cell kit topology ports supplies substrate currents} {
+        lappend lines "    $key [list [dict get $sizes $key]] \\"
+    }
+    foreach key {devices instances} {
+        lappend lines "    $key \[dict create \\"
+        dict for {name value} [dict get $sizes $key] {
+            lappend lines "        [format %-6s $name] [list $value] \\"
+        }
+        lappend lines "    \] \\"
+    }
+    set last [lindex $lines end]
+    lset lines end [string range $last 0 end-2]
+    return "[join $lines \n]\n"
+}
+
+# REPORT
+
+proc ::solvind::lna::report {design spec passives aifolder} {
+    set lines [list "solvind size lna: [dict get $spec cell] at [format %g [expr {[dict get $spec frequency] / 1e9}]] GHz" ""]
+    set q1 [dict get $design q1]
+    lappend lines "Q1: [dict get $q1 devices] x npn13G2 of [dict get $q1 nx] emitters, [format %.2f [expr {1e3 * [dict get $q1 current]}]] mA, VBE [format %.3f [dict get $q1 vbe]] V, terminal gm [format %.1f [expr {1e3 * [dict get $q1 gm]}]] mS at typ"
+    lappend lines "" "devices  gm typ (mS)  gm slow (mS)  matched load at slow (ohm)"
+    foreach entry [dict get $q1 tried] {
+        lassign $entry devices gm_typ gm_slow load
+        lappend lines [format "%7d  %11.1f  %12.1f  %26.0f" $devices [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load]
+    }
+    set values [dict get $design passives]
+    set collector [dict get $design collector]
+    set follower [dict get $design follower]
+    lappend lines "" "Follower: [format %.2f [expr {1e3 * [dict get $follower current]}]] mA, Mf [dict get $follower wf] um, VGS [format %.3f [dict get $follower vgs]] V, gain [format %.3f [dict get $follower gain]] into the port and load"
+    lappend lines "Gain base to collector [format %.2f [dict get $collector av]], Rf [format %.0f [dict get $values rf]] ohm, matched load [format %.0f [dict get $collector load]] ohm at typ"
+    lappend lines "Collector [format %.3f [dict get $collector vc]] V, Rdc [format %.0f [dict get $values rdc]] ohm, Mb [dict get $design mb w] um at [format %.2f [expr {1e3 * [dict get $design mb current]}]] mA with [format %.0f [expr {1 / [dict get $design mb go]}]] ohm of output resistance"
+    lappend lines "" "collector capacitance (fF)"
+    dict for {name value} [dict get $collector breakdown] {
+        lappend lines [format "  %-10s %7.1f" $name [expr {1e15 * $value}]]
+    }
+    lappend lines [format "  %-10s %7.1f" total [expr {1e15 * [dict get $collector c]}]]
+    set ai [dict get $design ai]
+    lappend lines "" "Peaking: RL [format %.0f [dict get $values rl]] ohm, L = m RL^2 C = [format %.2f [expr {1e9 * [dict get $ai l]}]] nH at m [dict get $ai m], Cc [format %.2f [expr {1e12 * [dict get $values cc]}]] pF, Cf [format %.2f [expr {1e12 * [dict get $values cf]}]] pF"
+    lappend lines "Active inductor sized by solvind size gyrator into $aifolder"
+    lappend lines "" "passives per square (ohm) and MIM (fF/um2)"
+    dict for {name figures} $passives {
+        lappend lines [format "  %-5s rppd %.1f  rsil %.2f  mim %.3f" $name [dict get $figures rppd_sq] [dict get $figures rsil_sq] [expr {1e15 * [dict get $figures mim_um2]}]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# COMMAND
+
+proc ::solvind::lna::size {args} {
+    variable templates
+    set options [options $args]
+    set spec [::solvind::spec::load [dict get $options -spec]]
+    ::solvind::spec::against_limits $spec $::solvind::root
+    set kit [dict get $spec kit]
+    ::solvind::kit::root $kit
+    if {![dict exists $templates $kit]} {
+        ::solvind::fail "size lna has no template for kit $kit"
+    }
+    set template [dict get $templates $kit]
+    set lut [dict get $options -lut]
+    set cell [dict get $spec cell]
+    set out [file normalize [dict get $options -out]]
+    set command "solvind size lna $args"
+
+    # every table the sizer reads
+    dict for {name point} [dict get $template points] {
+        foreach type {nmos pmos} {
+            set path [::solvind::lut::table_path $lut $kit $type mos_[dict get $point mos] [dict get $point temp]]
+            if {![file isfile $path]} {
+                ::solvind::fail "no lookup table $path for the $name point; build it with: solvind lut build -kit $kit -corners mos_[dict get $point mos] -temps [dict get $point temp] -out $lut"
+            }
+        }
+        set path [::solvind::lut::table_path $lut $kit npn hbt_[dict get $point hbt] [dict get $point temp]]
+        if {![file isfile $path]} {
+            ::solvind::fail "no lookup table $path for the $name point; build it with: solvind lut build -kit $kit -hbt hbt_[dict get $point hbt] -temps [dict get $point temp] -out $lut"
+        }
+    }
+
+    set stage [file join [file dirname $out] .[file tail $out].stage[pid]]
+    file delete -force $stage
+    file mkdir [file join $stage runs]
+    try {
+        set passives [dict create]
+        foreach name [dict keys [dict get $template points]] {
+            dict set passives $name [passives $kit [point $template $name $kit $lut] [file join $stage runs passives_$name]]
+        }
+        set design [design $spec $template $kit $lut $passives]
+
+        # the active inductor for the peaking's L
+        set ai [dict get $template ai]
+        set aifolder [file join $stage ai]
+        ::solvind::gyrator::size -topology wengkuo -L [dict get $design ai l] -f [dict get $spec frequency] \
+            -Qmin [dict get $ai qmin] -tol [dict get $ai tol] -idd [dict get $ai current] -kit $kit -lut $lut \
+            -out $aifolder -name ${cell}_ai
+        set aisizes [::solvind::sizes::load [file join $aifolder sizes.tcl]]
+
+        # views
+        set sizes [sizes $design $template $spec $passives $aisizes]
+        ::solvind::write_file [file join $stage sizes.tcl] [sizes_text $sizes $command]
+        set sizes [::solvind::sizes::load [file join $stage sizes.tcl]]
+        set netlist [file join $stage $cell.spice]
+        ::solvind::write_file $netlist "[::solvind::read_file [file join $aifolder ${cell}_ai.spice]]\n[::solvind::netlist::subckt $sizes sizes.tcl]"
+        ::solvind::write_file [file join $stage report.txt] [report $design $spec $passives [file join [file tail $out] ai]]
+
+        # benches from the spec's band
+        set values [dict create CELL $cell F [dict get $spec frequency] BAND_LOW [lindex [dict get $spec band] 0] \
+            BAND_HIGH [lindex [dict get $spec band] 1] SWEEP_LOW [lindex [dict get $spec sweep] 0] \
+            SWEEP_HIGH [lindex [dict get $spec sweep] 1] Z0 [dict get $spec z0] CLOAD [dict get $spec cload] \
+            TUNE [lindex [dict get $spec tune] 1]]
+        foreach bench {op sp noise wake} {
+            set template_path [file join $::solvind::root benches lna_$bench.sp]
+            set needed [::solvind::decks::placeholders [::solvind::read_file $template_path]]
+            ::solvind::decks::fill $template_path [dict filter $values script {name value} {expr {$name in $needed}}] \
+                [file join $stage benches $bench.sp]
+        }
+
+        # into place
+        file delete -force $out
+        file mkdir $out
+        file delete -force [file join $stage runs]
+        foreach path [glob -directory $stage *] {
+            file rename -force $path [file join $out [file tail $path]]
+        }
+    } finally {
+        file delete -force $stage
+    }
+    puts [::solvind::read_file [file join $out report.txt]]
+    return $out
+}
