@@ -20,14 +20,18 @@ proc ::solvind::schematic::kit_xschem {kit} {
 
 # Pins of a symbol file as a list of {name x y}, in the order that xschem writes them for @pinlist.
 proc ::solvind::schematic::symbol_pins {path} {
+    return [pins_of [::solvind::read_file $path] "symbol $path"]
+}
+
+proc ::solvind::schematic::pins_of {text where} {
     set pins {}
     set numbered 0
-    foreach line [split [::solvind::read_file $path] \n] {
+    foreach line [split $text \n] {
         if {![regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$} $line -> x1 y1 x2 y2 attributes]} {
             continue
         }
         if {![regexp {(?:^|\s)name=(\S+)} $attributes -> name]} {
-            ::solvind::fail "symbol $path: a pin without a name: $line"
+            ::solvind::fail "$where: a pin without a name: $line"
         }
         set number [llength $pins]
         if {[regexp {(?:^|\s)sim_pinnumber=(\d+)} $attributes -> number]} {
@@ -36,7 +40,7 @@ proc ::solvind::schematic::symbol_pins {path} {
         lappend pins [list $number $name [format %g [expr {($x1 + $x2) / 2.0}]] [format %g [expr {($y1 + $y2) / 2.0}]]]
     }
     if {[llength $pins] == 0} {
-        ::solvind::fail "symbol $path has no pins"
+        ::solvind::fail "$where has no pins"
     }
 
     # xschem sorts by sim_pinnumber only when every pin has one
@@ -78,6 +82,49 @@ proc ::solvind::schematic::symbol {kit type} {
         dict set places [lindex $pin 0] [lrange $pin 1 2]
     }
     return [dict create reference $reference pins $pins places $places]
+}
+
+# Symbol of a subcircuit cell, a box with one pin on its left for each port. Every pin carries sim_pinnumber, which fixes the order of @pinlist to that of PORTS.
+proc ::solvind::schematic::symbol_text {cell ports} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        ::solvind::fail "symbol of cell '$cell': the cell name is not a plain identifier"
+    }
+    if {[llength $ports] == 0} {
+        ::solvind::fail "symbol of cell $cell: no ports; a subcircuit symbol needs one pin for each port"
+    }
+    foreach port $ports {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $port]} {
+            ::solvind::fail "symbol of cell $cell: port '$port' is not a plain identifier"
+        }
+        if {[llength [lsearch -all -exact $ports $port]] > 1} {
+            ::solvind::fail "symbol of cell $cell: port $port is named twice"
+        }
+    }
+
+    set pitch 20
+    set top [expr {-$pitch * [llength $ports] / 2 - 10}]
+    set bottom [expr {$top + $pitch * [llength $ports] + 20}]
+    set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}"]
+    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" "V {}" "S {}" "E {}"
+    foreach {x1 y1 x2 y2} [list -60 $top 60 $top 60 $top 60 $bottom 60 $bottom -60 $bottom -60 $bottom -60 $top] {
+        lappend lines "L 4 $x1 $y1 $x2 $y2 {}"
+    }
+    set number 0
+    foreach port $ports {
+        set y [expr {$top + 20 + $pitch * $number}]
+        incr number
+        lappend lines "L 4 -80 $y -60 $y {}"
+        lappend lines "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$port dir=inout sim_pinnumber=$number}"
+        lappend lines "T {$port} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+    }
+    lappend lines "T {@symname} -60 [expr {$top - 40}] 0 0 0.3 0.3 {}"
+    lappend lines "T {@name} -60 [expr {$top - 20}] 0 0 0.2 0.2 {}"
+    return "[join $lines \n]\n"
+}
+
+proc ::solvind::schematic::write_symbol {cell ports out} {
+    ::solvind::write_file $out [symbol_text $cell $ports]
+    return $out
 }
 
 # DRAWING
@@ -171,11 +218,79 @@ proc ::solvind::schematic::text {sizes} {
         }
         incr row
     }
+
+    # INSTANCES OF OTHER CELLS
+    set symbols [instanced_cells $sizes]
+    set y [expr {$row * $pitch_y}]
+    set column 0
+    set height 0
+    if {[dict exists $sizes instances]} {
+        dict for {name instance} [dict get $sizes instances] {
+            if {$column == $row_length / 2} {
+                set column 0
+                set y [expr {$y + $height + $pitch_y}]
+                set height 0
+            }
+            set found [pins_of [dict get $symbols [dict get $instance cell]] "symbol of cell [dict get $instance cell]"]
+            set top [tcl::mathfunc::min {*}[lmap pin $found {lindex $pin 2}]]
+            set bottom [tcl::mathfunc::max {*}[lmap pin $found {lindex $pin 2}]]
+            set height [expr {max($height, $bottom - $top)}]
+            set x [expr {$column * 2 * $pitch_x}]
+            set origin [expr {$y - $top}]
+            lappend lines "C {[dict get $instance cell].sym} $x $origin 0 0 {name=x$name}"
+            foreach net [dict get $instance pins] pin $found {
+                lassign $pin - px py
+                incr labels
+                set flip [expr {$px < 0 ? 0 : 1}]
+                lappend lines "C {devices/lab_pin.sym} [expr {$x + $px}] [expr {$origin + $py}] 0 $flip {name=L$labels lab=$net}"
+            }
+            incr column
+        }
+    }
     return "[join $lines \n]\n"
 }
 
-proc ::solvind::schematic::write {sizes out} {
-    ::solvind::write_file $out [text $sizes]
+# Symbol text of every cell instanced in SIZES, by cell.
+proc ::solvind::schematic::instanced_cells {sizes} {
+    set symbols [dict create]
+    if {![dict exists $sizes instances]} {
+        return $symbols
+    }
+    set cell [dict get $sizes cell]
+    set models [lmap {type kind} [dict get [::solvind::kit::get [dict get $sizes kit]] devices] {string tolower [dict get $kind model]}]
+    set ports [dict create]
+    dict for {name instance} [dict get $sizes instances] {
+        set other [dict get $instance cell]
+        if {$other eq $cell} {
+            ::solvind::fail "schematic of $cell: instance $name is of the cell itself"
+        }
+        if {[string tolower $other] in $models} {
+            ::solvind::fail "schematic of $cell: instance $name is of cell $other, which is a model of kit [dict get $sizes kit]"
+        }
+
+        # xschem names a device after its name attribute, without the x that the netlist puts before it
+        if {[dict exists $sizes devices x$name]} {
+            ::solvind::fail "schematic of $cell: instance $name and device x$name would both be named x$name in xschem"
+        }
+        if {[dict exists $ports $other] && [dict get $ports $other] ne [dict get $instance ports]} {
+            ::solvind::fail "schematic of $cell: instance $name gives cell $other the ports [dict get $instance ports], another instance [dict get $ports $other]"
+        }
+        dict set ports $other [dict get $instance ports]
+        dict set symbols $other [symbol_text $other [dict get $instance ports]]
+    }
+    return $symbols
+}
+
+# With FOLDER, the symbol of every instanced cell is written there as CELL.sym. ::solvind::schematic::netlist finds symbols beside the schematic, so FOLDER is normally the schematic's own.
+proc ::solvind::schematic::write {sizes out {folder ""}} {
+    set text [text $sizes]
+    set symbols [instanced_cells $sizes]
+    if {$folder ne ""} {
+        dict for {cell symbol} $symbols {
+            ::solvind::write_file [file join $folder $cell.sym] $symbol
+        }
+    }
+    ::solvind::write_file $out $text
     return $out
 }
 
@@ -192,6 +307,9 @@ proc ::solvind::schematic::netlist {sch kit build} {
         ::solvind::fail "kit $kit has no xschemrc at $rcfile"
     }
     set sch [file normalize $sch]
+    if {[string first : [file dirname $sch]] >= 0} {
+        ::solvind::fail "schematic $sch is in a folder with a colon in its path, which xschem's library path cannot hold"
+    }
     set folder [file normalize [file join $build xschem_[file rootname [file tail $sch]]]]
     file delete -force $folder
     file mkdir $folder
@@ -213,9 +331,11 @@ proc ::solvind::schematic::netlist {sch kit build} {
     cd $folder
 
     # top_is_subckt writes the cell as a live .subckt instead of a commented one; spiceprefix keeps the x that the kit symbols put before each instance name
+    # The schematic's folder goes first on the library path, so that the symbols of instanced cells are found there by file name. Appended at the end, a cell named like one of xschem's own devices (nmos4, res) would be drawn as that device instead.
+    set settings "set top_is_subckt 1; set spiceprefix 1; set XSCHEM_LIBRARY_PATH \[join \[list [list [file dirname $sch]] \$XSCHEM_LIBRARY_PATH\] :\]"
     try {
         set status [catch {exec $xschem -n -s -q -x --rcfile $rcfile \
-            --tcl {set top_is_subckt 1; set spiceprefix 1} \
+            --tcl $settings \
             -o $folder -N [file tail $target] $sch < /dev/null >& $log} message options]
     } finally {
         cd $here
@@ -228,8 +348,18 @@ proc ::solvind::schematic::netlist {sch kit build} {
         }
     }
 
+    # xschem exits with status 10 and an empty log when a net is left on one pin, as a missing symbol does. The netlist is searched for the symbols it missed, so that the failure names them.
     if {$status} {
         set why [::solvind::exit_reason $options $message]
+        if {[file isfile $target]} {
+            set missing [lmap line [split [::solvind::read_file $target] \n] {
+                if {![string match *IS\ MISSING* $line]} continue
+                join [regexp -all -inline {[^*\s]\S*} $line]
+            }]
+            if {[llength $missing]} {
+                append why "; it found no symbol: [join $missing {; }]"
+            }
+        }
         ::solvind::fail "xschem failed on $sch: $why (log: $log)"
     }
     if {![file isfile $target] || [file size $target] == 0} {
@@ -248,8 +378,9 @@ proc ::solvind::schematic::number {text} {
     return [format %.6g $value]
 }
 
-# One subcircuit as a dict of cell, ports and devices, each device a dict of model, nets and parameters. Anything not understood fails, so that nothing is passed over unread.
-proc ::solvind::schematic::parse {text where} {
+# The first subcircuit of TEXT as a dict of cell, ports, devices and instances. A device is a dict of model, nets and parameters, an instance a dict of cell and nets. Any further subcircuit must be the cell of an instance, as xschem writes them for instanced cells; they are read but not returned. Anything not understood fails, so that nothing is passed over unread.
+proc ::solvind::schematic::parse {text where kit} {
+    set models [lmap {type kind} [dict get [::solvind::kit::get $kit] devices] {string tolower [dict get $kind model]}]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -263,9 +394,7 @@ proc ::solvind::schematic::parse {text where} {
         lappend lines $line
     }
 
-    set cell ""
-    set ports {}
-    set devices [dict create]
+    set blocks {}
     set inside 0
     foreach line $lines {
         if {$line eq ""} {
@@ -281,20 +410,24 @@ proc ::solvind::schematic::parse {text where} {
         set first [string tolower [lindex $words 0]]
         switch -glob -- $first {
             .subckt {
-                if {$cell ne ""} {
-                    ::solvind::fail "$where: a second .subckt: $line"
+                if {$inside} {
+                    ::solvind::fail "$where: a .subckt inside .subckt [dict get $block cell]: $line"
                 }
                 if {[llength $words] < 2} {
                     ::solvind::fail "$where: a .subckt without a name"
                 }
                 set cell [lindex $words 1]
-                set ports [lrange $words 2 end]
+                if {$cell in [lmap done $blocks {dict get $done cell}]} {
+                    ::solvind::fail "$where: a second .subckt $cell"
+                }
+                set block [dict create cell $cell ports [lrange $words 2 end] devices {} instances {}]
                 set inside 1
             }
             .ends {
                 if {!$inside} {
                     ::solvind::fail "$where: .ends without a .subckt"
                 }
+                lappend blocks $block
                 set inside 0
             }
             .end {
@@ -304,10 +437,15 @@ proc ::solvind::schematic::parse {text where} {
                     ::solvind::fail "$where: a device outside the subcircuit: $line"
                 }
                 set name [lindex $words 0]
-                if {[dict exists $devices $name]} {
+                if {[dict exists $block devices $name] || [dict exists $block instances $name]} {
                     ::solvind::fail "$where: device $name appears twice"
                 }
-                dict set devices $name [device [lrange $words 1 end] "$where: unparsed device line '$line'"]
+                set element [element [lrange $words 1 end] $models $kit "$where: unparsed device line '$line'"]
+                if {[dict exists $element cell]} {
+                    dict set block instances $name $element
+                } else {
+                    dict set block devices $name $element
+                }
             }
             default {
                 ::solvind::fail "$where: unparsed line '$line'"
@@ -315,20 +453,34 @@ proc ::solvind::schematic::parse {text where} {
         }
     }
 
-    if {$cell eq ""} {
+    if {$inside} {
+        ::solvind::fail "$where: .subckt [dict get $block cell] has no .ends"
+    }
+    if {[llength $blocks] == 0} {
         ::solvind::fail "$where: no .subckt"
     }
-    if {$inside} {
-        ::solvind::fail "$where: .subckt $cell has no .ends"
+    set top [lindex $blocks 0]
+    if {[dict size [dict get $top devices]] == 0 && [dict size [dict get $top instances]] == 0} {
+        ::solvind::fail "$where: .subckt [dict get $top cell] holds no devices"
     }
-    if {[dict size $devices] == 0} {
-        ::solvind::fail "$where: .subckt $cell holds no devices"
+
+    # instanced cells only after the first
+    set used {}
+    foreach block $blocks {
+        dict for {name instance} [dict get $block instances] {
+            lappend used [dict get $instance cell]
+        }
     }
-    return [dict create cell $cell ports $ports devices $devices]
+    foreach block [lrange $blocks 1 end] {
+        if {[dict get $block cell] ni $used} {
+            ::solvind::fail "$where: a second .subckt [dict get $block cell], which no instance uses"
+        }
+    }
+    return $top
 }
 
-# Nets, then the model, then key=value parameters; m is 1 unless given.
-proc ::solvind::schematic::device {words complaint} {
+# Nets, then the model, then key=value parameters; m is 1 unless given. A last net word that is no model of the kit is the cell of an instance, which takes no parameters.
+proc ::solvind::schematic::element {words models kit complaint} {
     set positional {}
     set parameters [dict create]
     foreach word $words {
@@ -348,10 +500,19 @@ proc ::solvind::schematic::device {words complaint} {
     if {[llength $positional] < 2} {
         ::solvind::fail $complaint
     }
+
+    set last [lindex $positional end]
+    set nets [lrange $positional 0 end-1]
+    if {[string tolower $last] ni $models} {
+        if {[dict size $parameters] > 0} {
+            ::solvind::fail "$complaint: $last is no model of kit $kit, and an instance of another cell takes no parameters"
+        }
+        return [dict create cell $last nets $nets]
+    }
     if {![dict exists $parameters m]} {
         dict set parameters m 1
     }
-    return [dict create model [lindex $positional end] nets [lrange $positional 0 end-1] parameters $parameters]
+    return [dict create model $last nets $nets parameters $parameters]
 }
 
 # COMPARISON
@@ -365,6 +526,7 @@ proc ::solvind::schematic::difference {drawn written} {
         return "ports [dict get $drawn ports] in the schematic, [dict get $written ports] in the netlist"
     }
 
+    # DEVICES
     set drawn_devices [dict get $drawn devices]
     dict for {name written_device} [dict get $written devices] {
         if {![dict exists $drawn_devices $name]} {
@@ -395,16 +557,35 @@ proc ::solvind::schematic::difference {drawn written} {
             return "device $name is in the schematic but not in the netlist"
         }
     }
+
+    # INSTANCES
+    set drawn_instances [dict get $drawn instances]
+    dict for {name written_instance} [dict get $written instances] {
+        if {![dict exists $drawn_instances $name]} {
+            return "instance $name of [dict get $written_instance cell] is in the netlist but not in the schematic"
+        }
+        set drawn_instance [dict get $drawn_instances $name]
+        foreach key {cell nets} {
+            if {[dict get $drawn_instance $key] ne [dict get $written_instance $key]} {
+                return "instance $name: $key [dict get $drawn_instance $key] in the schematic, [dict get $written_instance $key] in the netlist"
+            }
+        }
+    }
+    dict for {name drawn_instance} $drawn_instances {
+        if {![dict exists $written instances $name]} {
+            return "instance $name of [dict get $drawn_instance cell] is in the schematic but not in the netlist"
+        }
+    }
     return ""
 }
 
-# Netlists SCH with xschem and holds it to the SPICE netlist SPICE; returns the number of devices compared.
+# Netlists SCH with xschem and holds its first subcircuit to the SPICE netlist SPICE; returns the number of devices and instances compared.
 proc ::solvind::schematic::compare {sch spice kit build} {
-    set written [parse [::solvind::read_file $spice] $spice]
-    set drawn [parse [::solvind::read_file [netlist $sch $kit $build]] "xschem netlist of $sch"]
+    set written [parse [::solvind::read_file $spice] $spice $kit]
+    set drawn [parse [::solvind::read_file [netlist $sch $kit $build]] "xschem netlist of $sch" $kit]
     set found [difference $drawn $written]
     if {$found ne ""} {
         ::solvind::fail "$sch differs from $spice: $found"
     }
-    return [dict size [dict get $written devices]]
+    return [expr {[dict size [dict get $written devices]] + [dict size [dict get $written instances]]}]
 }
