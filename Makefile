@@ -1,4 +1,7 @@
 CELL = gyrator_wk4n
+LNA = lna_wlan24
+LNA_OUT = build/wlan24
+LNA_SPEC = specs/wlan24.spec
 OUT = build/$(CELL)
 SIZES = $(OUT)/sizes.tcl
 SIZE = -topology wengkuo -L 4n -f 2.4G -Qmin 3
@@ -10,10 +13,11 @@ LUT_CORNERS = mos_tt mos_ss mos_ff mos_fs
 LUT_HBT = hbt_typ hbt_bcs hbt_wcs
 LUT_TEMPS = 27 -40 85
 
-.PHONY: all lut bench-lut $(CELL) crossings test
+.PHONY: all lut bench-lut $(CELL) crossings wlan24 wlan24-views wlan24-faults test
 
-all: lut $(CELL) crossings
+all: lut $(CELL) crossings wlan24
 	signoff sim $(CONFIG) y11 --corner typ
+	for bench in op sp noise wake; do signoff sim signoff/$(LNA).toml $$bench --corner typ --schematic || exit 1; done
 
 lut:
 	bin/solvind lut build -corners "$(LUT_CORNERS)" -hbt "$(LUT_HBT)" -temps "$(LUT_TEMPS)" -out $(LUT)
@@ -31,6 +35,18 @@ $(CELL):
 	bin/solvind layout $(SIZES) $(OUT)
 	bin/solvind wells $(OUT)/$(CELL).wells $(SIZES) $(OUT)/$(CELL)_wells.spice
 
+# The sizer empties its folder first. wlan24-views rebuilds the netlists from the sizes files alone, for a sizes file changed by hand or by a fault.
+wlan24:
+	rm -rf $(LNA_OUT)
+	bin/solvind size lna -spec $(LNA_SPEC) -out $(LNA_OUT)
+
+wlan24-views:
+	bin/solvind views $(LNA_OUT)
+
+# rf_doubled and gm1_half on the schematic benches at the three corners, each in a copy of the project. It records which corners catch them and fails only when a run cannot be made.
+wlan24-faults:
+	tclsh studies/lna_faults.tcl
+
 # The schematic half, then the extracted half. Both run even when the first fails, and the target fails if either did.
 crossings:
 	@status=0; \
@@ -47,4 +63,7 @@ test:
 	$(MAKE) --no-print-directory $(CELL) || status=1; \
 	$(MAKE) --no-print-directory crossings || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory wlan24 || status=1; \
+	signoff run signoff/$(LNA).toml || status=1; \
+	$(MAKE) --no-print-directory wlan24-faults || status=1; \
 	exit $$status

@@ -164,7 +164,7 @@ test schematic-4.1 {an unknown device type fails and leaves the older schematic 
     set bad $kinds
     dict set bad devices mn type inductor
     list [failure {::solvind::schematic::write $bad $out}] [text_of $out] [glob -tails -directory $folder *]
-} -result {{kit ihp-sg13g2 has no device type 'inductor'; it has: nmos, pmos, rhigh, rppd, mim, npn} {older
+} -result {{kit ihp-sg13g2 has no device type 'inductor'; it has: nmos, pmos, rhigh, rppd, rsil, mim, npn} {older
 } cell.sch}
 
 # Instances of other cells

@@ -115,6 +115,11 @@ test spec-3.4 {a differing supply range is named} -body {
     disagreement {"vdd {1.14 1.2 1.26}" "vdd {1.08 1.2 1.26}"}
 } -result "spec of lna_wlan24 disagrees with $limits: vdd range: spec 1.08 to 1.26, corners 1.14 to 1.26"
 
+test spec-3.4a {TUNE settings other than the supply row's are named} -body {
+    list [disagreement {"tune {0.3 0.6 0.9}" "tune {0.3 0.6 1.0}"}] [disagreement {"tune {0.3 0.6 0.9}" "tune {0.2 0.6 0.9}"}]
+} -result [list "spec of lna_wlan24 disagrees with $limits: supply_current vtune: spec 0.3 0.6 1.0, limits 0.3 0.6 0.9" \
+    "spec of lna_wlan24 disagrees with $limits: supply_current vtune: spec 0.2 0.6 0.9, limits 0.3 0.6 0.9"]
+
 test spec-3.5 {unit, samples, stretch and temperature differences are all named} -body {
     disagreement {
         "bandwidth {min 3 unit GHz}" "bandwidth {min 3 unit MHz}"

@@ -111,18 +111,24 @@ proc ::solvind::lna::fingered {width finger} {
 }
 
 # PASSIVES
-# rppd and rsil sheet resistance and the MIM's capacitance per um2, from a short run at a point.
+# rppd and rsil sheet resistance, the resistance of their two ends at 1 um of width, and the MIM's
+# capacitance per um2, from a short run at a point. The ends are about 70 ohm um on rppd, a fifth of a
+# short resistor such as RL.
 
 proc ::solvind::lna::passives {kit point folder} {
     set ngspice [::solvind::program ngspice "the sizer measures the passives with it"]
     set lines [list "solvind size lna: passives at [dict get $point label]"]
     lappend lines {*}[::solvind::kit::model_lines $kit [dict create res [dict get $point res] cap [dict get $point cap]]]
     lappend lines ".temp [dict get $point temp]"
-    lappend lines "vp p 0 dc 0.1" "xrp p 0 0 rppd w=1u l=10u b=0"
-    lappend lines "vs s 0 dc 0.1" "xrs s 0 0 rsil w=1u l=100u b=0"
+    lappend lines "vp1 p1 0 dc 0.1" "xrp1 p1 0 0 rppd w=1u l=10u b=0" "vp2 p2 0 dc 0.1" "xrp2 p2 0 0 rppd w=1u l=20u b=0"
+    lappend lines "vs1 s1 0 dc 0.1" "xrs1 s1 0 0 rsil w=1u l=100u b=0" "vs2 s2 0 dc 0.1" "xrs2 s2 0 0 rsil w=1u l=200u b=0"
     lappend lines "vc c 0 dc 0 ac 1" "xc c 0 cap_cmim w=20u l=20u"
-    lappend lines ".control" "op" "let rppd_sq = 0.1 / (-vp#branch) / 10" "let rsil_sq = 0.1 / (-vs#branch) / 100"
-    lappend lines "print rppd_sq rsil_sq" "ac lin 1 1g 1g" "let mim_um2 = real(imag(-vc#branch) / (2 * pi * 1e9)) / 400" "print mim_um2" ".endc" ".end"
+    lappend lines ".control" "op"
+    foreach {name short long squares} {rppd p1 p2 10 rsil s1 s2 100} {
+        lappend lines "let ${name}_short = 0.1 / (-v$short#branch)" "let ${name}_long = 0.1 / (-v$long#branch)" \
+            "let ${name}_sq = (${name}_long - ${name}_short) / $squares" "let ${name}_end = ${name}_short - $squares * ${name}_sq"
+    }
+    lappend lines "print rppd_sq rppd_end rsil_sq rsil_end" "ac lin 1 1g 1g" "let mim_um2 = real(imag(-vc#branch) / (2 * pi * 1e9)) / 400" "print mim_um2" ".endc" ".end"
 
     file mkdir $folder
     ::solvind::write_file [file join $folder .spiceinit] [::solvind::bench::startup $kit 1]
@@ -134,7 +140,7 @@ proc ::solvind::lna::passives {kit point folder} {
         ::solvind::fail "ngspice on the passives at [dict get $point label]: [expr {$error eq {} ? "exit status $status" : $error}] (see $folder/run.log)"
     }
     set figures [::solvind::bench::figures $log $folder/run.log]
-    foreach name {rppd_sq rsil_sq mim_um2} {
+    foreach name {rppd_sq rppd_end rsil_sq rsil_end mim_um2} {
         if {![dict exists $figures $name] || [dict get $figures $name] <= 0} {
             ::solvind::fail "the passives run at [dict get $point label] gave no positive $name (see $folder/run.log)"
         }
@@ -292,8 +298,13 @@ proc ::solvind::lna::design {spec template kit lut passives} {
 
 # DEVICES
 
-proc ::solvind::lna::resistor {model pins ohms width sheet} {
-    set length [expr {round(100.0 * $ohms / $sheet * $width) / 100.0}]
+# R = sheet l / w + ends / w, the ends taken at 1 um and scaled as 1 / w.
+proc ::solvind::lna::resistor {model pins ohms width sheet ends} {
+    set body [expr {$ohms - $ends / $width}]
+    if {$body <= 0} {
+        ::solvind::fail "$model of [format %.0f $ohms] ohm at $width um is less than its own ends of [format %.0f [expr {$ends / $width}]] ohm; draw it narrower"
+    }
+    set length [expr {round(100.0 * $body / $sheet * $width) / 100.0}]
     return [list type $model pins $pins w $width l $length b 0]
 }
 
@@ -319,7 +330,7 @@ proc ::solvind::lna::core {devices suffix reference kind sheet} {
     }
     dict set list qa_$suffix [list type npn pins "a_$suffix a_$suffix VSS VSS" nx 1]
     dict set list qb_$suffix [list type npn pins "pg_$suffix a_$suffix e_$suffix VSS" nx [dict get $reference emitters]]
-    dict set list r1_$suffix [resistor [dict get $core model] "e_$suffix VSS VSS" [dict get $core r1] [dict get $core w] $sheet]
+    dict set list r1_$suffix [resistor [dict get $core model] "e_$suffix VSS VSS" [dict get $core r1] [dict get $core w] {*}$sheet]
     dict set list msp_$suffix [mos pmos "su_$suffix a_$suffix sw_$suffix VDD" {*}[dict values [dict get $startup inverter_p]] 1]
     dict set list mse_$suffix [mos pmos "sw_$suffix PD VDD VDD" {*}[dict values [dict get $startup enable]] 1]
     dict set list msn_$suffix [mos nmos "su_$suffix a_$suffix VSS VSS" {*}[dict values [dict get $startup inverter_n]] 1]
@@ -332,8 +343,8 @@ proc ::solvind::lna::core {devices suffix reference kind sheet} {
 proc ::solvind::lna::sizes {design template spec passives aisizes} {
     set cell [dict get $spec cell]
     set kit [dict get $spec kit]
-    set rppd [dict get $passives typ rppd_sq]
-    set rsil [dict get $passives typ rsil_sq]
+    set rppd [list [dict get $passives typ rppd_sq] [dict get $passives typ rppd_end]]
+    set rsil [list [dict get $passives typ rsil_sq] [dict get $passives typ rsil_end]]
     set mim [dict get $passives typ mim_um2]
     set values [dict get $design passives]
     set reference [dict get $template reference]
@@ -348,13 +359,13 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
     for {set index 0} {$index < [dict get $q1 devices]} {incr index} {
         dict set devices q1[format %c [expr {97 + $index}]] [list type npn pins {c RFIN VSS VSS} nx [dict get $q1 nx]]
     }
-    dict set devices rf [resistor rppd {c RFIN VSS} [dict get $values rf] [dict get $template rf_w] $rppd]
+    dict set devices rf [resistor rppd {c RFIN VSS} [dict get $values rf] [dict get $template rf_w] {*}$rppd]
 
     # DC load through the power-down switch (DR14)
     set rdc [dict get $template rdc]
     set switch_pd [dict get $design switch]
     dict set devices mpd [mos pmos {vr PD VDD VDD} [dict get $switch_pd w] [dict get $switch_pd l] [dict get $switch_pd ng]]
-    dict set devices rdc [resistor rppd {vr c VSS} [dict get $values rdc] [dict get $rdc w] $rppd]
+    dict set devices rdc [resistor rppd {vr c VSS} [dict get $values rdc] [dict get $rdc w] {*}$rppd]
 
     # Mb and its mirror from the PTAT core
     set mb [dict get $design mb]
@@ -372,7 +383,7 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
 
     # peaking branch and the active inductor's bias
     dict set devices cc [square {c cc1} [dict get $values cc] $mim]
-    dict set devices rl [resistor rppd {cc1 ai VSS} [dict get $values rl] [dict get $template rl_w] $rppd]
+    dict set devices rl [resistor rppd {cc1 ai VSS} [dict get $values rl] [dict get $template rl_w] {*}$rppd]
     set ai [dict get $template ai]
     set fixed_w [expr {round(100.0 * [dict get $mp w] * [dict get $ai fixed] / $unit) / 100.0}]
     dict set devices mai [mos pmos {ibias pg_f VDD VDD} $fixed_w [dict get $mp l] [expr {max(1, int(round($fixed_w / 4.0)))}]]
@@ -382,7 +393,7 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
     set tune [dict get $template tune]
     dict set devices mt [mos nmos {pt TUNE st VSS} {*}[dict values [dict get $tune mt]] 1]
     dict set devices mts [mos nmos {st pdb sx VSS} {*}[dict values [dict get $tune mts]] 1]
-    dict set devices rt [resistor rppd {sx VSS VSS} [dict get $tune rt] 0.5 $rppd]
+    dict set devices rt [resistor rppd {sx VSS VSS} [dict get $tune rt] 0.5 {*}$rppd]
     dict set devices mtp [mos pmos {pt pt VDD VDD} {*}[dict values [dict get $tune mp]] 1]
     dict set devices mto [mos pmos {ibias pt VDD VDD} {*}[dict values [dict get $tune mp]] 1]
     dict set devices mtu [mos pmos {pt pdb VDD VDD} {*}[dict values $switch] 1]
@@ -396,7 +407,7 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
     dict set devices ms [mos nmos {RFOUT gs VSS VSS} [dict get $follower ws] [dict get $follower ls] [dict get $follower ngs]]
     set replica [expr {[dict get $follower current] / $share}]
     dict set devices mfr [mos nmos {fb fb fbr VSS} [expr {[dict get $follower wf] / $share}] [dict get $follower lf] 1]
-    dict set devices rr [resistor rppd {fbr VSS VSS} [expr {[dict get $follower vout] / $replica}] 0.5 $rppd]
+    dict set devices rr [resistor rppd {fbr VSS VSS} [expr {[dict get $follower vout] / $replica}] 0.5 {*}$rppd]
     dict set devices msr [mos nmos {gs gs VSS VSS} [expr {[dict get $follower ws] / $share}] [dict get $follower ls] 1]
     set feed_w [expr {round(100.0 * [dict get $mp w] * $replica / $unit) / 100.0}]
     dict set devices mfb [mos pmos {fb pg_f VDD VDD} $feed_w [dict get $mp l] [expr {max(1, int(round($feed_w / 4.0)))}]]
@@ -460,11 +471,59 @@ proc ::solvind::lna::report {design spec passives aifolder} {
     set ai [dict get $design ai]
     lappend lines "" "Peaking: RL [format %.0f [dict get $values rl]] ohm, L = m RL^2 C = [format %.2f [expr {1e9 * [dict get $ai l]}]] nH at m [dict get $ai m], Cc [format %.2f [expr {1e12 * [dict get $values cc]}]] pF, Cf [format %.2f [expr {1e12 * [dict get $values cf]}]] pF"
     lappend lines "Active inductor sized by solvind size gyrator into $aifolder"
-    lappend lines "" "passives per square (ohm) and MIM (fF/um2)"
+    lappend lines "" "passives per square and ends at 1 um (ohm), MIM (fF/um2)"
     dict for {name figures} $passives {
-        lappend lines [format "  %-5s rppd %.1f  rsil %.2f  mim %.3f" $name [dict get $figures rppd_sq] [dict get $figures rsil_sq] [expr {1e15 * [dict get $figures mim_um2]}]]
+        lappend lines [format "  %-5s rppd %.1f + %.1f  rsil %.2f + %.2f  mim %.3f" $name [dict get $figures rppd_sq] [dict get $figures rppd_end] \
+            [dict get $figures rsil_sq] [dict get $figures rsil_end] [expr {1e15 * [dict get $figures mim_um2]}]]
     }
     return "[join $lines \n]\n"
+}
+
+# VIEWS
+# The netlist of a sized folder from its sizes alone, the top cell first and every instanced cell after it
+# from the sizes in its own subfolder, so that a changed sizes file is rebuilt without the sizer.
+
+proc ::solvind::lna::views {folder} {
+    set sizes [::solvind::sizes::load [file join $folder sizes.tcl]]
+    set cells [dict create]
+    foreach path [lsort [glob -nocomplain -directory $folder -type f */sizes.tcl]] {
+        dict set cells [dict get [::solvind::sizes::load $path] cell] $path
+    }
+    set parts {}
+    set done {}
+    if {[dict exists $sizes instances]} {
+        dict for {name instance} [dict get $sizes instances] {
+            set cell [dict get $instance cell]
+            if {$cell in $done} {
+                continue
+            }
+            if {![dict exists $cells $cell]} {
+                ::solvind::fail "$folder: instance $name is of cell $cell, which no sizes.tcl in a subfolder holds"
+            }
+            set subsizes [::solvind::sizes::load [dict get $cells $cell]]
+            if {[dict get $subsizes ports] ne [dict get $instance ports]} {
+                ::solvind::fail "$folder: instance $name gives $cell the ports [dict get $instance ports], its sizes have [dict get $subsizes ports]"
+            }
+            set subnetlist [file join [file dirname [dict get $cells $cell]] $cell.spice]
+            ::solvind::write_file $subnetlist [::solvind::netlist::subckt $subsizes sizes.tcl]
+            lappend parts [::solvind::read_file $subnetlist]
+            lappend done $cell
+        }
+    }
+    set parts [linsert $parts 0 [::solvind::netlist::subckt $sizes sizes.tcl]]
+    set cell [dict get $sizes cell]
+    set netlist [file join $folder $cell.spice]
+    ::solvind::write_file $netlist [join $parts \n]
+
+    # schematic with the instanced cells' symbols beside it, netlisted by xschem against ours
+    set schematic [::solvind::schematic::write $sizes [file join $folder $cell.sch] $folder]
+    set scratch [file join $folder .views[pid]]
+    try {
+        ::solvind::schematic::compare $schematic $netlist [dict get $sizes kit] $scratch
+    } finally {
+        file delete -force $scratch
+    }
+    return $netlist
 }
 
 # COMMAND
@@ -520,9 +579,7 @@ proc ::solvind::lna::size {args} {
         # views
         set sizes [sizes $design $template $spec $passives $aisizes]
         ::solvind::write_file [file join $stage sizes.tcl] [sizes_text $sizes $command]
-        set sizes [::solvind::sizes::load [file join $stage sizes.tcl]]
-        set netlist [file join $stage $cell.spice]
-        ::solvind::write_file $netlist "[::solvind::read_file [file join $aifolder ${cell}_ai.spice]]\n[::solvind::netlist::subckt $sizes sizes.tcl]"
+        views $stage
         ::solvind::write_file [file join $stage report.txt] [report $design $spec $passives [file join [file tail $out] ai]]
 
         # benches from the spec's band
