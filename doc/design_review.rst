@@ -19,7 +19,7 @@ First review
      - The npn13G2 model has an emitter resistance of 28.5 ohm over Nx, so at one emitter and 1 mA the terminal gm is 19 mS against 41 mS for IC/VT. The first plan gave S21 of 5.7 dB to 9.6 dB and S11 of -9.3 dB.
      - critical
      - Q1 gets 10 to 20 emitters, as one device of ten or several equal devices (DR17), and the LUT stores the terminal gm, rb and re from a small-signal run.
-     - The data is covered by tests lut-3.1 to lut-3.3 of tests/lut.test. They check the terminal gm against an isothermal finite difference of IC at 1 and 10 emitters, and rb and re against the DC drop. At one emitter and 0.97 mA the table gives 15.6 mS against 36 mS for IC/VT (doc/lut.md). The LNA schematic benches at three corners are open.
+     - The data is covered by tests lut-3.1 to lut-3.3 of tests/lut.test. They check the terminal gm against an isothermal finite difference of IC at 1 and 10 emitters, and rb and re against the DC drop. At one emitter and 0.97 mA the table gives 15.6 mS against 36 mS for IC/VT (doc/lut.md). `solvind size lna` picks Q1's device count from the terminal gm at the slow point: one device of ten emitters gives 71.5 mS there and two give 85.3 mS, so Q1 is two devices (test lna-2.1 of tests/lna.test). The LNA schematic meets S21, S11 and NF at typ, slow, fast and ff, bcs, 85 C, 1.26 V in `signoff run signoff/lna_wlan24.toml` (doc/lna_wlan24.md). Its rows after extraction are open.
    * - DR2
      - The node X that drives the follower's gate sits at VDD less two gate-source voltages, so at ss, -40 C and 1.14 V the current source J2 leaves saturation and Q falls below 1.
      - critical
@@ -34,32 +34,32 @@ First review
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
      - major
      - AC-coupled follower gate biased near 1 V, and a capacitance breakdown from the sizer.
-     - Open. The LNA schematic S11 row at three corners.
+     - The follower's gate is AC-coupled through Cf and biased at 0.94 V by a replica. `solvind size lna` prints the collector capacitance by device (291.7 fF at typ: Q1 52.4 fF, Mb 153 fF, the follower's gate through Cf 86.4 fF), and test lna-3.1 holds the total within 25 % of a simulation of the sized devices (254.8 fF). S11 on the schematic is -17.4 dB at typ, -15.5 dB at slow and -14.1 dB at fast, and at most -13.5 dB over 68 crossings (`tclsh studies/lna_crossings.tcl`). The row after extraction is open.
    * - DR5
      - Below the band the load climbs towards Mb's output resistance, so S21 at 0.1 GHz exceeds the in-band gain and the band can start above 1.5 GHz. A measure on a missing edge voids the run.
      - major
      - Rdc bounds the load below the band. bw_ghz is computed in the control block with clamped edges, always printed, and 0 when 2.4 GHz lies outside the band.
-     - Open. Bench tests with a band touching each sweep end and with 2.4 GHz outside the band.
+     - The bandwidth tests of tests/lna_bench.test run the sp bench on ideal two-ports: a band touching each sweep end, 2.4 GHz outside the band (0), S21 at 2.4 GHz 3.10 dB and 2.91 dB under the peak, and a low-frequency peak above the in-band gain. On the LNA schematic the S21 peak lies at the sweep's low end, so the low edge is clamped, and bw_ghz is 4.41 GHz at slow.
    * - DR6
      - A constant-gm reference scales as 1/(mu R^2), so at 85 C with bcs rppd the supply current reaches 12.4 mA to 13.6 mA. The locked slow corner hides it.
      - critical
      - Q1 is fed from a PTAT current and the MOS branches from a current that moves about 10 %. The standalone AI cell takes its bias as a reference current at IBIAS (25 uA from the bench fixture).
-     - Open for the LNA. The supply-current row over TUNE and the crossing at 85 C with bcs rppd.
+     - Q1's Mb is fed from a PTAT core (rppd), and the MOS branches from a core of the same drawing on rsil, whose temperature coefficient cancels most of VT's, so its current moves with the rsil corner alone. The supply current is 7.18 mA at typ and 9.09 mA at ff, bcs, 85 C, 1.26 V with TUNE at 0.9 V, the largest over 68 schematic crossings (`tclsh studies/lna_crossings.tcl`, `tclsh studies/lna_branches.tcl`). That crossing is a corner of signoff/lna_wlan24.toml. The row after extraction is open.
    * - DR7
      - J2 and J3 fix M1's current, so halving M1's width cuts gm1 by only 20 % to 30 %, and in a shunt-peaked load the larger L widens the band.
      - critical for the flow
      - None to the design. The fault stays in the configuration, and if it is not caught it stays listed with this analysis.
-     - Open. The schematic run of the gm1_half patch in the LNA sizing work.
+     - `make wlan24-faults` runs tests/faults/gm1_half.patch on the schematic at typ, slow and fast. gm1 falls by about 28 % and the AI's L rises by 36 % to 43 %, but the band's upper edge follows the AI's self-resonance, which moves by under 3 %, so bw_ghz stays at 4.32 GHz or more. Not caught, and listed in signoff/pending with this analysis (doc/lna_wlan24.md). The [[fault]] entry comes with the layout.
    * - DR8
      - Doubled Rf gives Rin of 88 ohm to 92 ohm, so S11 fails only at the slow corner.
      - minor
      - None to the design. The single-corner catch is recorded.
-     - Open. The schematic run of the rf_doubled patch at three corners.
+     - `make wlan24-faults` runs tests/faults/rf_doubled.patch on the schematic. S11 is -9.10 dB at typ, -7.04 dB at slow and -12.38 dB at fast, so typ and slow catch it, one corner more than the review expected. The [[fault]] entry comes with the layout.
    * - DR9
      - The plan used -1.8 mV/K for VBE, while the model gives about -0.9 mV/K.
      - minor
      - The plan was corrected. Mb's headroom is still checked at -40 C and 1.14 V. The HBT tables move their VBE axis by -1.5 mV/K only to keep a similar current span at each temperature (doc/lut.md). That figure is not a temperature coefficient.
-     - Open. The op bench at the crossings.
+     - Q1's VBE is 0.806 V at typ in the sizer, and the collector sits at 0.811 V. The op, sp, noise and wake benches run at 68 crossings on the schematic with no row missed (`tclsh studies/lna_crossings.tcl`). Mb's headroom is not printed by any bench.
    * - DR10
      - The CI budget equalled the 60-minute limit on two cores, with no items.
      - major
@@ -124,12 +124,12 @@ The cell as built changed the plan's active inductor, and a second review looked
      - In the LNA, vb3 as an IR drop of the tuned current moves n by about 30 mV for each 10 % of bias while X moves 3 mV, so M3 and M1 leave saturation at the fs crossings and L spreads by about 2.2 times.
      - major
      - The LNA's AI references its cascode bias to X, and the sizer checks L and headroom at the reference's extreme currents and at both TUNE ends. The standalone cell takes a fixed IBIAS, and its vb3 no longer depends on an IR drop.
-     - Open for the LNA. Written into the supply-current, stability and tuning rows of signoff/pending.
+     - Open for the LNA. The LNA's AI is the wengkuo template's topology, whose cascode stack is fed from the AI's bias current, and TUNE moves that current by -15 % and +17 % at typ. Written into the supply-current, stability and tune rows of signoff/pending.
    * - DR14
      - With PD high, Rf and Rdc keep Q1 on as a diode: 1.13 mA at typ, 1.59 mA at bcs, 1.26 V, 85 C, against the 10 uA power-down row.
      - critical
      - A PMOS switch between VDD and Rdc, opened by PD, and the follower's gate bias cut in power-down.
-     - Open. Written into the power-down row of signoff/pending, with the op bench at the three corners and at ff, bcs, 85 C, 1.26 V.
+     - The PD switch mpd (409 um, sized for 10 mV at twice Rdc's current) opens Rdc, and the follower's replica and sink feeds, the mirror gates and the start-ups are cut. The op bench gives 34 nA at typ and 1.88 uA at ff, bcs, 85 C, 1.26 V, the largest over 68 crossings. The row after extraction is open.
 
 Review of the layout plan
 -------------------------
@@ -148,8 +148,13 @@ The layout plan changed to one generator that reads a floorplan for each topolog
    * - DR17
      - The kit's npn13G2 device generator draws 1 to 10 emitters, and its model card gives Nx = 1 to 10 and IC under 3 mA per emitter as the valid range. The plan gave Q1 10 to 20 emitters, and the HBT tables held points at 12, 16 and 20 emitters. The model's substrate capacitance is 23 fF less 1.5 fF per emitter, so it is -1 fF at 16 emitters, and ngspice takes it without a warning.
      - major
-     - The HBT tables draw every emitter count from 1 to 10. The table reader, and with it `solvind lut value`, refuses an emitter count outside 1 to 10 and every point whose interpolated IC is not under 3 mA per emitter, and names the limit and the model card. The rows over 3 mA per emitter stay in the tables as neighbours for interpolation. A Q1 of more emitters is several equal devices, and `::solvind::lut::emitter_split` gives the fewest equal devices of 5 to 10 emitters for a total, or refuses it and names the nearest totals that split (Lookup tables, Model range). The sizer and the LNA layout are not built yet.
+     - The HBT tables draw every emitter count from 1 to 10. The table reader, and with it `solvind lut value`, refuses an emitter count outside 1 to 10 and every point whose interpolated IC is not under 3 mA per emitter, and names the limit and the model card. The rows over 3 mA per emitter stay in the tables as neighbours for interpolation. A Q1 of more emitters is several equal devices, and `::solvind::lut::emitter_split` gives the fewest equal devices of 5 to 10 emitters for a total, or refuses it and names the nearest totals that split (Lookup tables, Model range). `solvind size lna` builds Q1 of two devices of ten emitters, and sizes.tcl refuses a device outside the kit's range. The LNA layout is not built yet.
      - A table test that refuses Nx over 10: lut-4.9a of `tclsh tests/lut.test` refuses 11 emitters in the reader and on the command line and reads 10. lut-1.5 reads the emitter counts 1 to 10 back from a built table, lut-4.9b refuses a count of 0, a negative, a fraction and a word, lut-4.9c and lut-4.9d read just under 3 mA per emitter and refuse just over at one and at ten emitters (on a case table and on a built -40 C table), lut-6.6a and lut-6.6b fail a build whose kit entry draws 0 or 11 emitters or lacks the current limit, and lut-7.1 to lut-7.4 check the split. LVS of the LNA with Q1 as drawn is open.
+   * - DR18
+     - At ff, bcs, 85 C, 1.26 V a PTAT Mb and a low-resistance Rdc carry Q1 to 4.7 mA to 4.9 mA, and with the MOS branches up by 10 % and TUNE at 0.9 V the plan's block draws 10.0 mA to 10.2 mA against the 10 mA row.
+     - major
+     - The budget is closed at that crossing. Q1's current is 3.4 mA at typ, with 1 mA through Rdc, and the follower runs at 2.2 mA. The crossing is a corner of signoff/lna_wlan24.toml (ff_bcs_hot_high).
+     - The op bench at ff_bcs_hot_high in `signoff run signoff/lna_wlan24.toml`: 9.09 mA with TUNE at 0.9 V on the schematic, with Q1's collector at 4.98 mA (`tclsh studies/lna_branches.tcl`). The row after extraction is open.
 
 Found while building the lookup tables
 --------------------------------------

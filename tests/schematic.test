@@ -43,7 +43,7 @@ proc fake_xschem {name body} {
 # Same circuit
 test schematic-1.1 {every kind drawn and netlisted by xschem matches our netlist} -body {
     compared {*}[drawn $kinds kinds]
-} -result 6
+} -result 7
 
 test schematic-1.2 {gyrator_wk4n drawn and netlisted by xschem matches our netlist} -body {
     compared {*}[drawn $gyrator gyrator]
@@ -62,7 +62,7 @@ test schematic-1.4 {only kit symbols, labels and ports are placed, one label on 
         }
     }
     lsort -stride 2 $symbols
-} -result {devices/iopin.sym 4 devices/lab_pin.sym 18 sg13g2_pr/cap_cmim.sym 1 sg13g2_pr/npn13G2.sym 1 sg13g2_pr/rhigh.sym 1 sg13g2_pr/rppd.sym 1 sg13g2_pr/sg13_lv_nmos.sym 1 sg13g2_pr/sg13_lv_pmos.sym 1}
+} -result {devices/iopin.sym 4 devices/lab_pin.sym 20 sg13g2_pr/cap_cmim.sym 1 sg13g2_pr/npn13G2.sym 1 sg13g2_pr/rhigh.sym 1 sg13g2_pr/rppd.sym 1 sg13g2_pr/rsil.sym 1 sg13g2_pr/sg13_lv_nmos.sym 1 sg13g2_pr/sg13_lv_pmos.sym 1}
 
 test schematic-1.5 {no temporary file is left beside the schematic} -body {
     lsort [glob -tails -directory [file join $work kinds] *]

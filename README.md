@@ -1,6 +1,6 @@
 # Solvind
 
-Solvind sizes CMOS gyrator active inductors on IHP SG13G2 from their closed-form equations, writes their SPICE netlists, draws their layouts with Magic and signs them off. It is a Tcl package run in tclsh, and its layout part runs inside Magic. The first cell is gyrator_wk4n, a Weng-Kuo active inductor of 4 nH at 2.4 GHz with a level shifter that lets it run from 1.2 V. It is the load of the wideband LNA lna_wlan24 that follows. doc/gyrator_wk4n.md describes the cell and doc/design_review.rst keeps the review findings.
+Solvind sizes CMOS gyrator active inductors on IHP SG13G2 from their closed-form equations, writes their SPICE netlists, draws their layouts with Magic and signs them off. It is a Tcl package run in tclsh, and its layout part runs inside Magic. The first cell is gyrator_wk4n, a Weng-Kuo active inductor of 4 nH at 2.4 GHz with a level shifter that lets it run from 1.2 V. The same sizer gives the load of the wideband LNA lna_wlan24, which `solvind size lna` sizes from its spec file. doc/gyrator_wk4n.md and doc/lna_wlan24.md describe the two blocks, and doc/design_review.rst keeps the review findings.
 
 ## Set-up
 
@@ -9,13 +9,13 @@ make
 make test
 ```
 
-`make` builds the device lookup tables into build/lut/ (doc/lut.md), sizes gyrator_wk4n from them into build/gyrator_wk4n/ with `solvind size gyrator` (sizes, netlist, schematic, bench and prediction report), draws its layout from those sizes with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. `make test` builds the lookup tables, runs every test under tests/, resizes and redraws the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, and runs every sign-off run.
+`make` builds the device lookup tables into build/lut/ (doc/lut.md), sizes gyrator_wk4n from them into build/gyrator_wk4n/ with `solvind size gyrator` (sizes, netlist, schematic, bench and prediction report), draws its layout from those sizes with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. It then sizes lna_wlan24 into build/wlan24/ and runs its op, sp, noise and wake benches on the schematic at the typical corner. `make test` builds the lookup tables, runs every test under tests/, resizes and redraws the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, runs every sign-off run, resizes lna_wlan24, and runs its two sizes faults on the schematic (`make wlan24-faults`).
 
 The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH, tclsh with tcllib, md5sum and nproc from coreutils, and PDK_ROOT naming a folder that holds ihp-sg13g2. .ci/run installs the Debian packages and checks that the rest is there.
 
 ## Sign-off
 
-`make test` runs `signoff run signoff/gyrator_wk4n.toml` whole and fails when it fails. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off until that list is empty.
+`make test` runs `signoff run signoff/gyrator_wk4n.toml` and `signoff run signoff/lna_wlan24.toml` whole and fails when either fails. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and the design is not signed off until that list is empty.
 
 ## The gyrator_wk4n cell
 
@@ -27,6 +27,19 @@ The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH,
 | IBIAS | input | reference current in, 25 uA |
 
 The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2.4G -Qmin 3` writes into build/gyrator_wk4n/sizes.tcl, and the layout generator reads it. doc/gyrator_sizing.md describes the sizer and its prediction report. The bench benches/gyrator_y11.sp prints L and Q at 1 GHz and 2.4 GHz, the self-resonance, the supply current, and the least Re Y11 over its sweep with the frequency where it lies. benches/gyrator_headroom.sp prints the saturation margins of J2, M3, M1 and J4 and runs on the schematic only. The scripts in studies/ reproduce the figures quoted in the design notes.
+
+## The lna_wlan24 block
+
+| port | direction | description |
+|---|---|---|
+| RFIN | input | RF input, AC-coupled outside the block |
+| RFOUT | output | follower output, drives 1 pF |
+| VDD | supply | 1.2 V, 1.14 V to 1.26 V |
+| VSS | ground | |
+| PD | input | power-down, active high |
+| TUNE | input | active-inductor bias trim, 0.3 V to 0.9 V |
+
+`solvind size lna -spec specs/wlan24.spec -out build/wlan24` (`make wlan24`) writes sizes.tcl, the netlist and schematic of lna_wlan24 with its active inductor in build/wlan24/ai/, the op, sp, noise and wake benches filled from the spec file's band, and report.txt with the sizing steps. `solvind views build/wlan24` (`make wlan24-views`) rebuilds the netlist and schematic from the sizes files alone. The block has no layout yet.
 
 ## Lookup tables
 

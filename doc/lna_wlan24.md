@@ -1,0 +1,164 @@
+# lna_wlan24
+
+lna_wlan24 is the wideband LNA for the 2.4 GHz WLAN receiver. Q1 is a common-emitter npn13G2 stage with shunt feedback through Rf, which sets the 50 ohm match and biases the base. Its collector load is Rdc, fed through the power-down switch, beside the PMOS source Mb, and a shunt-peaking branch of Cc, RL and an active inductor (AI). An NMOS follower with an AC-coupled gate drives RFOUT and the 1 pF load. Two reference cores bias the block, and PD shuts every branch off. The schematic meets every bound row of the specification at typ, slow, fast and the supply current's worst crossing, and over 20 mismatch samples. No layout exists yet.
+
+`solvind size lna -spec specs/wlan24.spec -out build/wlan24` writes every view from the spec file and the lookup tables. The spec file holds every band-specific figure (frequency, band edges, port impedance, load, operating range and the rows), and the sizer checks it against the locked limits file before it writes anything.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| RFIN | input | RF input, about 0.8 V DC, AC-coupled outside the block |
+| RFOUT | output | follower output, 0.34 V DC at typ, drives 1 pF |
+| VDD | supply | 1.2 V, 1.14 V to 1.26 V |
+| VSS | ground | substrate and emitter ground |
+| PD | input | power-down, active high |
+| TUNE | input | AI bias trim, 0.3 V to 0.9 V, 0.6 V nominal |
+
+## Sizing
+
+The sizer works from the shunt-feedback equations with figures read from the tables at typ (tt, 27 C, 1.2 V) and slow (ss, wcs, 85 C, 1.14 V). build/wlan24/report.txt prints each step.
+
+1. The follower's width comes from its current at 22 uA/um, and its gain into 50 ohm in parallel with 1 pF from gm and gmb (0.462 at typ).
+2. Rf gives the base-to-collector gain that the S21 row needs with 4 dB of margin over the follower's loss: Rf = Z0 (1 + Av), 592 ohm.
+3. Rdc carries 1 mA at the collector voltage, which is Q1's VBE from the tables (0.806 V), and Mb the rest of Q1's 3.4 mA at VSG 0.7 V and L 0.3 um.
+4. Q1 is the fewest devices of ten emitters whose terminal gm at the slow point matches Rf with a load under 0.6 of Rdc beside Mb's output resistance (DR1, DR17). One device gives 71.5 mS at slow and needs 210 ohm, and two give 85.3 mS and need 166 ohm, so Q1 is two devices of ten emitters.
+5. The collector capacitance counts Q1's Cbc and Ccs, Mb's Cdb and Cgd, and the follower's gate through Cf (DR4). RL and L then meet the matched load in parallel with Rdc and Mb, with L = m RL^2 C at m = 1.414.
+6. Cc is a quarter of RL's reactance at the band's low edge, so the peaking branch holds down to 0.5 GHz.
+7. `solvind size gyrator -topology wengkuo` sizes the AI for that L at 1 mA, into build/wlan24/ai.
+
+Resistors are drawn from their sheet resistance and the resistance of their two ends, both measured by the sizer at the point. On rppd the ends are 70 ohm um, which is a fifth of RL.
+
+| figure | sizer | second simulation |
+|---|---|---|
+| follower gain at 2.4 GHz, typ | 0.462 | 0.459 |
+| collector capacitance at 2.4 GHz, typ | 291.7 fF | 254.8 fF |
+
+The second simulation is test lna-3.1 of tests/lna.test, which simulates the sized devices at their bias. The sizer's capacitance is 14 % high, because it counts Mb's Cgd in full.
+
+### Sizes at typ
+
+| part | size | note |
+|---|---|---|
+| Q1 | 2 x npn13G2, Nx = 10 | 1.7 mA each |
+| Rf | rppd 1 x 2.03 um | 592 ohm |
+| Rdc | rppd 2 x 2.70 um | 381 ohm |
+| mpd | PMOS 409 um, L 0.13 um | PD switch, 10 mV at twice Rdc's current |
+| Mb | PMOS 185 um, L 0.3 um | 2.4 mA, gate decoupled by 0.94 pF |
+| Cc | MIM 71.2 um square | 7.65 pF |
+| RL | rppd 2 x 1.02 um | 166 ohm |
+| AI | lna_wlan24_ai, 20 units of 25 uA | 11.4 nH target, 10.99 nH simulated at typ |
+| Cf | MIM 26 um square | 1.02 pF |
+| Mf | NMOS 100 um, L 0.13 um | 2.2 mA |
+| Ms | NMOS 78.6 um, L 0.3 um | sink, gate from its own diode |
+
+The AI is the gyrator_wk4n topology at its own size. Its one-port bench gives 10.99 nH and Q 4.94 at typ, 13.78 nH at slow and 8.68 nH at fast (build/wlan24/ai/prediction.txt).
+
+## Bias and power-down
+
+The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA moves with the rsil corner (+/-14 %) and by about 3 % over temperature, and it feeds the follower's bias and the AI (DR6). Each core has a start-up that pulls the mirror gate while node a is low.
+
+The follower's gate is biased by a replica: Mf at 1/100 stacked on an rppd that drops the 0.3 V of RFOUT, so fb sits one follower VGS above RFOUT. At typ fb is 0.94 V and RFOUT 0.34 V. The sink Ms takes its gate from a diode at 1/100.
+
+TUNE adds (TUNE - VGS) over 40 kohm to a fixed 20 uA into the AI's IBIAS. At typ IBIAS is 21.4 uA at TUNE 0.3 V, 25.1 uA at 0.6 V and 29.3 uA at 0.9 V, 15 % under and 17 % over its nominal 25 uA (`tclsh studies/lna_operating_point.tcl`).
+
+With PD high, mpd opens Rdc (DR14), the mirror gates go to VDD, the cores' node a and every NMOS mirror gate go to VSS, and the start-ups and the TUNE branch are cut. The block then draws 34 nA at typ and 1.9 uA at ff, bcs, 85 C, 1.26 V.
+
+Supply current by branch with TUNE at 0.9 V, from `tclsh studies/lna_branches.tcl` (mA):
+
+| branch | typ | ff, bcs, 85 C, 1.26 V | ss, bcs, 85 C, 1.26 V |
+|---|---|---|---|
+| Mb | 2.690 | 3.570 | 3.432 |
+| Rdc through mpd | 1.000 | 1.415 | 1.411 |
+| follower Mf | 2.469 | 2.841 | 2.902 |
+| AI | 0.750 | 0.931 | 0.825 |
+| references, mirrors, TUNE, replica feeds | 0.267 | 0.336 | 0.326 |
+| total | 7.176 | 9.092 | 8.896 |
+
+Q1's collector current is 3.69 mA at typ and 4.98 mA at the ff crossing. The total at ff, bcs, 85 C, 1.26 V is the largest of the crossings and stays 0.91 mA under the 10 mA row (DR18). That crossing is a corner of signoff/lna_wlan24.toml.
+
+## Results on the schematic
+
+From `signoff run signoff/lna_wlan24.toml` on the sizes of this commit (build/signoff/lna_wlan24/spec/values.csv). The verdict is SIGNOFF OPEN, because no layout exists and every row stands in signoff/pending until it does.
+
+| row | limit | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
+|---|---|---|---|---|---|
+| s21 (dB) | at least 10 | 12.66 | 11.89 | 13.31 | 12.58 |
+| bandwidth (GHz) | at least 3 | 4.72 | 4.41 | 4.95 | 4.83 |
+| s11 (dB) | at most -10 | -17.37 | -15.46 | -14.12 | -15.17 |
+| nf (dB) | at most 5 | 2.10 | 2.75 | 1.48 | 2.23 |
+| supply current at TUNE 0.3, 0.6, 0.9 V (mA) | at most 10 | 6.95, 7.06, 7.18 | 6.43, 6.52, 6.61 | 7.37, 7.50, 7.64 | 8.84, 8.96, 9.09 |
+| stability (mu_min) | at least 1 | 1.050 | 1.045 | 1.057 | 1.051 |
+| s21 cross-check (dB) | at most 0.2 | 5.6e-6 | 1.3e-5 | 1.8e-6 | 4.2e-6 |
+| power-down current (uA) | at most 10 | 0.034 | 0.088 | 0.0065 | 1.875 |
+| wake time (us) | at most 1 | 0.114 | 0.135 | 0.093 | 0.083 |
+| s12 (dB), stretch | at most -30 | -46.98 | -45.72 | -48.58 | -47.82 |
+| s22 (dB), measured | | -7.71 | -7.66 | -7.48 | -7.65 |
+
+Over 20 mismatch samples at typ, S21 lies between 12.20 dB and 13.03 dB and the supply current between 6.42 mA and 7.44 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.49 dB at slow, and the largest supply current 9.44 mA at ff, bcs, 85 C, 1.26 V. The stretch rows iip3 and tuning have no bench yet.
+
+The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
+
+### Crossings
+
+`tclsh studies/lna_crossings.tcl` runs op, sp, noise and wake on the schematic at 68 crossings: mos ss, ff, sf and fs against bcs and wcs passives with the HBT on either corner, at both supply ends and both temperatures, and tt with typical passives at the four ends. No bound row is missed. See the table below for the worst crossing of each row.
+
+| row | limit | worst | crossing | margin |
+|---|---|---|---|---|
+| s21 | at least 10 dB | 10.99 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 0.99 dB |
+| bandwidth | at least 3 GHz | 4.36 GHz | fs, wcs, 85 C, 1.26 V | 1.36 GHz |
+| s11 | at most -10 dB | -13.52 dB | sf, bcs, -40 C, 1.26 V | 3.52 dB |
+| nf | at most 5 dB | 2.83 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 2.17 dB |
+| supply current | at most 10 mA | 9.09 mA | ff, bcs, 85 C, 1.26 V, TUNE 0.9 V | 0.91 mA |
+| stability | at least 1 | 1.043 | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 0.043 |
+| s21 cross-check | at most 0.2 dB | 1.3e-5 dB | ss, wcs, 85 C, 1.14 V | |
+| power-down current | at most 10 uA | 1.88 uA | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 8.12 uA |
+| wake time | at most 1 us | 0.189 us | sf, wcs passives, bcs HBT, -40 C, 1.14 V | 0.81 us |
+
+All 272 runs took 96 s, six at a time.
+
+### Convergence
+
+With ngspice's defaults, the first Newton pass of the operating point drove an npn13G2's self-heating node to NaN at four crossings and one mismatch sample, and the wake transient stopped on a step too small at ss, bcs, 85 C, 1.14 V. Each of gmin stepping from the start, a 1e12 ohm shunt on every node and gear integration mended some runs and broke others. signoff/lna_wlan24.toml sets gear integration and a gmin of 1e-15 S, with which every crossing and mismatch run converges and no figure moves by more than 1e-6 of its value. A future change of the design may need this revisited.
+
+### Active inductor headroom
+
+`tclsh studies/lna_ai_headroom.tcl` prints the saturation margins of J2, M3, M1 and the cascode-bias mirror mpj4 inside the LNA at 36 crossings and the three TUNE settings. 16 margins lie under the 50 mV that the sizer holds for gyrator_wk4n:
+
+| device | least margin | where |
+|---|---|---|
+| J2 | -25.0 mV | sf, bcs, 85 C, 1.14 V, TUNE 0.9 V (0.7 mV at TUNE 0.6 V) |
+| mpj4 | -9.6 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V |
+| M1 | 32.5 mV | fs, wcs, -40 C, 1.14 V, TUNE 0.3 V |
+| M3 | 106.9 mV | fs, wcs, 85 C, 1.14 V, TUNE 0.9 V |
+
+The AI is the wengkuo template at 11.4 nH, sized at one headroom point (ss, -40 C, 1.14 V) and its feed point, and TUNE moves its bias by -15 % and +17 %. Every LNA row still holds at these crossings (`tclsh studies/lna_crossings.tcl`). The AI's own L and Q inside the LNA there have not been measured. The misses stand in signoff/pending until the AI's cascode bias follows X (DR13).
+
+## Faults on the schematic
+
+`make wlan24-faults` (studies/lna_faults.tcl) applies each patch of tests/faults/ to a copy of the project, rebuilds the netlist from the patched sizes without the sizer, and runs the sp bench at the three corners.
+
+| fault | corner | s11_max_db | bw_ghz | row it must fail | result |
+|---|---|---|---|---|---|
+| none | typ | -17.37 | 4.72 | | |
+| none | slow | -15.46 | 4.41 | | |
+| none | fast | -14.12 | 4.95 | | |
+| rf_doubled | typ | -9.10 | 3.96 | s11 | caught |
+| rf_doubled | slow | -7.04 | 3.83 | s11 | caught |
+| rf_doubled | fast | -12.38 | 3.82 | s11 | missed |
+| gm1_half | typ | -17.76 | 4.65 | bandwidth | missed |
+| gm1_half | slow | -16.46 | 4.32 | bandwidth | missed |
+| gm1_half | fast | -13.28 | 4.93 | bandwidth | missed |
+
+rf_doubled doubles Rf's resistance. The match comes from the feedback, so Rin rises with Rf, to about 100 ohm at typ and 124 ohm at slow. At fast, Rf is lowest and the gain highest, so Rin stays near 59 ohm. The fault is therefore caught at typ and slow, one corner more than DR8 expected.
+
+gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's current, so gm1 falls by 27.5 % to 28.9 % and the AI's L rises by 36 % to 43 % (the AI's own bench, studies/lna_fault_probe.tcl). The upper band edge follows the AI's self-resonance, which moves by under 3 %, and not L, so the bandwidth changes by -2.2 % to +0.2 % and stays 1.3 GHz above the row. The fault cannot be caught on this design, as DR7 expected. It stays in signoff/pending with this analysis, and the design is not reshaped for it.
+
+## Open items
+
+- No layout. The area row, DRC, LVS, extraction and the five [[fault]] entries come with it.
+- The AI's cascode bias is the wengkuo template's stack fed from the AI's own bias current, which TUNE moves, and is not referenced to X (DR13). Its headroom misses 50 mV at 16 crossing and TUNE settings, and L at 0.9 and 1.1 times the reference current is not yet checked.
+- Stability and every other row are judged at TUNE 0.6 V only, except the supply current.
+- The benches do not carry M2's well diode on the AI's P, which lies inside the block (DR16).
+- The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
+- The iip3 and tune benches are not built.
