@@ -56,7 +56,7 @@ The AI is the gyrator_wk4n topology at its own size. Its one-port bench gives 10
 
 ## Bias and power-down
 
-The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA moves with the rsil corner (+/-14 %) and by about 3 % over temperature, and it feeds the follower's bias and the AI (DR6). Each core has a start-up that pulls the mirror gate while node a is low.
+The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA feeds the follower's bias and the AI (DR6). It moves with the rsil corner (+/-14 %) and by a few percent over temperature, so it rises by 20 % at bcs and 85 C (the AI's fixed feed is 25.0 uA there against 20.9 uA at typ), twice the 10 % of the plan. The supply current still holds 0.91 mA under its row there. Each core has a start-up that pulls the mirror gate while node a is low.
 
 The follower's gate is biased by a replica: Mf at 1/100 stacked on an rppd that drops the 0.3 V of RFOUT, so fb sits one follower VGS above RFOUT. At typ fb is 0.94 V and RFOUT 0.34 V. The sink Ms takes its gate from a diode at 1/100.
 
