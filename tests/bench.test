@@ -159,4 +159,26 @@ foreach {number options expected} $limits {
     } -match glob -result $expected
 }
 
+# Measure runs
+proc measure_deck {body} {
+    return "measure case\nv1 a 0 1\nr1 a 0 1\n.control\nop\n$body\n.endc\n.end\n"
+}
+
+test bench-9.1 {a measure run returns its figures} -body {
+    dict get [::solvind::bench::measure ihp-sg13g2 [measure_deck "let a = 2\nprint a"] [file join $work measure-1] a "the case"] a
+} -result 2.0
+
+test bench-9.2 {a figure at zero or below fails, in both orders of two figures} -body {
+    list [failure {::solvind::bench::measure ihp-sg13g2 [measure_deck "let a = 2\nlet b = 0\nprint a b"] [file join $work measure-2] {a b} "the case"}] \
+        [failure {::solvind::bench::measure ihp-sg13g2 [measure_deck "let a = -1\nlet b = 2\nprint a b"] [file join $work measure-3] {a b} "the case"}]
+} -match glob -result {{the case gave no positive b *} {the case gave no positive a *}}
+
+test bench-9.3 {a missing figure fails} -body {
+    failure {::solvind::bench::measure ihp-sg13g2 [measure_deck "let a = 2\nprint a"] [file join $work measure-4] {a c} "the case"}
+} -match glob -result {the case gave no positive c (see */measure-4/run.log)}
+
+test bench-9.4 {an ngspice error fails with its line} -body {
+    failure {::solvind::bench::measure ihp-sg13g2 [measure_deck "print nosuchvector"] [file join $work measure-5] a "the case"}
+} -match glob -result {ngspice on the case: *}
+
 cleanupTests

@@ -205,3 +205,25 @@ proc ::solvind::bench::run {deck netlist parent args} {
     }
     return $figures
 }
+
+# Runs a complete deck TEXT in FOLDER and returns its figures, each of NAMES present and above zero.
+# WHAT names the run in a failure.
+proc ::solvind::bench::measure {kit text folder names what} {
+    set ngspice [::solvind::program ngspice "$what is measured with it"]
+    file mkdir $folder
+    ::solvind::write_file [file join $folder .spiceinit] [startup $kit 1]
+    ::solvind::write_file [file join $folder run.sp] $text
+    set status [simulate $ngspice $folder]
+    set log [::solvind::read_file [file join $folder run.log]]
+    set error [log_error $log]
+    if {$error ne "" || $status != 0} {
+        ::solvind::fail "ngspice on $what: [expr {$error eq {} ? "exit status $status" : $error}] (see $folder/run.log)"
+    }
+    set figures [figures $log $folder/run.log]
+    foreach name $names {
+        if {![dict exists $figures $name] || [dict get $figures $name] <= 0} {
+            ::solvind::fail "$what gave no positive $name (see $folder/run.log)"
+        }
+    }
+    return $figures
+}

@@ -16,6 +16,26 @@ proc ::solvind::sizes::load {path} {
     return $result
 }
 
+# A sizes dict as a script for load, one entry a line: HEADER lines as comments, the keys of SCALARS
+# whole and those of GROUPS a member a line, names padded to WIDTH.
+proc ::solvind::sizes::text {sizes header scalars groups width} {
+    set lines [lmap line $header {string cat "# " $line}]
+    lappend lines "" "dict create \\"
+    foreach key $scalars {
+        lappend lines "    $key [list [dict get $sizes $key]] \\"
+    }
+    foreach key $groups {
+        lappend lines "    $key \[dict create \\"
+        dict for {name value} [dict get $sizes $key] {
+            lappend lines "        [format %-${width}s $name] [list $value] \\"
+        }
+        lappend lines "    \] \\"
+    }
+    set last [lindex $lines end]
+    lset lines end [string range $last 0 end-2]
+    return "[join $lines \n]\n"
+}
+
 proc ::solvind::sizes::number {value what} {
     if {![string is double -strict $value] || $value <= 0} {
         ::solvind::fail "$what must be a positive number, not '$value'"
