@@ -95,6 +95,15 @@ From `signoff run signoff/lna_wlan24.toml` on the sizes of this commit (build/si
 | s12 (dB), stretch | at most -30 | -46.98 | -45.72 | -48.58 | -47.82 |
 | s22 (dB), measured | | -7.71 | -7.66 | -7.48 | -7.65 |
 
+TUNE moves the AI's bias, so our configuration holds S21, bandwidth, S11 and stability at TUNE 0.3 V and 0.9 V as rows of its own (the limits file holds only the supply current over TUNE):
+
+| row | TUNE | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
+|---|---|---|---|---|---|
+| s21 (dB) | 0.3 V, 0.9 V | 12.96, 12.41 | 12.17, 11.62 | 13.55, 13.13 | 12.81, 12.38 |
+| bandwidth (GHz) | 0.3 V, 0.9 V | 4.71, 4.67 | 4.38, 4.42 | 5.03, 4.74 | 4.86, 4.75 |
+| s11 (dB) | 0.3 V, 0.9 V | -16.87, -17.92 | -15.68, -15.31 | -13.04, -15.21 | -14.41, -16.00 |
+| stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.044, 1.044 | 1.057, 1.057 | 1.051, 1.051 |
+
 Over 20 mismatch samples at typ, S21 lies between 12.20 dB and 13.03 dB and the supply current between 6.42 mA and 7.44 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.49 dB at slow, and the largest supply current 9.44 mA at ff, bcs, 85 C, 1.26 V. The stretch rows iip3 and tuning have no bench yet.
 
 The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
@@ -158,7 +167,7 @@ gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's curren
 
 - No layout. The area row, DRC, LVS, extraction and the five [[fault]] entries come with it.
 - The AI's cascode bias is the wengkuo template's stack fed from the AI's own bias current, which TUNE moves, and is not referenced to X (DR13). Its headroom misses 50 mV at 16 crossing and TUNE settings, and L at 0.9 and 1.1 times the reference current is not yet checked.
-- Stability and every other row are judged at TUNE 0.6 V only, except the supply current.
+- NF, power-down current and wake time are judged at TUNE 0.6 V only, and the crossings run at 0.6 V except for the supply current.
 - The benches do not carry M2's well diode on the AI's P, which lies inside the block (DR16).
 - The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
 - The iip3 and tune benches are not built.
