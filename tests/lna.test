@@ -142,7 +142,6 @@ test lna-4.6 {a missing table fails and names the command that builds it} -body 
 } -result {1 0 1}
 
 test lna-4.7 {an unknown option fails} -body {
-    lassign [refused [file join $root specs wlan24.spec] [file join $work out-4.7]] status
     set status [catch {exec tclsh $solvind size lna -spec x -out y -speed fast 2>@1} message]
     list $status $message
 } -match glob -result {1 {solvind: unknown size lna option -speed*}}
