@@ -34,32 +34,32 @@ First review
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
      - major
      - AC-coupled follower gate biased near 1 V, and a capacitance breakdown from the sizer.
-     - The follower's gate is AC-coupled through Cf and biased at 0.94 V by a replica. `solvind size lna` prints the collector capacitance by device (291.7 fF at typ: Q1 52.4 fF, Mb 153 fF, the follower's gate through Cf 86.4 fF), and test lna-3.1 holds the total within 25 % of a simulation of the sized devices (254.8 fF). S11 on the schematic is -17.4 dB at typ, -15.5 dB at slow and -14.1 dB at fast, and at most -13.5 dB over 68 crossings (`tclsh studies/lna_crossings.tcl`). The row after extraction is open.
+     - The follower's gate is AC-coupled through Cf and biased at 0.94 V by a replica. `solvind size lna` prints the collector capacitance by device (291.7 fF at typ: Q1 52.4 fF, Mb 153 fF, the follower's gate through Cf 86.4 fF), and test lna-3.1 holds the total within 25 % of a simulation of the sized devices (254.8 fF). S11 on the schematic is -18.2 dB at typ, -14.6 dB at slow and -15.2 dB at fast, and at most -14.6 dB over 68 crossings (`tclsh studies/lna_crossings.tcl`). The row after extraction is open.
    * - DR5
      - Below the band the load climbs towards Mb's output resistance, so S21 at 0.1 GHz exceeds the in-band gain and the band can start above 1.5 GHz. A measure on a missing edge voids the run.
      - major
      - Rdc bounds the load below the band. bw_ghz is computed in the control block with clamped edges, always printed, and 0 when 2.4 GHz lies outside the band.
-     - The bandwidth tests of tests/lna_bench.test run the sp bench on ideal two-ports: a band touching each sweep end, 2.4 GHz outside the band (0), S21 at 2.4 GHz 3.10 dB and 2.91 dB under the peak, and a low-frequency peak above the in-band gain. On the LNA schematic the S21 peak lies at the sweep's low end, so the low edge is clamped, and bw_ghz is 4.41 GHz at slow.
+     - The bandwidth tests of tests/lna_bench.test run the sp bench on ideal two-ports: a band touching each sweep end, 2.4 GHz outside the band (0), S21 at 2.4 GHz 3.10 dB and 2.91 dB under the peak, and a low-frequency peak above the in-band gain. On the LNA schematic the S21 peak lies at the sweep's low end, so the low edge is clamped, and bw_ghz is 4.43 GHz at slow.
    * - DR6
      - A constant-gm reference scales as 1/(mu R^2), so at 85 C with bcs rppd the supply current reaches 12.4 mA to 13.6 mA. The locked slow corner hides it.
      - critical
      - Q1 is fed from a PTAT current and the MOS branches from a current that moves about 10 %. The standalone AI cell takes its bias as a reference current at IBIAS (25 uA from the bench fixture).
-     - Q1's Mb is fed from a PTAT core (rppd), and the MOS branches from a core of the same drawing on rsil, whose temperature coefficient cancels most of VT's, so its current moves with the rsil corner alone. The supply current is 7.18 mA at typ and 9.09 mA at ff, bcs, 85 C, 1.26 V with TUNE at 0.9 V, the largest over 68 schematic crossings (`tclsh studies/lna_crossings.tcl`, `tclsh studies/lna_branches.tcl`). That crossing is a corner of signoff/lna_wlan24.toml. The row after extraction is open.
+     - Q1's Mb is fed from a PTAT core (rppd), and the MOS branches from a core of the same drawing on rsil, whose temperature coefficient cancels most of VT's, so its current moves with the rsil corner alone. The supply current is 6.82 mA at typ and 8.77 mA at ff, bcs, 85 C, 1.26 V with TUNE at 0.9 V, the largest over 68 schematic crossings (`tclsh studies/lna_crossings.tcl`, `tclsh studies/lna_branches.tcl`). That crossing is a corner of signoff/lna_wlan24.toml. The row after extraction is open.
    * - DR7
      - J2 and J3 fix M1's current, so halving M1's width cuts gm1 by only 20 % to 30 %, and in a shunt-peaked load the larger L widens the band.
      - critical for the flow
      - None to the design. The fault stays in the configuration, and if it is not caught it stays listed with this analysis.
-     - `make wlan24-faults` runs tests/faults/gm1_half.patch on the schematic at typ, slow and fast. gm1 falls by about 28 % and the AI's L rises by 36 % to 43 %, but the band's upper edge follows the AI's self-resonance, which moves by under 3 %, so bw_ghz stays at 4.32 GHz or more. Not caught, and listed in signoff/pending with this analysis (doc/lna_wlan24.md). The [[fault]] entry comes with the layout.
+     - `make wlan24-faults` runs tests/faults/gm1_half.patch on the schematic at typ, slow and fast. gm1 falls by about 28 % and the AI's L rises by 36 % to 43 %, but the band's upper edge follows the AI's self-resonance, which moves by under 3 %, so bw_ghz stays at 4.33 GHz or more. Not caught, and listed in signoff/pending with this analysis (doc/lna_wlan24.md). The [[fault]] entry comes with the layout.
    * - DR8
      - Doubled Rf gives Rin of 88 ohm to 92 ohm, so S11 fails only at the slow corner.
      - minor
      - None to the design. The single-corner catch is recorded.
-     - `make wlan24-faults` runs tests/faults/rf_doubled.patch on the schematic. S11 is -9.10 dB at typ, -7.04 dB at slow and -12.38 dB at fast, so typ and slow catch it, one corner more than the review expected. The [[fault]] entry comes with the layout.
+     - `make wlan24-faults` runs tests/faults/rf_doubled.patch on the schematic. S11 is -8.63 dB at typ, -6.80 dB at slow and -11.67 dB at fast, so typ and slow catch it, one corner more than the review expected. The [[fault]] entry comes with the layout.
    * - DR9
      - The plan used -1.8 mV/K for VBE, while the model gives about -0.9 mV/K.
      - minor
      - The plan was corrected. Mb's headroom is still checked at -40 C and 1.14 V. The HBT tables move their VBE axis by -1.5 mV/K only to keep a similar current span at each temperature (doc/lut.md). That figure is not a temperature coefficient.
-     - Q1's VBE is 0.806 V at typ in the sizer, and the collector sits at 0.811 V. The op, sp, noise and wake benches run at 68 crossings on the schematic with no row missed (`tclsh studies/lna_crossings.tcl`). Mb's headroom is not printed by any bench.
+     - Q1's VBE is 0.806 V at typ in the sizer, and the collector sits at 0.808 V. The op, sp, noise and wake benches run at 68 crossings on the schematic with no row missed (`tclsh studies/lna_crossings.tcl`). Mb's headroom is not printed by any bench.
    * - DR10
      - The CI budget equalled the 60-minute limit on two cores, with no items.
      - major
@@ -129,7 +129,7 @@ The cell as built changed the plan's active inductor, and a second review looked
      - With PD high, Rf and Rdc keep Q1 on as a diode: 1.13 mA at typ, 1.59 mA at bcs, 1.26 V, 85 C, against the 10 uA power-down row.
      - critical
      - A PMOS switch between VDD and Rdc, opened by PD, and the follower's gate bias cut in power-down.
-     - The PD switch mpd (409 um, sized for 10 mV at twice Rdc's current) opens Rdc, and the follower's replica and sink feeds, the mirror gates and the start-ups are cut. The op bench gives 34 nA at typ and 1.88 uA at ff, bcs, 85 C, 1.26 V, the largest over 68 crossings. The row after extraction is open.
+     - The PD switch mpd (409 um, sized for 10 mV at twice Rdc's current) opens Rdc, and the follower's replica and sink feeds, the mirror gates and the start-ups are cut. The op bench gives 33 nA at typ and 1.84 uA at ff, bcs, 85 C, 1.26 V, the largest over 68 crossings. The row after extraction is open.
 
 Review of the layout plan
 -------------------------
@@ -154,7 +154,7 @@ The layout plan changed to one generator that reads a floorplan for each topolog
      - At ff, bcs, 85 C, 1.26 V a PTAT Mb and a low-resistance Rdc carry Q1 to 4.7 mA to 4.9 mA, and with the MOS branches up by 10 % and TUNE at 0.9 V the plan's block draws 10.0 mA to 10.2 mA against the 10 mA row.
      - major
      - The budget is closed at that crossing. Q1's current is 3.4 mA at typ, with 1 mA through Rdc, and the follower runs at 2.2 mA. The crossing is a corner of signoff/lna_wlan24.toml (ff_bcs_hot_high).
-     - The op bench at ff_bcs_hot_high in `signoff run signoff/lna_wlan24.toml`: 9.09 mA with TUNE at 0.9 V on the schematic, with Q1's collector at 4.98 mA (`tclsh studies/lna_branches.tcl`). The row after extraction is open.
+     - The op bench at ff_bcs_hot_high in `signoff run signoff/lna_wlan24.toml`: 8.77 mA with TUNE at 0.9 V on the schematic, with Q1's collector at 4.67 mA (`tclsh studies/lna_branches.tcl`). The row after extraction is open.
 
 Found while building the lookup tables
 --------------------------------------

@@ -41,8 +41,10 @@ foreach {temp heat} {-40 cold 85 hot} {
 
 # CELL, BENCHES AND SPICE OPTIONS
 # The sections are copied as text, so the scratch file follows the configuration's own comments and
-# keys. Comments just above a header travel with that header. Corners are replaced by the crossings
-# and faults are not simulated by signoff sim; any other section stops the run so that it is looked at.
+# keys. Comments just above a header travel with that header. Corners are replaced by the crossings,
+# faults are not simulated by signoff sim, and the configuration's own rows (the TUNE ends) are left
+# out, so the crossings hold the limits file's rows alone; any other section stops the run so that it
+# is looked at.
 set kept {}
 set block {}
 set pending {}
@@ -52,10 +54,10 @@ foreach line [split [::solvind::read_file $source] \n] {
     incr number
     set body [string trim $line]
     if {[regexp {^\[\[?([A-Za-z_]+)\]\]?$} $body -> name]} {
-        if {$section ni {"" corner fault}} {
+        if {$section ni {"" corner fault spec}} {
             lappend kept [string trim [join $block \n] \n]
         }
-        if {$name ni {cell bench spice vars corner fault}} {
+        if {$name ni {cell bench spice vars corner fault spec}} {
             ::solvind::fail "$source:$number: section \[$name\] is not copied into the crossings configuration"
         }
         set section $name
@@ -72,7 +74,7 @@ foreach line [split [::solvind::read_file $source] \n] {
         set pending {}
     }
 }
-if {$section ni {"" corner fault}} {
+if {$section ni {"" corner fault spec}} {
     lappend kept [string trim [join $block \n] \n]
 }
 

@@ -54,10 +54,11 @@ test lna-2.1 {Q1 is the fewest devices of ten emitters whose slow gm leaves RL i
     set q1 [dict get $design q1]
     set rdc [dict get $design passives rdc]
     set ceiling [expr {[dict get $template q1 share] / (1.0 / $rdc + [dict get $design mb go])}]
-    set loads [lmap entry [dict get $q1 tried] {lindex $entry 3}]
-    list [dict get $q1 nx] [dict get $q1 devices] [expr {[lindex $loads end] <= $ceiling}] \
-        [expr {[llength $loads] == 1 || [lindex $loads end-1] > $ceiling}]
-} -result {10 2 1 1}
+    set tried [dict get $q1 tried]
+    set earlier [lmap entry [lrange $tried 0 end-1] {expr {[lindex $entry 3] > [lindex $entry 4]}}]
+    list [dict get $q1 nx] [dict get $q1 devices] [expr {[lindex $tried end 3] <= $ceiling}] \
+        [expr {abs([lindex $tried end 4] - $ceiling) < 1e-9}] [expr {[llength $earlier] == 0 || [tcl::mathop::* {*}$earlier]}]
+} -result {10 2 1 1 1}
 
 test lna-2.2 {the collector capacitance counts Q1, Mb and the follower's gate, and adds up (DR4)} -body {
     set collector [dict get $design collector]

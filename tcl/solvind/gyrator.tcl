@@ -1245,12 +1245,7 @@ proc ::solvind::gyrator::size {args} {
             ::solvind::write_file [file join $stage sweep.csv] [dict get $sweep csv]
         }
 
-        # into place
-        file mkdir $out
-        file delete -force [file join $out runs]
-        foreach path [glob -directory $stage *] {
-            file rename -force $path [file join $out [file tail $path]]
-        }
+        ::solvind::place $stage $out
     } finally {
         file delete -force $stage
     }

@@ -37,7 +37,7 @@ namespace eval ::solvind::lna {
                 current 20e-6
                 startup {inverter_p {w 0.3 l 8} inverter_n {w 1 l 0.3} enable {w 0.5 l 0.13} kick {w 0.5 l 1}}
                 switch {w 1 l 0.13}
-                mirror {w 2 l 1}
+                mirror {w 2 l 1 ng 1}
             }
             decoupling {w 25 l 25}
             pd_inverter {p {w 1 l 0.13} n {w 0.5 l 0.13}}
@@ -74,14 +74,13 @@ proc ::solvind::lna::npn {point quantity vbe vce nx} {
 
 # VBE at which one device of NX emitters carries CURRENT with VCE at VBE, by bisection inside the table.
 proc ::solvind::lna::base_voltage {point current nx} {
-    set low 0.6
-    set high 1.0
     set table [::solvind::lut::load [::solvind::lut::table_path [dict get $point lut] [dict get $point kit] npn \
         hbt_[dict get $point hbt] [dict get $point temp]] [dict get $point kit] npn hbt_[dict get $point hbt] [dict get $point temp]]
     set values [dict get $table values vbe]
+    set low [lindex $values 0]
     set high [lindex $values end]
-    if {[npn $point ic $high $high $nx] < $current} {
-        ::solvind::fail "npn of $nx emitters cannot carry [format %.3g $current] A inside the table's VBE at [dict get $point label]"
+    if {[npn $point ic $low $low $nx] > $current || [npn $point ic $high $high $nx] < $current} {
+        ::solvind::fail "npn of $nx emitters cannot carry [format %.3g $current] A inside the table's VBE of $low V to $high V at [dict get $point label]"
     }
     for {set step 0} {$step < 30} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
@@ -97,7 +96,7 @@ proc ::solvind::lna::base_voltage {point current nx} {
 proc ::solvind::lna::transistor {point current nx} {
     set vbe [base_voltage $point $current $nx]
     set figures [dict create vbe $vbe]
-    foreach quantity {ic ib gm cbc ccs cbe} {
+    foreach quantity {ib gm cbc ccs} {
         dict set figures $quantity [npn $point $quantity $vbe $vbe $nx]
     }
     return $figures
@@ -172,6 +171,28 @@ proc ::solvind::lna::peaking_resistor {reff m c f} {
 
 # SIZING
 
+# Collector voltage, Rdc for its share of Q1's current and Mb for the rest, with Q1 as DEVICES devices
+# each biased as Q.
+proc ::solvind::lna::collector {template typ rf devices q} {
+    set vdd [dict get $typ vdd]
+    set current_q [dict get $template q1 current]
+    set current_dc [dict get $template rdc current]
+    set vc [expr {[dict get $q vbe] + $devices * [dict get $q ib] * $rf}]
+    set rdc [expr {($vdd - $vc - [dict get $template rdc drop]) / $current_dc}]
+
+    # Mb from the tables at its drain voltage
+    set mb [dict get $template mb]
+    set current_b [expr {$current_q - $current_dc}]
+    set density [::solvind::gyrator::table $typ pmos id [dict get $mb vsg] [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    set finger [dict get $mb finger]
+    set count [expr {int(ceil($current_b / $density / $finger))}]
+    set wb [expr {$count * $finger}]
+    set vsgb [::solvind::gyrator::gate_voltage $typ pmos $current_b $wb [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    set device [::solvind::gyrator::device $typ pmos $wb $vsgb [expr {$vdd - $vc}] 0 [dict get $mb l]]
+    return [dict create vc $vc rdc $rdc device $device \
+        mb [dict create current $current_b w $wb ng $count l [dict get $mb l] vsg $vsgb go [dict get $device go]]]
+}
+
 proc ::solvind::lna::design {spec template kit lut passives} {
     set f [dict get $spec frequency]
     set z0 [dict get $spec z0]
@@ -200,35 +221,21 @@ proc ::solvind::lna::design {spec template kit lut passives} {
     set av [expr {pow(10, ($s21 + [dict get $template gain_margin_db]) / 20.0) / $af}]
     set rf [expr {$z0 * (1 + $av)}]
 
-    # collector and the DC load
+    # Q1: the fewest devices whose terminal gm at the slow point leaves RL its share of the load that Rdc
+    # and Mb leave at the collector, each count with its own collector voltage (DR1)
     set q1 [dict get $template q1]
     set current_q [dict get $q1 current]
-    set current_dc [dict get $template rdc current]
-    set single [transistor $typ [expr {$current_q / 2.0}] $nx]
-    set vc [expr {[dict get $single vbe] + 2 * [dict get $single ib] * $rf}]
-    set rdc [expr {($vdd - $vc - [dict get $template rdc drop]) / $current_dc}]
-
-    # Mb from the tables at its drain voltage
-    set mb [dict get $template mb]
-    set current_b [expr {$current_q - $current_dc}]
-    set density [::solvind::gyrator::table $typ pmos id [dict get $mb vsg] [expr {$vdd - $vc}] 0 [dict get $mb l]]
-    set finger [dict get $mb finger]
-    set count [expr {int(ceil($current_b / $density / $finger))}]
-    set wb [expr {$count * $finger}]
-    set vsgb [::solvind::gyrator::gate_voltage $typ pmos $current_b $wb [expr {$vdd - $vc}] 0 [dict get $mb l]]
-    set device_b [::solvind::gyrator::device $typ pmos $wb $vsgb [expr {$vdd - $vc}] 0 [dict get $mb l]]
-    set gob [dict get $device_b go]
-
-    # Q1: the fewest devices whose terminal gm at the slow point leaves RL its share of the load (DR1)
-    set ceiling [expr {[dict get $q1 share] / (1.0 / $rdc + $gob)}]
     set chosen ""
     set tried {}
     foreach devices [dict get $q1 devices] {
         set each [expr {$current_q / $devices}]
-        set gm_typ [expr {$devices * [dict get [transistor $typ $each $nx] gm]}]
+        set q_typ [transistor $typ $each $nx]
+        set dc [collector $template $typ $rf $devices $q_typ]
+        set ceiling [expr {[dict get $q1 share] / (1.0 / [dict get $dc rdc] + [dict get $dc mb go])}]
+        set gm_typ [expr {$devices * [dict get $q_typ gm]}]
         set gm_slow [expr {$devices * [dict get [transistor $slow $each $nx] gm]}]
         set load [matched_load $rf $gm_slow $z0]
-        lappend tried [list $devices $gm_typ $gm_slow $load]
+        lappend tried [list $devices $gm_typ $gm_slow $load $ceiling]
         if {$load <= $ceiling} {
             set chosen $devices
             break
@@ -236,13 +243,15 @@ proc ::solvind::lna::design {spec template kit lut passives} {
     }
     if {$chosen eq ""} {
         set lines [lmap entry $tried {
-            lassign $entry devices gm_typ gm_slow load
-            format "%d x %d emitters: gm %.1f mS typ, %.1f mS slow, matched load %.0f ohm" $devices $nx [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load
+            lassign $entry devices gm_typ gm_slow load ceiling
+            format "%d x %d emitters: gm %.1f mS typ, %.1f mS slow, matched load %.0f ohm against %.0f ohm" $devices $nx [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load $ceiling
         }]
-        ::solvind::fail "no Q1 of up to [lindex [dict get $q1 devices] end] devices matches Rf [format %.0f $rf] ohm with the matched load under [format %.0f $ceiling] ohm at the slow point:\n[join $lines \n]"
+        ::solvind::fail "no Q1 of up to [lindex [dict get $q1 devices] end] devices matches Rf [format %.0f $rf] ohm with the matched load under its share of Rdc and Mb at the slow point:\n[join $lines \n]"
     }
-    set each [expr {$current_q / $chosen}]
-    set q_typ [transistor $typ $each $nx]
+    set rdc [dict get $dc rdc]
+    set vc [dict get $dc vc]
+    set gob [dict get $dc mb go]
+    set device_b [dict get $dc device]
     set gm [expr {$chosen * [dict get $q_typ gm]}]
     set load [matched_load $rf $gm $z0]
     dict set design q1 [dict create devices $chosen nx $nx current $current_q vbe [dict get $q_typ vbe] gm $gm tried $tried]
@@ -271,11 +280,12 @@ proc ::solvind::lna::design {spec template kit lut passives} {
 
     # power-down switch for its drop at twice the Rdc current, from its on-conductance at 50 mV
     set on [::solvind::gyrator::table $typ pmos id $vdd 0.05 0 0.13]
+    set current_dc [dict get $template rdc current]
     lassign [fingered [expr {2 * $current_dc / ($on / 0.05 * [dict get $template rdc drop])}] 5] wpd ngpd
     dict set design switch [dict create w $wpd l 0.13 ng $ngpd]
 
     dict set design passives [dict create rf $rf rdc $rdc rl $rl cc $cc cf $cf]
-    dict set design mb [dict create current $current_b w $wb ng $count l [dict get $mb l] vsg $vsgb go $gob]
+    dict set design mb [dict get $dc mb]
     dict set design collector [dict create vc $vc c $c breakdown $breakdown load $load reff $reff av $av]
     dict set design ai [dict create l $inductance m $m]
     return $design
@@ -300,6 +310,14 @@ proc ::solvind::lna::square {pins farads density} {
 
 proc ::solvind::lna::mos {type pins w l ng} {
     return [list type $type pins $pins w $w l $l ng $ng]
+}
+
+# A mirror output carrying CURRENT where UNIT carries REFERENCE: the width in proportion, on fingers
+# as near the unit's own as a whole count allows.
+proc ::solvind::lna::copy {type pins unit current reference} {
+    set width [expr {round(100.0 * [dict get $unit w] * $current / $reference) / 100.0}]
+    set finger [expr {[dict get $unit w] / [dict get $unit ng]}]
+    return [mos $type $pins $width [dict get $unit l] [expr {max(1, int(round($width / $finger)))}]]
 }
 
 # One core: qa of one emitter, qb of several with r1 at its emitter, a PMOS mirror, a start-up that
@@ -361,17 +379,15 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
     dict set devices mbu [mos pmos {pbq pdb VDD VDD} {*}[dict values $switch] 1]
     set reference_b [expr {[dict get $mb current] / $ratio}]
     dict set devices mpt [mos pmos {nb pg_p VDD VDD} {*}[dict values $mp]]
-    dict set devices mnb [mos nmos {nb nb VSS VSS} [dict get $mirror w] [dict get $mirror l] 1]
-    set wide [expr {round(100.0 * [dict get $mirror w] * $reference_b / $unit) / 100.0}]
-    dict set devices mnbo [mos nmos {pbq nb VSS VSS} $wide [dict get $mirror l] [expr {max(1, int(round($wide / 5.0)))}]]
+    dict set devices mnb [mos nmos {nb nb VSS VSS} {*}[dict values $mirror]]
+    dict set devices mnbo [copy nmos {pbq nb VSS VSS} $mirror $reference_b $unit]
     dict set devices mnbd [mos nmos {nb PD VSS VSS} {*}[dict values $switch] 1]
 
     # peaking branch and the active inductor's bias
     dict set devices cc [square {c cc1} [dict get $values cc] $mim]
     dict set devices rl [resistor rppd {cc1 ai VSS} [dict get $values rl] [dict get $template rl_w] {*}$rppd]
     set ai [dict get $template ai]
-    set fixed_w [expr {round(100.0 * [dict get $mp w] * [dict get $ai fixed] / $unit) / 100.0}]
-    dict set devices mai [mos pmos {ibias pg_f VDD VDD} $fixed_w [dict get $mp l] [expr {max(1, int(round($fixed_w / 4.0)))}]]
+    dict set devices mai [copy pmos {ibias pg_f VDD VDD} $mp [dict get $ai fixed] $unit]
     dict set devices maid [mos nmos {ibias PD VSS VSS} {*}[dict values $switch] 1]
 
     # TUNE adds (TUNE - VGS) / rt to the active inductor's bias
@@ -394,9 +410,8 @@ proc ::solvind::lna::sizes {design template spec passives aisizes} {
     dict set devices mfr [mos nmos {fb fb fbr VSS} [expr {[dict get $follower wf] / $share}] [dict get $follower lf] 1]
     dict set devices rr [resistor rppd {fbr VSS VSS} [expr {[dict get $follower vout] / $replica}] 0.5 {*}$rppd]
     dict set devices msr [mos nmos {gs gs VSS VSS} [expr {[dict get $follower ws] / $share}] [dict get $follower ls] 1]
-    set feed_w [expr {round(100.0 * [dict get $mp w] * $replica / $unit) / 100.0}]
-    dict set devices mfb [mos pmos {fb pg_f VDD VDD} $feed_w [dict get $mp l] [expr {max(1, int(round($feed_w / 4.0)))}]]
-    dict set devices mgs [mos pmos {gs pg_f VDD VDD} $feed_w [dict get $mp l] [expr {max(1, int(round($feed_w / 4.0)))}]]
+    dict set devices mfb [copy pmos {fb pg_f VDD VDD} $mp $replica $unit]
+    dict set devices mgs [copy pmos {gs pg_f VDD VDD} $mp $replica $unit]
     dict set devices mfbd [mos nmos {fb PD VSS VSS} {*}[dict values $switch] 1]
     dict set devices mgsd [mos nmos {gs PD VSS VSS} {*}[dict values $switch] 1]
 
@@ -426,10 +441,10 @@ proc ::solvind::lna::report {design spec passives aifolder} {
     set lines [list "solvind size lna: [dict get $spec cell] at [format %g [expr {[dict get $spec frequency] / 1e9}]] GHz" ""]
     set q1 [dict get $design q1]
     lappend lines "Q1: [dict get $q1 devices] x npn13G2 of [dict get $q1 nx] emitters, [format %.2f [expr {1e3 * [dict get $q1 current]}]] mA, VBE [format %.3f [dict get $q1 vbe]] V, terminal gm [format %.1f [expr {1e3 * [dict get $q1 gm]}]] mS at typ"
-    lappend lines "" "devices  gm typ (mS)  gm slow (mS)  matched load at slow (ohm)"
+    lappend lines "" "devices  gm typ (mS)  gm slow (mS)  matched load at slow (ohm)  RL's share (ohm)"
     foreach entry [dict get $q1 tried] {
-        lassign $entry devices gm_typ gm_slow load
-        lappend lines [format "%7d  %11.1f  %12.1f  %26.0f" $devices [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load]
+        lassign $entry devices gm_typ gm_slow load ceiling
+        lappend lines [format "%7d  %11.1f  %12.1f  %26.0f  %16.0f" $devices [expr {1e3 * $gm_typ}] [expr {1e3 * $gm_slow}] $load $ceiling]
     }
     set values [dict get $design passives]
     set collector [dict get $design collector]
@@ -454,8 +469,8 @@ proc ::solvind::lna::report {design spec passives aifolder} {
 }
 
 # VIEWS
-# The netlist of a sized folder from its sizes alone, the top cell first and every instanced cell after it
-# from the sizes in its own subfolder, so that a changed sizes file is rebuilt without the sizer.
+# The netlist and schematic of a sized folder from its sizes alone, the top cell first and every instanced
+# cell after it from the sizes in its own subfolder, so that a changed sizes file is rebuilt without the sizer.
 
 proc ::solvind::lna::views {folder} {
     set sizes [::solvind::sizes::load [file join $folder sizes.tcl]]
@@ -478,8 +493,10 @@ proc ::solvind::lna::views {folder} {
             if {[dict get $subsizes ports] ne [dict get $instance ports]} {
                 ::solvind::fail "$folder: instance $name gives $cell the ports [dict get $instance ports], its sizes have [dict get $subsizes ports]"
             }
-            set subnetlist [file join [file dirname [dict get $cells $cell]] $cell.spice]
+            set subfolder [file dirname [dict get $cells $cell]]
+            set subnetlist [file join $subfolder $cell.spice]
             ::solvind::write_file $subnetlist [::solvind::netlist::subckt $subsizes sizes.tcl]
+            compare_schematic $subsizes $subfolder $subnetlist
             lappend parts [::solvind::read_file $subnetlist]
             lappend done $cell
         }
@@ -489,15 +506,20 @@ proc ::solvind::lna::views {folder} {
     set netlist [file join $folder $cell.spice]
     ::solvind::write_file $netlist [join $parts \n]
 
-    # schematic with the instanced cells' symbols beside it, netlisted by xschem against ours
-    set schematic [::solvind::schematic::write $sizes [file join $folder $cell.sch] $folder]
+    compare_schematic $sizes $folder $netlist
+    return $netlist
+}
+
+# The cell's schematic with its instanced cells' symbols beside it, netlisted by xschem against NETLIST,
+# whose first subcircuit is the cell's.
+proc ::solvind::lna::compare_schematic {sizes folder netlist} {
+    set schematic [::solvind::schematic::write $sizes [file join $folder [dict get $sizes cell].sch] $folder]
     set scratch [file join $folder .views[pid]]
     try {
         ::solvind::schematic::compare $schematic $netlist [dict get $sizes kit] $scratch
     } finally {
         file delete -force $scratch
     }
-    return $netlist
 }
 
 # COMMAND
@@ -517,20 +539,6 @@ proc ::solvind::lna::size {args} {
     set cell [dict get $spec cell]
     set out [file normalize [dict get $options -out]]
     set command "solvind size lna $args"
-
-    # every table the sizer reads
-    dict for {name point} [dict get $template points] {
-        foreach type {nmos pmos} {
-            set path [::solvind::lut::table_path $lut $kit $type mos_[dict get $point mos] [dict get $point temp]]
-            if {![file isfile $path]} {
-                ::solvind::fail "no lookup table $path for the $name point; build it with: solvind lut build -kit $kit -corners mos_[dict get $point mos] -temps [dict get $point temp] -out $lut"
-            }
-        }
-        set path [::solvind::lut::table_path $lut $kit npn hbt_[dict get $point hbt] [dict get $point temp]]
-        if {![file isfile $path]} {
-            ::solvind::fail "no lookup table $path for the $name point; build it with: solvind lut build -kit $kit -hbt hbt_[dict get $point hbt] -temps [dict get $point temp] -out $lut"
-        }
-    }
 
     set stage [file join [file dirname $out] .[file tail $out].stage[pid]]
     file delete -force $stage
@@ -568,13 +576,8 @@ proc ::solvind::lna::size {args} {
                 [file join $stage benches $bench.sp]
         }
 
-        # into place
-        file delete -force $out
-        file mkdir $out
-        file delete -force [file join $stage runs]
-        foreach path [glob -directory $stage *] {
-            file rename -force $path [file join $out [file tail $path]]
-        }
+        file delete -force $out [file join $stage runs]
+        ::solvind::place $stage $out
     } finally {
         file delete -force $stage
     }

@@ -517,29 +517,31 @@ proc ::solvind::schematic::element {words models kit complaint} {
 
 # COMPARISON
 
-# The first difference between two parsed subcircuits, or an empty string.
-proc ::solvind::schematic::difference {drawn written} {
-    if {[dict get $drawn cell] ne [dict get $written cell]} {
-        return "the schematic is cell [dict get $drawn cell], the netlist [dict get $written cell] (xschem names the subcircuit after the .sch file)"
-    }
-    if {[dict get $drawn ports] ne [dict get $written ports]} {
-        return "ports [dict get $drawn ports] in the schematic, [dict get $written ports] in the netlist"
-    }
-
-    # DEVICES
-    set drawn_devices [dict get $drawn devices]
-    dict for {name written_device} [dict get $written devices] {
-        if {![dict exists $drawn_devices $name]} {
-            return "device $name is in the netlist but not in the schematic"
-        }
-        set drawn_device [dict get $drawn_devices $name]
-        foreach key {model nets} {
-            if {[dict get $drawn_device $key] ne [dict get $written_device $key]} {
-                return "device $name: $key [dict get $drawn_device $key] in the schematic, [dict get $written_device $key] in the netlist"
+# The first difference between the devices or instances of two parsed subcircuits, or an empty string.
+# A device is compared by model, nets and parameters, an instance by its cell and nets.
+proc ::solvind::schematic::members {group drawn written} {
+    set keys [expr {$group eq "devices" ? {model nets} : {cell nets}}]
+    foreach {these those side other} [list $written $drawn netlist schematic $drawn $written schematic netlist] {
+        dict for {name member} $these {
+            if {![dict exists $those $name]} {
+                set what [expr {$group eq "devices" ? "device $name" : "instance $name of [dict get $member cell]"}]
+                return "$what is in the $side but not in the $other"
             }
         }
-        set drawn_parameters [dict get $drawn_device parameters]
-        set written_parameters [dict get $written_device parameters]
+    }
+    set kind [expr {$group eq "devices" ? "device" : "instance"}]
+    dict for {name written_member} $written {
+        set drawn_member [dict get $drawn $name]
+        foreach key $keys {
+            if {[dict get $drawn_member $key] ne [dict get $written_member $key]} {
+                return "$kind $name: $key [dict get $drawn_member $key] in the schematic, [dict get $written_member $key] in the netlist"
+            }
+        }
+        if {$group ne "devices"} {
+            continue
+        }
+        set drawn_parameters [dict get $drawn_member parameters]
+        set written_parameters [dict get $written_member parameters]
         foreach key [lsort -unique [concat [dict keys $drawn_parameters] [dict keys $written_parameters]]] {
             if {![dict exists $drawn_parameters $key]} {
                 return "device $name: no $key in the schematic, $key [dict get $written_parameters $key] in the netlist"
@@ -552,28 +554,22 @@ proc ::solvind::schematic::difference {drawn written} {
             }
         }
     }
-    foreach name [dict keys $drawn_devices] {
-        if {![dict exists $written devices $name]} {
-            return "device $name is in the schematic but not in the netlist"
-        }
+    return ""
+}
+
+# The first difference between two parsed subcircuits, or an empty string.
+proc ::solvind::schematic::difference {drawn written} {
+    if {[dict get $drawn cell] ne [dict get $written cell]} {
+        return "the schematic is cell [dict get $drawn cell], the netlist [dict get $written cell] (xschem names the subcircuit after the .sch file)"
+    }
+    if {[dict get $drawn ports] ne [dict get $written ports]} {
+        return "ports [dict get $drawn ports] in the schematic, [dict get $written ports] in the netlist"
     }
 
-    # INSTANCES
-    set drawn_instances [dict get $drawn instances]
-    dict for {name written_instance} [dict get $written instances] {
-        if {![dict exists $drawn_instances $name]} {
-            return "instance $name of [dict get $written_instance cell] is in the netlist but not in the schematic"
-        }
-        set drawn_instance [dict get $drawn_instances $name]
-        foreach key {cell nets} {
-            if {[dict get $drawn_instance $key] ne [dict get $written_instance $key]} {
-                return "instance $name: $key [dict get $drawn_instance $key] in the schematic, [dict get $written_instance $key] in the netlist"
-            }
-        }
-    }
-    dict for {name drawn_instance} $drawn_instances {
-        if {![dict exists $written instances $name]} {
-            return "instance $name of [dict get $drawn_instance cell] is in the schematic but not in the netlist"
+    foreach group {devices instances} {
+        set found [members $group [dict get $drawn $group] [dict get $written $group]]
+        if {$found ne ""} {
+            return $found
         }
     }
     return ""

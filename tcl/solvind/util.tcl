@@ -36,6 +36,16 @@ proc ::solvind::options {defaults arguments what} {
     return $options
 }
 
+# Moves everything in the folder STAGE into OUT, each over any older file or folder of its name.
+proc ::solvind::place {stage out} {
+    file mkdir $out
+    foreach path [glob -nocomplain -directory $stage *] {
+        set target [file join $out [file tail $path]]
+        file delete -force $target
+        file rename $path $target
+    }
+}
+
 proc ::solvind::read_file {path} {
     if {![file readable $path]} {
         fail "cannot read $path"

@@ -22,7 +22,7 @@ The sizer works from the shunt-feedback equations with figures read from the tab
 1. The follower's width comes from its current at 22 uA/um, and its gain into 50 ohm in parallel with 1 pF from gm and gmb (0.462 at typ).
 2. Rf gives the base-to-collector gain that the S21 row needs with 4 dB of margin over the follower's loss: Rf = Z0 (1 + Av), 592 ohm.
 3. Rdc carries 1 mA at the collector voltage, which is Q1's VBE from the tables (0.806 V), and Mb the rest of Q1's 3.4 mA at VSG 0.7 V and L 0.3 um.
-4. Q1 is the fewest devices of ten emitters whose terminal gm at the slow point matches Rf with a load under 0.6 of Rdc beside Mb's output resistance (DR1, DR17). One device gives 71.5 mS at slow and needs 210 ohm, and two give 85.3 mS and need 166 ohm, so Q1 is two devices of ten emitters.
+4. Q1 is the fewest devices of ten emitters whose terminal gm at the slow point matches Rf with a load under 0.6 of Rdc beside Mb's output resistance (DR1, DR17). Each device count is taken with its own collector voltage. One device gives 71.5 mS at slow and needs 210 ohm against a share of 160 ohm, and two give 85.3 mS and need 166 ohm against 175 ohm, so Q1 is two devices of ten emitters.
 5. The collector capacitance counts Q1's Cbc and Ccs, Mb's Cdb and Cgd, and the follower's gate through Cf (DR4). RL and L then meet the matched load in parallel with Rdc and Mb, with L = m RL^2 C at m = 1.414.
 6. Cc is a quarter of RL's reactance at the band's low edge, so the peaking branch holds down to 0.5 GHz.
 7. `solvind size gyrator -topology wengkuo` sizes the AI for that L at 1 mA, into build/wlan24/ai.
@@ -41,6 +41,7 @@ The second simulation is test lna-3.1 of tests/lna.test, which simulates the siz
 | part | size | note |
 |---|---|---|
 | Q1 | 2 x npn13G2, Nx = 10 | 1.7 mA each |
+| Mb's mirror | NMOS 6.49 um in 3 fingers, L 1 um | 3.2 times its 2 um diode, on fingers near the diode's own |
 | Rf | rppd 1 x 2.03 um | 592 ohm |
 | Rdc | rppd 2 x 2.70 um | 381 ohm |
 | mpd | PMOS 409 um, L 0.13 um | PD switch, 10 mV at twice Rdc's current |
@@ -56,26 +57,26 @@ The AI is the gyrator_wk4n topology at its own size. Its one-port bench gives 10
 
 ## Bias and power-down
 
-The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA feeds the follower's bias and the AI (DR6). It moves with the rsil corner (+/-14 %) and by a few percent over temperature, so it rises by 20 % at bcs and 85 C (the AI's fixed feed is 25.0 uA there against 20.9 uA at typ), twice the 10 % of the plan. The supply current still holds 0.91 mA under its row there. Each core has a start-up that pulls the mirror gate while node a is low.
+The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA feeds the follower's bias and the AI (DR6). It moves with the rsil corner (+/-14 %) and by a few percent over temperature, so it rises by 20 % at bcs and 85 C (the AI's fixed feed is 25.0 uA there against 20.9 uA at typ), twice the 10 % of the plan. The supply current still holds 1.23 mA under its row there. Each core has a start-up that pulls the mirror gate while node a is low.
 
 The follower's gate is biased by a replica: Mf at 1/100 stacked on an rppd that drops the 0.3 V of RFOUT, so fb sits one follower VGS above RFOUT. At typ fb is 0.94 V and RFOUT 0.34 V. The sink Ms takes its gate from a diode at 1/100.
 
 TUNE adds (TUNE - VGS) over 40 kohm to a fixed 20 uA into the AI's IBIAS. At typ IBIAS is 21.4 uA at TUNE 0.3 V, 25.1 uA at 0.6 V and 29.3 uA at 0.9 V, 15 % under and 17 % over its nominal 25 uA (`tclsh studies/lna_operating_point.tcl`).
 
-With PD high, mpd opens Rdc (DR14), the mirror gates go to VDD, the cores' node a and every NMOS mirror gate go to VSS, and the start-ups and the TUNE branch are cut. The block then draws 34 nA at typ and 1.9 uA at ff, bcs, 85 C, 1.26 V.
+With PD high, mpd opens Rdc (DR14), the mirror gates go to VDD, the cores' node a and every NMOS mirror gate go to VSS, and the start-ups and the TUNE branch are cut. The block then draws 33 nA at typ and 1.8 uA at ff, bcs, 85 C, 1.26 V.
 
 Supply current by branch with TUNE at 0.9 V, from `tclsh studies/lna_branches.tcl` (mA):
 
 | branch | typ | ff, bcs, 85 C, 1.26 V | ss, bcs, 85 C, 1.26 V |
 |---|---|---|---|
-| Mb | 2.690 | 3.570 | 3.432 |
-| Rdc through mpd | 1.000 | 1.415 | 1.411 |
+| Mb | 2.337 | 3.254 | 3.048 |
+| Rdc through mpd | 1.008 | 1.422 | 1.420 |
 | follower Mf | 2.469 | 2.841 | 2.902 |
 | AI | 0.750 | 0.931 | 0.825 |
-| references, mirrors, TUNE, replica feeds | 0.267 | 0.336 | 0.326 |
-| total | 7.176 | 9.092 | 8.896 |
+| references, mirrors, TUNE, replica feeds | 0.256 | 0.325 | 0.314 |
+| total | 6.821 | 8.774 | 8.509 |
 
-Q1's collector current is 3.69 mA at typ and 4.98 mA at the ff crossing. The total at ff, bcs, 85 C, 1.26 V is the largest of the crossings and stays 0.91 mA under the 10 mA row (DR18). That crossing is a corner of signoff/lna_wlan24.toml.
+Q1's collector current is 3.34 mA at typ, against the 3.4 mA that the sizer sets, and 4.67 mA at the ff crossing. The total at ff, bcs, 85 C, 1.26 V is the largest of the crossings and stays 1.23 mA under the 10 mA row (DR18). That crossing is a corner of signoff/lna_wlan24.toml.
 
 ## Results on the schematic
 
@@ -83,28 +84,28 @@ From `signoff run signoff/lna_wlan24.toml` on the sizes of this commit (build/si
 
 | row | limit | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 12.66 | 11.89 | 13.31 | 12.58 |
-| bandwidth (GHz) | at least 3 | 4.72 | 4.41 | 4.95 | 4.83 |
-| s11 (dB) | at most -10 | -17.37 | -15.46 | -14.12 | -15.17 |
-| nf (dB) | at most 5 | 2.10 | 2.75 | 1.48 | 2.23 |
-| supply current at TUNE 0.3, 0.6, 0.9 V (mA) | at most 10 | 6.95, 7.06, 7.18 | 6.43, 6.52, 6.61 | 7.37, 7.50, 7.64 | 8.84, 8.96, 9.09 |
+| s21 (dB) | at least 10 | 12.45 | 11.76 | 13.05 | 12.44 |
+| bandwidth (GHz) | at least 3 | 4.74 | 4.43 | 4.98 | 4.84 |
+| s11 (dB) | at most -10 | -18.25 | -14.63 | -15.19 | -15.82 |
+| nf (dB) | at most 5 | 2.18 | 2.84 | 1.54 | 2.28 |
+| supply current at TUNE 0.3, 0.6, 0.9 V (mA) | at most 10 | 6.60, 6.70, 6.82 | 6.12, 6.20, 6.29 | 6.98, 7.11, 7.26 | 8.53, 8.64, 8.77 |
 | stability (mu_min) | at least 1 | 1.050 | 1.045 | 1.057 | 1.051 |
-| s21 cross-check (dB) | at most 0.2 | 5.6e-6 | 1.3e-5 | 1.8e-6 | 4.2e-6 |
-| power-down current (uA) | at most 10 | 0.034 | 0.088 | 0.0065 | 1.875 |
-| wake time (us) | at most 1 | 0.114 | 0.135 | 0.093 | 0.083 |
-| s12 (dB), stretch | at most -30 | -46.98 | -45.72 | -48.58 | -47.82 |
-| s22 (dB), measured | | -7.71 | -7.66 | -7.48 | -7.65 |
+| s21 cross-check (dB) | at most 0.2 | 5.7e-6 | 1.4e-5 | 1.7e-6 | 4.2e-6 |
+| power-down current (uA) | at most 10 | 0.033 | 0.084 | 0.0062 | 1.839 |
+| wake time (us) | at most 1 | 0.117 | 0.139 | 0.095 | 0.085 |
+| s12 (dB), stretch | at most -30 | -46.48 | -45.19 | -48.07 | -47.49 |
+| s22 (dB), measured | | -7.73 | -7.69 | -7.50 | -7.67 |
 
 TUNE moves the AI's bias, so our configuration holds S21, bandwidth, S11 and stability at TUNE 0.3 V and 0.9 V as rows of its own (the limits file holds only the supply current over TUNE):
 
 | row | TUNE | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|---|
-| s21 (dB) | 0.3 V, 0.9 V | 12.96, 12.41 | 12.17, 11.62 | 13.55, 13.13 | 12.81, 12.38 |
-| bandwidth (GHz) | 0.3 V, 0.9 V | 4.71, 4.67 | 4.38, 4.42 | 5.03, 4.74 | 4.86, 4.75 |
-| s11 (dB) | 0.3 V, 0.9 V | -16.87, -17.92 | -15.68, -15.31 | -13.04, -15.21 | -14.41, -16.00 |
-| stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.044, 1.044 | 1.057, 1.057 | 1.051, 1.051 |
+| s21 (dB) | 0.3 V, 0.9 V | 12.76, 12.18 | 12.05, 11.48 | 13.30, 12.86 | 12.67, 12.23 |
+| bandwidth (GHz) | 0.3 V, 0.9 V | 4.73, 4.69 | 4.39, 4.44 | 5.06, 4.76 | 4.87, 4.76 |
+| s11 (dB) | 0.3 V, 0.9 V | -17.91, -18.55 | -14.84, -14.49 | -14.00, -16.40 | -15.03, -16.68 |
+| stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.044, 1.044 | 1.056, 1.056 | 1.051, 1.051 |
 
-Over 20 mismatch samples at typ, S21 lies between 12.20 dB and 13.03 dB and the supply current between 6.42 mA and 7.44 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.49 dB at slow, and the largest supply current 9.44 mA at ff, bcs, 85 C, 1.26 V. The stretch rows iip3 and tuning have no bench yet.
+Over 20 mismatch samples at typ, S21 lies between 11.97 dB and 12.81 dB and the supply current between 6.08 mA and 7.06 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V. The stretch rows iip3 and tuning have no bench yet.
 
 The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
 
@@ -114,17 +115,17 @@ The stability margin is small everywhere. At typ the least mu lies on the last p
 
 | row | limit | worst | crossing | margin |
 |---|---|---|---|---|
-| s21 | at least 10 dB | 10.99 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 0.99 dB |
-| bandwidth | at least 3 GHz | 4.36 GHz | fs, wcs, 85 C, 1.26 V | 1.36 GHz |
-| s11 | at most -10 dB | -13.52 dB | sf, bcs, -40 C, 1.26 V | 3.52 dB |
-| nf | at most 5 dB | 2.83 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 2.17 dB |
-| supply current | at most 10 mA | 9.09 mA | ff, bcs, 85 C, 1.26 V, TUNE 0.9 V | 0.91 mA |
-| stability | at least 1 | 1.043 | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 0.043 |
-| s21 cross-check | at most 0.2 dB | 1.3e-5 dB | ss, wcs, 85 C, 1.14 V | |
-| power-down current | at most 10 uA | 1.88 uA | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 8.12 uA |
-| wake time | at most 1 us | 0.189 us | sf, wcs passives, bcs HBT, -40 C, 1.14 V | 0.81 us |
+| s21 | at least 10 dB | 10.92 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 0.92 dB |
+| bandwidth | at least 3 GHz | 4.38 GHz | fs, wcs, 85 C, 1.26 V | 1.38 GHz |
+| s11 | at most -10 dB | -14.63 dB | ss, wcs, 85 C, 1.14 V | 4.63 dB |
+| nf | at most 5 dB | 2.89 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 2.11 dB |
+| supply current | at most 10 mA | 8.77 mA | ff, bcs, 85 C, 1.26 V, TUNE 0.9 V | 1.23 mA |
+| stability | at least 1 | 1.043 | fs, wcs passives, bcs HBT, 85 C, 1.26 V | 0.043 |
+| s21 cross-check | at most 0.2 dB | 1.4e-5 dB | ss, wcs, 85 C, 1.14 V | |
+| power-down current | at most 10 uA | 1.84 uA | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 8.16 uA |
+| wake time | at most 1 us | 0.195 us | sf, wcs passives, bcs HBT, -40 C, 1.14 V | 0.81 us |
 
-All 272 runs took 96 s, six at a time.
+All 272 runs took 149 s, six at a time on eight cores.
 
 ### Convergence
 
@@ -149,19 +150,19 @@ The AI is the wengkuo template at 11.4 nH, sized at one headroom point (ss, -40 
 
 | fault | corner | s11_max_db | bw_ghz | row it must fail | result |
 |---|---|---|---|---|---|
-| none | typ | -17.37 | 4.72 | | |
-| none | slow | -15.46 | 4.41 | | |
-| none | fast | -14.12 | 4.95 | | |
-| rf_doubled | typ | -9.10 | 3.96 | s11 | caught |
-| rf_doubled | slow | -7.04 | 3.83 | s11 | caught |
-| rf_doubled | fast | -12.38 | 3.82 | s11 | missed |
-| gm1_half | typ | -17.76 | 4.65 | bandwidth | missed |
-| gm1_half | slow | -16.46 | 4.32 | bandwidth | missed |
-| gm1_half | fast | -13.28 | 4.93 | bandwidth | missed |
+| none | typ | -18.25 | 4.74 | | |
+| none | slow | -14.63 | 4.43 | | |
+| none | fast | -15.19 | 4.98 | | |
+| rf_doubled | typ | -8.63 | 4.00 | s11 | caught |
+| rf_doubled | slow | -6.80 | 3.85 | s11 | caught |
+| rf_doubled | fast | -11.67 | 3.88 | s11 | missed |
+| gm1_half | typ | -18.96 | 4.67 | bandwidth | missed |
+| gm1_half | slow | -15.57 | 4.34 | bandwidth | missed |
+| gm1_half | fast | -14.32 | 4.95 | bandwidth | missed |
 
-rf_doubled doubles Rf's resistance. The match comes from the feedback, so Rin rises with Rf, to about 100 ohm at typ and 124 ohm at slow. At fast, Rf is lowest and the gain highest, so Rin stays near 59 ohm. The fault is therefore caught at typ and slow, one corner more than DR8 expected.
+rf_doubled doubles Rf's resistance. The match comes from the feedback, so Rin rises with Rf and S11 passes -10 dB at typ and slow. At fast, Rf is lowest and the gain highest, so S11 stays at -11.7 dB. The fault is therefore caught at typ and slow, one corner more than DR8 expected.
 
-gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's current, so gm1 falls by 27.5 % to 28.9 % and the AI's L rises by 36 % to 43 % (the AI's own bench, studies/lna_fault_probe.tcl). The upper band edge follows the AI's self-resonance, which moves by under 3 %, and not L, so the bandwidth changes by -2.2 % to +0.2 % and stays 1.3 GHz above the row. The fault cannot be caught on this design, as DR7 expected. It stays in signoff/pending with this analysis, and the design is not reshaped for it.
+gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's current, so gm1 falls by 27.5 % to 28.9 % and the AI's L rises by 36 % to 43 % (the AI's own bench, studies/lna_fault_probe.tcl). The upper band edge follows the AI's self-resonance, which moves by under 3 %, and not L, so the bandwidth changes by about -2 % to +0 % and stays 1.3 GHz above the row. The fault cannot be caught on this design, as DR7 expected. It stays in signoff/pending with this analysis, and the design is not reshaped for it.
 
 ## Open items
 
