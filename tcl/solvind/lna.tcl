@@ -569,7 +569,14 @@ proc ::solvind::lna::size {args} {
             BAND_HIGH [lindex [dict get $spec band] 1] SWEEP_LOW [lindex [dict get $spec sweep] 0] \
             SWEEP_HIGH [lindex [dict get $spec sweep] 1] Z0 [dict get $spec z0] CLOAD [dict get $spec cload] \
             TUNE [lindex [dict get $spec tune] 1]]
-        foreach bench {op sp noise wake} {
+
+        # two tones on the grid of their 10 MHz spacing, the first nearest the spec frequency
+        set spacing 10e6
+        set first [expr {round([dict get $spec frequency] / $spacing) * $spacing}]
+        dict set values F1 $first
+        dict set values F2 [expr {$first + $spacing}]
+
+        foreach bench {op sp noise iip3 wake} {
             set template_path [file join $::solvind::root benches lna_$bench.sp]
             set needed [::solvind::decks::placeholders [::solvind::read_file $template_path]]
             ::solvind::decks::fill $template_path [dict filter $values script {name value} {expr {$name in $needed}}] \
