@@ -1,12 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder lna_bench]
-set wlan24 {CELL lna_wlan24 F 2.4e9 BAND_LOW 0.5e9 BAND_HIGH 3e9 SWEEP_LOW 0.1e9 SWEEP_HIGH 20e9 Z0 50 CLOAD 1e-12 TUNE 0.6}
+set wlan24 {CELL lna_wlan24 F 2.4e9 BAND_LOW 0.5e9 BAND_HIGH 3e9 SWEEP_LOW 0.1e9 SWEEP_HIGH 20e9 Z0 50 CLOAD 1e-12 TUNE 0.6
+    TUNE_LOW 0.3 TUNE_HIGH 0.9}
 set figures {
     op {idd_ma idd_pd_ua}
     sp {s21_db bw_ghz s11_max_db s12_max_db s22_max_db mu_min s21_ac_diff_db}
     noise {nf_db}
     wake {t_on_us}
+    tune {tuning_pct f_peak_low_ghz f_peak_high_ghz}
 }
 
 proc template {bench} {
@@ -492,5 +494,207 @@ test lna-fill-2.9 {a failed fill leaves an older deck untouched} -body {
     list $message [text_of $out]
 } -match glob -result {{no value for TUNE in */lna_op.sp} {older deck
 }}
+
+# TUNING
+# Each tune run goes in a folder of its own under NAME, so that its log and tune.txt can be read back.
+proc tune {name netlist {changes {}}} {
+    set parent [file join $::work $name]
+    file mkdir $parent
+    set deck [::solvind::decks::fill [template tune] [values_for tune $changes] [file join $parent lna_tune.sp]]
+    ::solvind::bench::run $deck $netlist $parent -corner {} -require [dict get $::figures tune]
+}
+
+proc tune_file {name file} {
+    text_of [lindex [glob [file join $::work $name lna_tune.* $file]] 0]
+}
+
+# The prominence that the run under NAME gives at TUNE_LOW, read from its log
+proc tune_prominence {name} {
+    if {![regexp {at TUNE 0.3 V the S21 peak lies at \S+ GHz with a prominence of (\S+) dB} [tune_file $name run.log] -> value]} {
+        return "no prominence in the log"
+    }
+    return $value
+}
+
+proc gyrator_case {name control} {
+    variant lna_tune_gyrator.sp $::work lna_tune_gyrator_$name.sp [list @CONTROL@ $control]
+}
+
+# Each gyrator transconductor is 20 mS/V times the control, both around 1 pF, so the tank's
+# 1 pF resonates at gm / (2 pi 1 pF).
+proc gyrator_peak {control} {
+    expr {20e-3 * $control / (2 * acos(-1) * 1e-12)}
+}
+
+proc tuning_pct {low high} {
+    expr {abs($high - $low) / (($high + $low) / 2) * 100}
+}
+
+proc bumps_case {low high} {
+    variant lna_tune_bumps.sp $::work lna_tune_bumps_${low}_$high.sp [list @LOW@ $low @HIGH@ $high]
+}
+
+# S21 of lna_tune_bumps.sp in dB: 1 plus each bandpass R / (R + jwL + 1 / jwC) times its gain
+proc bumps_db {low high f} {
+    set w [omega $f]
+    set sum {1 0}
+    foreach gain [list $low $high] inductance {29.842e-9 4.7746e-9} capacitance {1.3263e-12 212.21e-15} {
+        set band [complex_divide {50 0} [list 50 [expr {$w * $inductance - 1 / ($w * $capacitance)}]]]
+        set sum [complex_add $sum [complex_multiply [list $gain 0] $band]]
+    }
+    complex_db $sum
+}
+
+proc resonance {inductance capacitance} {
+    expr {1 / (2 * acos(-1) * sqrt($inductance * $capacitance))}
+}
+
+# The largest interior local maximum of FUNCTION over the sweep points, its prominence above the
+# higher of the lowest points on either side, and those two lowest points
+proc sweep_peak {function} {
+    set values [lmap f [sweep] {{*}$function $f}]
+    set best -1e300
+    set at 0
+    for {set k 1} {$k < [llength $values] - 1} {incr k} {
+        set value [lindex $values $k]
+        if {$value > [lindex $values $k-1] && $value >= [lindex $values $k+1] && $value > $best} {
+            set best $value
+            set at $k
+        }
+    }
+    set left [tcl::mathfunc::min {*}[lrange $values 0 $at]]
+    set right [tcl::mathfunc::min {*}[lrange $values $at end]]
+    list [expr {$best - max($left, $right)}] $left $right
+}
+
+# The frequency of the largest value of FUNCTION between LOW and HIGH, by golden section on log frequency
+proc peak_frequency {function low high} {
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    set a [expr {log($low)}]
+    set b [expr {log($high)}]
+    for {set step 0} {$step < 100} {incr step} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[{*}$function [expr {exp($c)}]] > [{*}$function [expr {exp($d)}]]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    expr {exp(0.5 * ($a + $b))}
+}
+
+# 0.955 GHz at 0.3 V and 2.865 GHz at 0.9 V, which is 100 % of their centre
+test lna-tune-1.1 {a gyrator tank whose peak rises with TUNE} -body {
+    set low [gyrator_peak 0.3]
+    set high [gyrator_peak 0.9]
+    misses [tune tune_1.1 [gyrator_case rising {v(TUNE)}]] \
+        [dict create f_peak_low_ghz [expr {$low / 1e9}] f_peak_high_ghz [expr {$high / 1e9}] tuning_pct [tuning_pct $low $high]] 1e-3
+} -result {}
+
+# With the control 1.2 V - TUNE the same seven peaks come in the opposite order.
+test lna-tune-1.2 {the gyrator tank with its peak falling with TUNE} -body {
+    set low [gyrator_peak 0.9]
+    set high [gyrator_peak 0.3]
+    misses [tune tune_1.2 [gyrator_case falling {(1.2 - v(TUNE))}]] \
+        [dict create f_peak_low_ghz [expr {$low / 1e9}] f_peak_high_ghz [expr {$high / 1e9}] tuning_pct [tuning_pct $low $high]] 1e-3
+} -result {}
+
+# The largest S21 of the first and last columns lies within a sweep step of the peaks at the TUNE ends.
+test lna-tune-1.3 {tune.txt holds the frequency and S21 at each TUNE value in TUNE order} -body {
+    set tuned [tune tune_1.3 [gyrator_case rising {v(TUNE)}]]
+    set lines [split [string trim [tune_file tune_1.3 tune.txt]] \n]
+    set rows [lmap line [lrange $lines 1 end] {string trim $line}]
+    set peaks {}
+    foreach {column figure} {1 f_peak_low_ghz 7 f_peak_high_ghz} {
+        set values [lmap row $rows {lindex $row $column}]
+        set at [lsearch -exact $values [tcl::mathfunc::max {*}$values]]
+        set f_ghz [expr {[lindex $rows $at 0] / 1e9}]
+        lappend peaks [expr {abs(log($f_ghz / [dict get $tuned $figure])) < log(10) / 200}]
+    }
+    list [regexp -all -inline {\S+} [lindex $lines 0]] [expr {[llength $rows] == [llength [sweep]]}] \
+        [lsort -unique [lmap row $rows {llength $row}]] {*}$peaks
+} -result {{frequency s21db_1 s21db_2 s21db_3 s21db_4 s21db_5 s21db_6 s21db_7} 1 8 1 1}
+
+test lna-tune-1.4 {a flat response fails} -body {
+    failure {tune tune_1.4 [bumps_case 0 0]}
+} -match glob -result {ngspice on *lna_tune.sp: Error: *TUNE 0.3 V * prominence of * dB is under the 0.1 dB needed*}
+
+test lna-tune-1.5 {a lowpass, largest at the sweep start, fails} -body {
+    failure {tune tune_1.5 [case lna_lowpass.sp]}
+} -match glob -result {ngspice on *lna_tune.sp: Error: S21 at TUNE 0.3 V has no maximum inside the sweep so its peak prominence of 0 dB is under the 0.1 dB needed*}
+
+test lna-tune-1.6 {a highpass, largest at the sweep end, fails} -body {
+    failure {tune tune_1.6 [highpass_case 159.155f]}
+} -match glob -result {ngspice on *lna_tune.sp: Error: S21 at TUNE 0.3 V has no maximum inside the sweep so its peak prominence of 0 dB is under the 0.1 dB needed*}
+
+# A bump of gain 0.0112 at 5 GHz has a prominence of 0.0960 dB and one of 0.0122 has 0.1045 dB,
+# both against the sweep end at 20 GHz.
+test lna-tune-1.7 {a bump just under 0.1 dB fails} -body {
+    lassign [sweep_peak {bumps_db 0 0.0112}] expected
+    set message [failure {tune tune_1.7 [bumps_case 0 0.0112]}]
+    set found [expr {[regexp {at TUNE 0.3 V has a prominence of (\S+) dB which is under the 0.1 dB needed} $message -> value] ? $value : $message}]
+    list [expr {$expected > 0.095 && $expected < 0.1}] [near $found $expected 1e-4]
+} -result {1 ok}
+
+test lna-tune-1.8 {a bump just over 0.1 dB passes} -body {
+    lassign [sweep_peak {bumps_db 0 0.0122}] expected
+    set tuned [tune tune_1.8 [bumps_case 0 0.0122]]
+    set peak [expr {[resonance 4.7746e-9 212.21e-15] / 1e9}]
+    list [expr {$expected > 0.1 && $expected < 0.105}] [near [tune_prominence tune_1.8] $expected 1e-4] \
+        [misses $tuned [dict create f_peak_low_ghz $peak f_peak_high_ghz $peak] 1e-3] [near [dict get $tuned tuning_pct] 0 1e-6]
+} -result {1 ok {} ok}
+
+# With a bump of gain 3 at 0.8 GHz the sweep start lies 0.10 dB above the sweep end, so the
+# prominence is taken against the lower side.
+test lna-tune-1.9 {a prominence taken against the lower frequency side} -body {
+    lassign [sweep_peak {bumps_db 3 0}] expected left right
+    set tuned [tune tune_1.9 [bumps_case 3 0]]
+    list [expr {$left > $right + 0.05}] [near [tune_prominence tune_1.9] $expected 1e-4] \
+        [near [dict get $tuned f_peak_low_ghz] [expr {[resonance 29.842e-9 1.3263e-12] / 1e9}] 1e-3]
+} -result {1 ok ok}
+
+# Of two bumps the larger is the peak, whichever side it lies on.
+test lna-tune-1.10 {two bumps, the larger at 0.8 GHz} -body {
+    set peak [expr {[peak_frequency {bumps_db 1 0.5} 0.5e9 1.2e9] / 1e9}]
+    lassign [sweep_peak {bumps_db 1 0.5}] expected left right
+    set tuned [tune tune_1.10 [bumps_case 1 0.5]]
+    list [expr {$right > $left}] [near [tune_prominence tune_1.10] $expected 1e-4] \
+        [misses $tuned [dict create f_peak_low_ghz $peak f_peak_high_ghz $peak] 1e-3]
+} -result {1 ok {}}
+
+test lna-tune-1.11 {two bumps, the larger at 5 GHz} -body {
+    set peak [expr {[peak_frequency {bumps_db 0.5 1} 3e9 8e9] / 1e9}]
+    lassign [sweep_peak {bumps_db 0.5 1}] expected left right
+    set tuned [tune tune_1.11 [bumps_case 0.5 1]]
+    list [expr {$right > $left}] [near [tune_prominence tune_1.11] $expected 1e-4] \
+        [misses $tuned [dict create f_peak_low_ghz $peak f_peak_high_ghz $peak] 1e-3]
+} -result {1 ok {}}
+
+test lna-tune-1.12 {a TUNE range given high end first fails} -body {
+    failure {tune tune_1.12 [gyrator_case rising {v(TUNE)}] {TUNE_LOW 0.9 TUNE_HIGH 0.3}}
+} -match glob -result {ngspice on *lna_tune.sp: Error: the TUNE range runs from 0.9 V to 0.3 V and must run upwards*}
+
+test lna-tune-1.13 {a TUNE range of one value fails} -body {
+    failure {tune tune_1.13 [gyrator_case rising {v(TUNE)}] {TUNE_LOW 0.6 TUNE_HIGH 0.6}}
+} -match glob -result {ngspice on *lna_tune.sp: Error: the TUNE range runs from 0.6 V to 0.6 V and must run upwards*}
+
+test lna-tune-1.14 {a spec frequency just outside the sweep fails} -body {
+    lmap {name f} {tune_1.14_high 20.1e9 tune_1.14_low 0.099e9} {
+        failure {tune $name [gyrator_case rising {v(TUNE)}] [list F $f]}
+    }
+} -match glob -result {{ngspice on *lna_tune.sp: Error: the spec frequency * Hz must lie inside the sweep*} {ngspice on *lna_tune.sp: Error: the spec frequency * Hz must lie inside the sweep*}}
+
+test lna-tune-1.15 {the tune template's placeholders and its filled title line} -body {
+    set out [::solvind::decks::fill [template tune] [values_for tune] [file join $work filled_tune.sp]]
+    set lines [split [text_of $out] \n]
+    list [lsort [::solvind::decks::placeholders [text_of [template tune]]]] [lindex $lines 0] [lindex $lines 1] \
+        [regexp {@[A-Z]} [text_of $out]]
+} -result {{CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {lna_wlan24 tuning bench} {.param vtune = 0.3} 0}
+
+test lna-tune-1.16 {a garbled or missing TUNE end fails in the fill and writes nothing} -body {
+    list [fill_leaves [template tune] [dict merge [values_for tune] {TUNE_HIGH 0.9V}]] \
+        [fill_leaves [template tune] [dict remove [values_for tune] TUNE_LOW]]
+} -match glob -result {{{value of TUNE_HIGH for */lna_tune.sp must be a plain number or a name, not '0.9V'} 0 {}} {{no value for TUNE_LOW in */lna_tune.sp} 0 {}}}
 
 cleanupTests
