@@ -13,11 +13,11 @@ LUT_CORNERS = mos_tt mos_ss mos_ff mos_fs
 LUT_HBT = hbt_typ hbt_bcs hbt_wcs
 LUT_TEMPS = 27 -40 85
 
-.PHONY: all lut bench-lut $(CELL) crossings wlan24 wlan24-views wlan24-faults test
+.PHONY: all lut bench-lut $(CELL) crossings wlan24 wlan24-views wlan24-bench wlan24-faults test
 
 all: lut $(CELL) crossings wlan24
 	signoff sim $(CONFIG) y11 --corner typ
-	for bench in op sp noise wake; do signoff sim signoff/$(LNA).toml $$bench --corner typ --schematic || exit 1; done
+	bin/solvind bench $(LNA_OUT) -corners typ
 
 lut:
 	bin/solvind lut build -corners "$(LUT_CORNERS)" -hbt "$(LUT_HBT)" -temps "$(LUT_TEMPS)" -out $(LUT)
@@ -42,6 +42,10 @@ wlan24:
 
 wlan24-views:
 	bin/solvind views $(LNA_OUT)
+
+# The datasheet's figures and plots at the three corners of the specification, with 40 mismatch samples at each.
+wlan24-bench:
+	bin/solvind bench $(LNA_OUT) -corners "typ slow fast" -mc 40
 
 # rf_doubled and gm1_half on the schematic benches at the three corners, each in a copy of the project. It records which corners catch them and fails only when a run cannot be made.
 wlan24-faults:

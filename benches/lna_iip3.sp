@@ -47,10 +47,10 @@ if f3_low <= 0
   quit 1
 end
 
-* Sixty-four points a period of the highest product keep the integration error 100 dB under the
+* 128 points a period of the highest product keep the integration error 120 dB under the
 * tones, and 20 ns lets the fixture settle after they start. One tone needs only its fundamental.
 let settle = 20e-9
-let step = window / ceil(window * f3_high * 64)
+let step = window / ceil(window * f3_high * 128)
 let stop = settle + window
 let single_window = ceil(f1 * 10e-9) / f1
 let single_step = single_window / ceil(single_window * f1 * 32)
@@ -115,9 +115,10 @@ if $found eq 0
 end
 
 * TWO TONES
-* Each tone 23 dB below the compression point keeps the pair 20 dB below it, and a second pair
-* 6 dB lower gives the products' slope.
-let pin_high = $p1db - 23
+* Each tone 26 dB below the compression point keeps the pair well over 20 dB below it, and a second
+* pair 6 dB lower gives the products' slope. At 23 dB the LNA's products still carry a fifth-order
+* share, which moved the slope to 3.5 at the fast corner.
+let pin_high = $p1db - 26
 let pin_low = pin_high - 6
 set pin_high = "$&pin_high"
 set pin_low = "$&pin_low"

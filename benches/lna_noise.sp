@@ -27,5 +27,15 @@ noise v(load) vsource lin 1 @F@ @F@
 let source_noise = 4 * 1.380649e-23 * 290 * @Z0@
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / source_noise)
 print nf_db
+
+* CURVES FOR THE DATASHEET
+* A single-point noise run leaves only its spectra (noise1), so the sweep's spectra are noise2.
+noise v(load) vsource dec 50 @SWEEP_LOW@ @SWEEP_HIGH@
+setplot noise2
+let source_noise = 4 * 1.380649e-23 * 290 * @Z0@
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / source_noise)
+set wr_singlescale
+set wr_vecnames
+wrdata nf.txt nf_db
 .endc
 .end

@@ -113,6 +113,11 @@ let mu_min = vecmin(mu)
 
 print s21_db bw_ghz s11_max_db s12_max_db s22_max_db mu_min
 
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata sparams.txt s11db s21db s12db s22db
+
 * CROSS-CHECK AGAINST .AC
 * S21 = 2 V(port2) / Vs, with port 1 as the source of 1 V and port 2 as the load.
 ac lin 1 @F@ @F@

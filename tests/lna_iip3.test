@@ -35,7 +35,7 @@ test lna-iip3-1.1 {a memoryless cubic against the closed form} -body {
     list [near [dict get $figures iip3_dbm] [intercept_dbm 4 [expr {3 * 533.333}]] 0.5] \
         [near [dict get $figures p1db_dbm] [dbm [expr {(1 - pow(10, -0.05)) * 4 * 4 / (3 * 533.333)}]] 0.5] \
         [near [dict get $figures im3_slope_low] 3 0.1] [near [dict get $figures im3_slope_high] 3 0.1] \
-        [near [dict get $figures pin_dbm] [expr {[dict get $figures p1db_dbm] - 23}] 1e-3]
+        [near [dict get $figures pin_dbm] [expr {[dict get $figures p1db_dbm] - 26}] 1e-3]
 } -result {ok ok ok ok ok}
 
 # With 4 x - 2000 x^3 + 1700 x(t) x(t - 12.5 ns)^2 the intercept's A^2 is 4 a1 / |3 a3 + b K|, where
@@ -64,21 +64,21 @@ test lna-iip3-1.3 {products of unequal size, the lower one worse} -body {
 
 # SLOPE CHECK
 # A fixed 2.39 GHz tone added to the lower product bends its slope. The amplitudes were found by a
-# scan of this case: 2.0e-7 V gives 3.47, 2.3e-7 V 3.56, -2.9e-7 V 2.52 and -3.1e-7 V 2.49.
+# scan of this case: 7.5e-8 V gives 3.47, 8.0e-8 V 3.52, -1.0e-7 V 2.52 and -1.1e-7 V 2.48.
 test lna-iip3-2.1 {a lower slope just under 3.5 passes} -body {
-    near [dict get [iip3 lna_cubic_spur.sp {} -params {spur 2.0e-7}] im3_slope_low] 3.45 0.05
+    near [dict get [iip3 lna_cubic_spur.sp {} -params {spur 7.5e-8}] im3_slope_low] 3.47 0.02
 } -result ok
 
 test lna-iip3-2.2 {a lower slope just over 3.5 fails} -body {
-    failure {iip3 lna_cubic_spur.sp {} -params {spur 2.3e-7}}
-} -match glob -result {*Error: the lower product rises by 3.5* dB for each dB of input at -42.7* dBm and not by about 3*}
+    failure {iip3 lna_cubic_spur.sp {} -params {spur 8.0e-8}}
+} -match glob -result {*Error: the lower product rises by 3.5* dB for each dB of input at -45.7* dBm and not by about 3*}
 
 test lna-iip3-2.3 {a lower slope just over 2.5 passes} -body {
-    near [dict get [iip3 lna_cubic_spur.sp {} -params {spur -2.9e-7}] im3_slope_low] 2.52 0.02
+    near [dict get [iip3 lna_cubic_spur.sp {} -params {spur -1.0e-7}] im3_slope_low] 2.52 0.02
 } -result ok
 
 test lna-iip3-2.4 {a lower slope just under 2.5 fails} -body {
-    failure {iip3 lna_cubic_spur.sp {} -params {spur -3.1e-7}}
+    failure {iip3 lna_cubic_spur.sp {} -params {spur -1.1e-7}}
 } -match glob -result {*Error: the lower product rises by 2.4* dB for each dB of input*}
 
 test lna-iip3-2.5 {a fifth-order term alone fails the slope check} -body {

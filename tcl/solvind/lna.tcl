@@ -575,8 +575,12 @@ proc ::solvind::lna::size {args} {
         set first [expr {round([dict get $spec frequency] / $spacing) * $spacing}]
         dict set values F1 $first
         dict set values F2 [expr {$first + $spacing}]
+        dict set values TUNE_LOW [lindex [dict get $spec tune] 0]
+        dict set values TUNE_HIGH [lindex [dict get $spec tune] end]
+        dict set values AI_CELL ${cell}_ai
+        dict set values IBIAS [dict get $aisizes currents ibias]
 
-        foreach bench {op sp noise iip3 wake} {
+        foreach bench {op sp noise iip3 tune wake ai} {
             set template_path [file join $::solvind::root benches lna_$bench.sp]
             set needed [::solvind::decks::placeholders [::solvind::read_file $template_path]]
             ::solvind::decks::fill $template_path [dict filter $values script {name value} {expr {$name in $needed}}] \
