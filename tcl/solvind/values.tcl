@@ -4,8 +4,8 @@ namespace eval ::solvind::values {
 
 # READER
 
-# signoff's spec/values.csv as a list of dicts with the keys of its header
-proc ::solvind::values::read {path} {
+# signoff's spec/values.csv as a list of dicts with the keys of its header. A header alone fails unless EMPTY is true.
+proc ::solvind::values::read {path {empty false}} {
     variable header
     ::solvind::bench::readable $path "values file"
     set lines [split [string trimright [::solvind::read_file $path] \n] \n]
@@ -30,7 +30,7 @@ proc ::solvind::values::read {path} {
         }
         lappend values [dict create row $row where $where value [expr {double($value)}] unit $unit netlist $netlist]
     }
-    if {[llength $values] == 0} {
+    if {[llength $values] == 0 && !$empty} {
         ::solvind::fail "$path holds no values"
     }
     return $values
