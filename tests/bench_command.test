@@ -325,4 +325,15 @@ test bench_command-4.4 {an sp bench whose deck writes no sparams.txt fails the c
     list $message [left $root]
 } -result [list "data file build/pad/bench.stage/runs/typ.sp/spec/sp/typ/sparams.txt does not exist" bench.stage]
 
+test bench_command-4.5 {only a bench that a mismatch row reads is given the samples} -body {
+    set root [project twobench [list "\[\[bench\]\]\nname = \"op\"" \
+        "\[\[bench\]\]\nname = \"extra\"\ndeck = \"tests/cases/bench_op.sp\"\nas_printed = \[\"idd_ma\"\]\n\n\[\[bench\]\]\nname = \"op\"" \
+        "# ROWS\n" "# ROWS\n\[\[spec\]\]\nname = \"extra_current\"\nfigure = \"extra.idd_ma\"\nmax = 10\nunit = \"mA\"\n\n"]]
+    bench_in $root build/pad -corners typ -mc 2 -jobs 2
+    set runs [file join $root build pad bench runs]
+    list [llength [glob -nocomplain -directory [file join $runs typ.op spec op] typ_sample_*]] \
+        [llength [glob -nocomplain -directory [file join $runs typ.extra spec extra] typ_sample_*]] \
+        [file isdirectory [file join $runs typ.extra spec extra typ]]
+} -result {2 0 1}
+
 cleanupTests

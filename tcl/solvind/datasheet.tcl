@@ -179,12 +179,22 @@ proc ::solvind::datasheet::command {dir args} {
     set stage [file join $dir bench.stage]
     file delete -force $stage
     file mkdir [file join $stage runs]
+    # signoff sim runs every row of a bench over the samples it is given, so only the benches that a
+    # mismatch row reads get them; the others would repeat their nominal run that many times.
+    set mismatched {}
+    foreach row $rows {
+        if {[dict exists $row samples]} {
+            lappend mismatched [dict get $row bench]
+        }
+    }
+
     set calls {}
     foreach bench $benches {
+        set count [expr {$bench in $mismatched ? $samples : 0}]
         foreach corner $corners {
             set name $corner.$bench
             set folder [file join $stage runs $name]
-            set call [list $signoff sim $configfile $bench --corner $corner --samples $samples -j 1 --out $folder]
+            set call [list $signoff sim $configfile $bench --corner $corner --samples $count -j 1 --out $folder]
             if {$netlist eq "schematic"} {
                 lappend call --schematic
             }
