@@ -155,6 +155,11 @@ The layout plan changed to one generator that reads a floorplan for each topolog
      - major
      - The budget is closed at that crossing. Q1's current is 3.4 mA at typ, with 1 mA through Rdc, and the follower runs at 2.2 mA. The crossing is a corner of signoff/lna_wlan24.toml (ff_bcs_hot_high).
      - The op bench at ff_bcs_hot_high in `signoff run signoff/lna_wlan24.toml`: 8.77 mA with TUNE at 0.9 V on the schematic, with Q1's collector at 4.67 mA (`tclsh studies/lna_branches.tcl`). The row after extraction is open.
+   * - DR19
+     - The LNA's AI is the X-referenced topology in the plan, but the built floorplan and the LNA's benches (op, sp, noise, iip3, tune, wake) measure none of its own figures, so the AI inside the LNA is never held to L, Q or headroom, and its area line was borrowed from the 4 nH cell.
+     - major
+     - Partly done. The AI is a second cell of signoff/lna_wlan24.toml (lna_wlan24_ai, no layout yet), and its ai bench runs it alone at its design bias with M2's well on P and prints L and Q at 2.4 GHz and the self-resonance as measured rows. The X-referenced topology, its headroom bench, the TUNE ends and the reference's extreme currents are not built.
+     - The ai bench in `signoff run signoff/lna_wlan24.toml` on the schematic: 10.99 nH and Q of 4.94 at typ, L from 8.67 nH to 13.78 nH over the four corners. The headroom and the other bias points are open (signoff/pending).
 
 Found while building the lookup tables
 --------------------------------------

@@ -797,6 +797,16 @@ proc ::solvind::datasheet::draw {bench files folder cell} {
         ai {
             lappend settings "set title [quoted "$cell active inductor"]" "set ylabel 'L (nH)'" \
                 "set y2label 'Q'" "set ytics nomirror" "set y2tics"
+
+            # L swings through hundreds of nH at the self-resonance, so its axis stops at eight
+            # times the median of the inductive points.
+            set inductive [lsort -real [lmap value [concat {*}[lmap corner $corners {dict get $data $corner l_nh}]] {
+                if {$value <= 0} continue
+                set value
+            }]]
+            if {[llength $inductive] > 0} {
+                lappend settings "set yrange \[0:[expr {8 * [lindex $inductive [expr {[llength $inductive] / 2}]]}]\]"
+            }
             set color 0
             foreach corner $corners {
                 incr color
