@@ -105,9 +105,43 @@ TUNE moves the AI's bias, so our configuration holds S21, bandwidth, S11 and sta
 | s11 (dB) | 0.3 V, 0.9 V | -17.91, -18.55 | -14.84, -14.49 | -14.00, -16.40 | -15.03, -16.68 |
 | stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.044, 1.044 | 1.056, 1.056 | 1.051, 1.051 |
 
-Over 20 mismatch samples at typ, S21 lies between 11.97 dB and 12.81 dB and the supply current between 6.08 mA and 7.06 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V. The stretch rows iip3 and tuning have no bench yet.
+Over 20 mismatch samples at typ, S21 lies between 11.97 dB and 12.81 dB and the supply current between 6.08 mA and 7.06 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V.
 
 The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
+
+### Linearity, tuning and the active inductor
+
+The iip3 bench finds the input 1 dB compression point with one tone at 2.40 GHz, stepping the available power by 2 dB from -40 dBm. It then applies two tones at 2.40 GHz and 2.41 GHz, each 26 dB below that point, and a second pair 6 dB lower. Each third-order product gives its own intercept against its neighbouring tone, and the lower of the two is iip3_dbm. A product whose slope between the two pairs lies outside 2.5 to 3.5 dB per dB voids the run. The window is one period of the 10 MHz spacing, so the tones and products fall on its bins, and the ramp between the window's end values is taken out before the transform. On closed-form cubics (tests/lna_iip3.test) the bench lands within 0.07 dB of the hand intercept and compression point. The tune bench repeats the sweep at seven TUNE settings from 0.3 V to 0.9 V and takes the largest local maximum of S21 inside the sweep as the peak, which must stand at least 0.1 dB above the lower ground on both sides. The ai bench runs the active inductor alone at its 25 uA design bias with M2's well on P.
+
+| figure | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
+|---|---|---|---|---|
+| iip3 (dBm), stretch, at least -10 | -21.19 | -21.33 | -19.98 | -19.17 |
+| P1dB (dBm) | -20.74 | -22.02 | -19.83 | -18.63 |
+| tuning (%), stretch, at least 20 | no peak at 0.9 V | 3.6 | no peak at 0.5 V | no peak at 0.7 V |
+| S21 peak at TUNE 0.3 V and 0.9 V (GHz) | 2.556, 2.282 (0.05 dB) | 2.253, 2.311 | 2.805, none | 2.540, 2.067 (0.02 dB) |
+| AI L at 2.4 GHz (nH) | 10.99 | 13.78 | 8.67 | 13.04 |
+| AI Q at 2.4 GHz | 4.94 | 4.58 | 5.18 | 3.30 |
+| AI self-resonance (GHz) | 6.17 | 5.67 | 6.75 | 5.82 |
+
+The iip3 and P1dB figures come from `signoff run signoff/lna_wlan24.toml` on the tree of this commit. The peaks come from the same run's tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log), and so do the AI figures.
+
+Both stretch rows are missed, and both stand in signoff/pending. IIP3 sits at P1dB rather than about 10 dB above it. It does not move with the tone spacing (-21.19 dBm at 10 MHz, -21.20 dBm at 50 MHz and -21.04 dBm at 100 MHz at typ, `tclsh studies/lna_iip3_spacing.tcl`), so the products come from the RF swing and not from the difference tone, although the active inductor presents about 126 nH at 0.1 GHz. The stage that limits it has not been isolated yet. The AI's stack, with under 50 mV of headroom at several crossings, is the first suspect. The peaking is weak. The S21 bump near 2.5 GHz stands 0.51 dB at TUNE 0.3 V and shrinks to 0.05 dB at 0.9 V at typ, and the peak moves by only 3.6 % at slow, where the bump survives at every setting. TUNE moves the AI's bias by -15 % to +17 %, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
+
+S21 is highest at the bottom of the sweep, 13.9 dB at 0.1 GHz, and NF rises to 10.0 dB there, because the AI's L grows below 1 GHz and its Q falls to 0.3. The bandwidth row takes the band around 2.4 GHz only, so neither counts against a row.
+
+### Mismatch over 40 samples
+
+`solvind bench build/wlan24 -corners "typ slow fast" -mc 40` (`make wlan24-bench`) on the tree of this commit gives:
+
+| figure | corner | least | mean | sigma | greatest |
+|---|---|---|---|---|---|
+| S21 (dB) | typ | 11.96 | 12.37 | 0.231 | 12.81 |
+| S21 (dB) | slow | 11.30 | 11.68 | 0.205 | 12.10 |
+| S21 (dB) | fast | 12.53 | 12.97 | 0.244 | 13.40 |
+| supply current (mA) | typ | 6.08 | 6.57 | 0.272 | 7.06 |
+| supply current (mA) | fast | 6.42 | 6.97 | 0.314 | 7.52 |
+
+The supply current at slow has no figure. The operating point of sample 35 does not converge with the configuration's options (gear, gmin of 1e-15 S): an npn13G2's self-heating node takes a NaN in the first Newton pass, and gmin and source stepping fail after it. The same deck converges with gmin at 1e-14 S or 1e-13 S or a 1e12 ohm shunt, and not with 1000 iterations (`tclsh studies/lna_op_convergence.tcl`), but a change of the configuration's options has to hold at every crossing and sample first. The sp bench converges at all 40 samples there. The 20 samples that the sign-off rows take converge at every corner.
 
 ### Crossings
 
@@ -171,4 +205,5 @@ gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's curren
 - NF, power-down current and wake time are judged at TUNE 0.6 V only, and the crossings run at 0.6 V except for the supply current.
 - The benches do not carry M2's well diode on the AI's P, which lies inside the block (DR16).
 - The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
-- The iip3 and tune benches are not built.
+- IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of six, for reasons not yet isolated.
+- The op bench's operating point fails at 1 of 40 mismatch samples at slow.
