@@ -94,7 +94,7 @@ foreach pin $pins
   else
     if gain < $gain_reference - 1
       if $have_last eq 0
-        echo Error: the gain is already 1 dB below its value at -50 dBm at -40 dBm
+        echo Error: the gain at -40 dBm is already 1 dB under its value at -50 dBm
         quit 1
       end
       let share = ($gain_last - ($gain_reference - 1)) / ($gain_last - gain)
@@ -116,7 +116,7 @@ end
 
 * TWO TONES
 * Each tone 26 dB below the compression point keeps the pair well over 20 dB below it, and a second
-* pair 6 dB lower gives the products' slope. At 23 dB the LNA's products still carry a fifth-order
+* pair 6 dB lower gives the products' slope. At 23 dB the LNA's products still carry a higher-order
 * share, which moved the slope to 3.5 at the fast corner.
 let pin_high = $p1db - 26
 let pin_low = pin_high - 6

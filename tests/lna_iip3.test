@@ -90,6 +90,29 @@ test lna-iip3-3.1 {a linear block never compresses and gives no figure} -body {
     failure {iip3 lna_lowpass.sp}
 } -match glob -result {*Error: the gain has not fallen by 1 dB up to +10 dBm*}
 
+# The search steps from -40 dBm to +10 dBm. For 4 x + a3 x^3 the compression point is
+# 10 log10(0.10875 * 4 * 4 / (3 |a3|) / 100 / 1e-3) dBm: -40.5 dBm at a3 = -6.51e4, -39.5 dBm at
+# -5.17e4, +9.5 dBm at -0.651 and +10.5 dBm at -0.517.
+proc compression_dbm {a3} {
+    dbm [expr {(1 - pow(10, -0.05)) * 4 * 4 / (3 * abs($a3))}]
+}
+
+test lna-iip3-3.1a {compression just under -40 dBm fails} -body {
+    failure {iip3 lna_cubic_scaled.sp {} -params {a3 -6.51e4}}
+} -match glob -result {*Error: the gain at -40 dBm is already 1 dB under its value at -50 dBm*}
+
+test lna-iip3-3.1b {compression just over -40 dBm is found} -body {
+    near [dict get [iip3 lna_cubic_scaled.sp {} -params {a3 -5.17e4}] p1db_dbm] [compression_dbm -5.17e4] 0.5
+} -result ok
+
+test lna-iip3-3.1c {compression just under +10 dBm is found} -body {
+    near [dict get [iip3 lna_cubic_scaled.sp {} -params {a3 -0.651}] p1db_dbm] [compression_dbm -0.651] 0.5
+} -result ok
+
+test lna-iip3-3.1d {compression just over +10 dBm fails} -body {
+    failure {iip3 lna_cubic_scaled.sp {} -params {a3 -0.517}}
+} -match glob -result {*Error: the gain has not fallen by 1 dB up to +10 dBm*}
+
 test lna-iip3-3.2 {tones off the grid of their spacing fail} -body {
     failure {iip3 lna_cubic.sp {F1 2.405e9 F2 2.415e9}}
 } -match glob -result {*Error: the tones must be whole multiples of their spacing*}
