@@ -2,13 +2,14 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder lna_bench]
 set wlan24 {CELL lna_wlan24 F 2.4e9 BAND_LOW 0.5e9 BAND_HIGH 3e9 SWEEP_LOW 0.1e9 SWEEP_HIGH 20e9 Z0 50 CLOAD 1e-12 TUNE 0.6
-    TUNE_LOW 0.3 TUNE_HIGH 0.9}
+    TUNE_LOW 0.3 TUNE_HIGH 0.9 AI_CELL ai_rlc IBIAS 25e-6}
 set figures {
     op {idd_ma idd_pd_ua}
     sp {s21_db bw_ghz s11_max_db s12_max_db s22_max_db mu_min s21_ac_diff_db}
     noise {nf_db}
     wake {t_on_us}
     tune {tuning_pct f_peak_low_ghz f_peak_high_ghz}
+    ai {l_f_nh q_f fsr_ghz}
 }
 
 proc template {bench} {
@@ -434,8 +435,8 @@ test lna-wake-1.5 {an overshoot: the last time outside 5 % counts} -body {
 
 # FILLING THE TEMPLATES
 test lna-fill-1.1 {placeholders of each template} -body {
-    lmap bench {op sp noise wake} {lsort [::solvind::decks::placeholders [text_of [template $bench]]]}
-} -result {{CELL TUNE} {BAND_HIGH BAND_LOW CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F TUNE Z0} {CELL CLOAD TUNE}}
+    lmap bench {op sp noise iip3 tune wake ai} {lsort [::solvind::decks::placeholders [text_of [template $bench]]]}
+} -result {{CELL TUNE} {BAND_HIGH BAND_LOW CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F1 F2 TUNE Z0} {CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {CELL CLOAD TUNE} {AI_CELL F IBIAS SWEEP_HIGH SWEEP_LOW}}
 
 test lna-fill-1.2 {a filled deck keeps its title line first and holds no placeholder} -body {
     lmap bench {op sp noise wake} {
@@ -696,5 +697,31 @@ test lna-tune-1.16 {a garbled or missing TUNE end fails in the fill and writes n
     list [fill_leaves [template tune] [dict merge [values_for tune] {TUNE_HIGH 0.9V}]] \
         [fill_leaves [template tune] [dict remove [values_for tune] TUNE_LOW]]
 } -match glob -result {{{value of TUNE_HIGH for */lna_tune.sp must be a plain number or a name, not '0.9V'} 0 {}} {{no value for TUNE_LOW in */lna_tune.sp} 0 {}}}
+
+# ACTIVE INDUCTOR ALONE
+# For R in series with L, and C across both, Y = j w C + 1 / (R + j w L). The bench's L is
+# -1 / (w Im Y) and its Q is -Im Y / Re Y, and Im Y falls to 0 at w^2 = 1 / (L C) - R^2 / L^2.
+proc rlc_y {f r l c} {
+    set w [expr {2 * acos(-1) * $f}]
+    set d [expr {$r * $r + $w * $w * $l * $l}]
+    list [expr {$r / $d}] [expr {$w * $c - $w * $l / $d}]
+}
+
+test lna-ai-1.1 {L, Q and self-resonance of a lossy inductor with 60 fF across it} -body {
+    set got [lna ai [case lna_ai_rlc.sp]]
+    lassign [rlc_y 2.4e9 50 10e-9 60e-15] re im
+    set w [expr {2 * acos(-1) * 2.4e9}]
+    list [near [dict get $got l_f_nh] [expr {-1e9 / ($w * $im)}] 0.01] \
+        [near [dict get $got q_f] [expr {-$im / $re}] 0.005] \
+        [near [dict get $got fsr_ghz] [expr {sqrt(1 / (10e-9 * 60e-15) - 2500 / 1e-16) / (2 * acos(-1)) / 1e9}] 0.03]
+} -result {ok ok ok}
+
+test lna-ai-1.2 {no self-resonance in the sweep gives the sweep end} -body {
+    dict get [lna ai [case lna_ai_rlc.sp] {AI_CELL ai_rl}] fsr_ghz
+} -result 20.0
+
+test lna-ai-1.3 {a cell missing from the netlist fails} -body {
+    failure {lna ai [case lna_ai_rlc.sp] {AI_CELL ai_none}}
+} -match glob -result {ngspice on *lna_ai.sp*}
 
 cleanupTests
