@@ -123,7 +123,7 @@ The iip3 bench finds the input 1 dB compression point with one tone at 2.40 GHz,
 | AI Q at 2.4 GHz | 4.94 | 4.58 | 5.18 | 3.30 |
 | AI self-resonance (GHz) | 6.17 | 5.67 | 6.75 | 5.82 |
 
-The iip3 and P1dB figures come from `signoff run signoff/lna_wlan24.toml` on the tree of this commit. The peaks come from the same run's tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log), and so do the AI figures.
+The iip3 and P1dB figures come from `signoff run signoff/lna_wlan24.toml` in the clean-clone CI run at commit 522ec15. The peaks come from the same run's tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log), and so do the AI figures.
 
 Both stretch rows are missed, and both stand in signoff/pending. IIP3 sits at P1dB rather than about 10 dB above it. It does not move with the tone spacing (-21.19 dBm at 10 MHz, -21.20 dBm at 50 MHz and -21.04 dBm at 100 MHz at typ, `tclsh studies/lna_iip3_spacing.tcl`), so the products come from the RF swing and not from the difference tone, although the active inductor presents about 126 nH at 0.1 GHz. The stage that limits it has not been isolated yet. The AI's stack, with under 50 mV of headroom at several crossings, is the first suspect. The peaking is weak. The S21 bump near 2.5 GHz stands 0.51 dB at TUNE 0.3 V and shrinks to 0.05 dB at 0.9 V at typ, and the peak moves by only 3.6 % at slow, where the bump survives at every setting. TUNE moves the AI's bias by -15 % to +17 %, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
 
@@ -131,7 +131,7 @@ S21 is highest at the bottom of the sweep, 13.9 dB at 0.1 GHz, and NF rises to 1
 
 ### Mismatch over 40 samples
 
-`solvind bench build/wlan24 -corners "typ slow fast" -mc 40` (`make wlan24-bench`) on the tree of this commit gives:
+`solvind bench build/wlan24 -corners "typ slow fast" -mc 40` (`make wlan24-bench`) at commit 2b21c19 gives:
 
 | figure | corner | least | mean | sigma | greatest |
 |---|---|---|---|---|---|
