@@ -181,4 +181,26 @@ test bench-9.4 {an ngspice error fails with its line} -body {
     failure {::solvind::bench::measure ihp-sg13g2 [measure_deck "print nosuchvector"] [file join $work measure-5] a "the case"}
 } -match glob -result {ngspice on the case: *}
 
+# PROCESS POOL
+proc pool_record {index status output seconds} {
+    lappend ::pool_seen [list $index $status [string trim $output]]
+}
+
+test bench-10.1 {every command ends once, with its status and output, two at a time} -body {
+    set ::pool_seen {}
+    ::solvind::pool::run [list {sh -c {echo one}} {sh -c {echo two; exit 3}} {sh -c {sleep 0.2; echo three}} \
+        {no_such_program_here}] 2 pool_record
+    lsort -index 0 $::pool_seen
+} -match glob -result {{0 0 one} {1 3 two} {2 0 three} {3 {cannot start: *} {}}}
+
+test bench-10.2 {an error in the callback reaches the caller} -body {
+    failure {::solvind::pool::run [list {sh -c {echo one}}] 1 {apply {{args} {::solvind::fail "callback failed"}}}}
+} -result {callback failed}
+
+test bench-10.3 {a killed process is named so} -body {
+    set ::pool_seen {}
+    ::solvind::pool::run [list {sh -c {kill -9 $$}}] 1 pool_record
+    lindex $::pool_seen 0 1
+} -result {killed by SIGKILL}
+
 cleanupTests

@@ -121,14 +121,6 @@ proc ::solvind::datasheet::tools {} {
     return [list $gnuplot $signoff]
 }
 
-proc ::solvind::datasheet::cores {} {
-    set nproc [::solvind::program nproc "-jobs defaults to the cores that it reports"]
-    if {[catch {exec $nproc} count] || ![regexp {^[1-9][0-9]*$} [string trim $count]]} {
-        ::solvind::fail "nproc gave no core count: [string trim $count]"
-    }
-    return [string trim $count]
-}
-
 # COMMAND
 
 proc ::solvind::datasheet::command {dir args} {
@@ -172,7 +164,7 @@ proc ::solvind::datasheet::command {dir args} {
     set rows [rows $config]
     lassign [netlist $config $cell $root] netlist reason
     lassign [tools] gnuplot signoff
-    set jobs [expr {[given $args -jobs] ? [dict get $options -jobs] : [cores]}]
+    set jobs [expr {[given $args -jobs] ? [dict get $options -jobs] : [::solvind::cores]}]
 
     # calls
     set out [file join $dir bench]
@@ -293,82 +285,29 @@ proc ::solvind::datasheet::exit_text {status} {
 }
 
 # RUNS
-# Each call is a process of its own, at most JOBS at a time. Its output is kept in memory and written
-# to its folder when it ends, because signoff empties the --out folder as it starts.
+# Each call's output is written to its folder when it ends, because signoff empties the --out folder
+# as it starts.
 
 proc ::solvind::datasheet::run {calls jobs} {
-    variable state
-    array unset state
-    set state(calls) $calls
-    set state(queue) [lsearch -all [lrepeat [llength $calls] x] x]
-    set state(jobs) $jobs
-    set state(running) 0
-    set state(ended) 0
-    set state(finished) 0
-    launch
-    if {!$state(finished)} {
-        vwait [namespace current]::state(finished)
-    }
-    return $state(calls)
+    variable finished
+    variable ended
+    set finished $calls
+    set ended 0
+    ::solvind::pool::run [lmap call $calls {dict get $call command}] $jobs [namespace current]::finish
+    return $finished
 }
 
-proc ::solvind::datasheet::launch {} {
-    variable state
-    while {$state(running) < $state(jobs) && [llength $state(queue)] > 0} {
-        set state(queue) [lassign $state(queue) index]
-        start $index
-    }
-    if {$state(running) == 0 && [llength $state(queue)] == 0} {
-        set state(finished) 1
-    }
-}
-
-proc ::solvind::datasheet::start {index} {
-    variable state
-    set call [lindex $state(calls) $index]
-    set state(output,$index) ""
-    set state(started,$index) [clock milliseconds]
-    if {[catch {open |[concat [dict get $call command] {< /dev/null 2>@1}] r} pipe]} {
-        finish $index "cannot start signoff: $pipe"
-        return
-    }
-    incr state(running)
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list [namespace current]::collect $pipe $index]
-}
-
-proc ::solvind::datasheet::collect {pipe index} {
-    variable state
-    append state(output,$index) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status [lindex $code 2]}
-            CHILDKILLED {set status "killed by [lindex $code 2]"}
-            default {set status [string trim $message]}
-        }
-    }
-    incr state(running) -1
-    finish $index $status
-    launch
-}
-
-proc ::solvind::datasheet::finish {index status} {
-    variable state
+proc ::solvind::datasheet::finish {index status output seconds} {
+    variable finished
+    variable ended
     variable channel
-    set call [lindex $state(calls) $index]
-    set seconds [expr {round(([clock milliseconds] - $state(started,$index)) / 1000.0)}]
-    ::solvind::write_file [file join [dict get $call folder] signoff.log] $state(output,$index)
+    set call [lindex $finished $index]
+    ::solvind::write_file [file join [dict get $call folder] signoff.log] $output
     dict set call status $status
-    dict set call seconds $seconds
-    lset state(calls) $index $call
-    incr state(ended)
-    puts $channel "bench $state(ended)/[llength $state(calls)]: [dict get $call bench] at [dict get $call corner], $seconds s, [exit_text $status]"
+    dict set call seconds [expr {round($seconds)}]
+    lset finished $index $call
+    incr ended
+    puts $channel "bench $ended/[llength $finished]: [dict get $call bench] at [dict get $call corner], [expr {round($seconds)}] s, [exit_text $status]"
     flush $channel
 }
 

@@ -17,8 +17,6 @@ namespace eval ::solvind::lut {
     variable tables [dict create]
     variable fingerprints [dict create]
     variable grids [dict create]
-    variable running [dict create]
-    variable wake 0
 }
 
 # GRID SETTINGS
@@ -135,13 +133,6 @@ proc ::solvind::lut::options {arguments} {
         ::solvind::fail "output $out exists and is not a folder"
     }
     return $options
-}
-
-proc ::solvind::lut::cores {} {
-    if {![catch {exec nproc} count] && [string is digit -strict $count] && $count > 0} {
-        return $count
-    }
-    return 1
 }
 
 # DECKS
@@ -573,33 +564,6 @@ proc ::solvind::lut::plan {options} {
     return $runs
 }
 
-proc ::solvind::lut::start {ngspice folder} {
-    set command {cd "$1" && OMP_NUM_THREADS=1 exec "$2" -b run.sp > run.log 2>&1}
-    set channel [open |[list sh -c $command sh $folder $ngspice] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::solvind::lut::finished $channel]
-    return $channel
-}
-
-proc ::solvind::lut::finished {channel} {
-    variable running
-    variable wake
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message options]
-    set code 0
-    if {$status} {
-        set error [dict get $options -errorcode]
-        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "($message)"}]
-    }
-    dict set running $channel status $code
-    dict set running $channel done [clock milliseconds]
-    set wake 1
-}
-
 proc ::solvind::lut::collect {kit out run folder status} {
     set log [::solvind::read_file [file join $folder run.log]]
     set error [::solvind::bench::log_error $log]
@@ -631,9 +595,26 @@ proc ::solvind::lut::collect {kit out run folder status} {
     return [dict keys $texts]
 }
 
+# Tables of a run that has ended, with a line for each, or its failure
+proc ::solvind::lut::finished {index status output seconds} {
+    variable built
+    lassign [lindex [dict get $built runs] $index] run folder
+    set label "[dict get $run corner] [temperature_label [dict get $run temp]]"
+    if {[catch {collect [dict get $built kit] [dict get $built out] $run $folder $status} paths]} {
+        dict lappend built failures "$label: $paths"
+        puts "lut: $label failed: $paths"
+        return
+    }
+    foreach path $paths {
+        puts [format "lut: %-4s %-8s %6s %5.1f s  %s" [lindex [file split $path] end-1] \
+            [dict get $run corner] [temperature_label [dict get $run temp]] $seconds $path]
+        dict lappend built written $path
+    }
+    flush stdout
+}
+
 proc ::solvind::lut::build {args} {
-    variable running
-    variable wake
+    variable built
     set options [options $args]
     set kit [dict get $options -kit]
     set out [file normalize [dict get $options -out]]
@@ -643,7 +624,7 @@ proc ::solvind::lut::build {args} {
     set runs [plan $options]
     set jobs [dict get $options -jobs]
     if {$jobs == 0} {
-        set jobs [cores]
+        set jobs [::solvind::cores]
     }
 
     # every deck is made before anything is written
@@ -659,48 +640,19 @@ proc ::solvind::lut::build {args} {
     }
 
     set started [clock milliseconds]
-    set queue {}
+    set commands {}
+    set built [dict create kit $kit out $out runs {} written {} failures {}]
     foreach run $runs deck $decks {
         set folder [file join $out runs $kit "[dict get $run corner]_[temperature_label [dict get $run temp]]"]
         file delete -force $folder
         ::solvind::write_file [file join $folder .spiceinit] $startup
         ::solvind::write_file [file join $folder run.sp] $deck
-        lappend queue [list $run $folder]
+        dict lappend built runs [list $run $folder]
+        lappend commands [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec "$2" -b run.sp > run.log 2>&1} sh $folder $ngspice]
     }
-
-    set written {}
-    set failures {}
-    set running [dict create]
-    while {[llength $queue] > 0 || [dict size $running] > 0} {
-        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-            set queue [lassign $queue item]
-            lassign $item run folder
-            set channel [start $ngspice $folder]
-            dict set running $channel [dict create run $run folder $folder begun [clock milliseconds] status "" done ""]
-        }
-        set wake 0
-        vwait ::solvind::lut::wake
-        dict for {channel entry} $running {
-            if {[dict get $entry done] eq ""} {
-                continue
-            }
-            dict unset running $channel
-            set run [dict get $entry run]
-            set label "[dict get $run corner] [temperature_label [dict get $run temp]]"
-            if {[catch {collect $kit $out $run [dict get $entry folder] [dict get $entry status]} paths]} {
-                lappend failures "$label: $paths"
-                puts "lut: $label failed: $paths"
-                continue
-            }
-            set seconds [expr {([clock milliseconds] - [dict get $entry begun]) / 1000.0}]
-            foreach path $paths {
-                puts [format "lut: %-4s %-8s %6s %5.1f s  %s" [lindex [file split $path] end-1] \
-                    [dict get $run corner] [temperature_label [dict get $run temp]] $seconds $path]
-                lappend written $path
-            }
-            flush stdout
-        }
-    }
+    ::solvind::pool::run $commands $jobs ::solvind::lut::finished
+    set written [dict get $built written]
+    set failures [dict get $built failures]
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "lut: %d tables from %d ngspice runs in %.1f s on %d jobs" [llength $written] [llength $runs] $seconds $jobs]

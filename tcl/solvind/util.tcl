@@ -82,6 +82,88 @@ proc ::solvind::exit_reason {options message} {
     return [string trim $message]
 }
 
+# The cores that nproc reports, the default number of jobs
+proc ::solvind::cores {} {
+    set nproc [program nproc "the number of jobs defaults to the cores that it reports"]
+    if {[catch {exec $nproc} count] || ![regexp {^[1-9][0-9]*$} [string trim $count]]} {
+        fail "nproc gave no core count: [string trim $count]"
+    }
+    return [string trim $count]
+}
+
+# PROCESS POOL
+# Runs each of COMMANDS (a list as exec takes it) as a process of its own, at most JOBS at a time,
+# and calls DONE with the command's index, its status (0, another exit status or why it ended),
+# its output and its seconds as each ends. DONE runs outside the event handler, so its errors
+# reach the caller.
+namespace eval ::solvind::pool {
+    variable ended {}
+    variable output
+    variable wake 0
+}
+
+proc ::solvind::pool::run {commands jobs done} {
+    variable ended
+    variable output
+    variable wake
+    set ended {}
+    array unset output
+    set queue {}
+    for {set index 0} {$index < [llength $commands]} {incr index} {
+        lappend queue $index
+    }
+    set started [dict create]
+    set running 0
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $jobs} {
+            set queue [lassign $queue index]
+            dict set started $index [clock milliseconds]
+            set output($index) ""
+            if {[catch {open |[concat [lindex $commands $index] {< /dev/null 2>@1}] r} pipe]} {
+                lappend ended [list $index "cannot start: $pipe" 0]
+                continue
+            }
+            incr running
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list [namespace current]::read_pipe $pipe $index]
+        }
+        if {[llength $ended] == 0} {
+            set wake 0
+            vwait [namespace current]::wake
+        }
+        set finished $ended
+        set ended {}
+        foreach item $finished {
+            lassign $item index status was_running
+            incr running -$was_running
+            set seconds [expr {([clock milliseconds] - [dict get $started $index]) / 1000.0}]
+            {*}$done $index $status $output($index) $seconds
+        }
+    }
+}
+
+proc ::solvind::pool::read_pipe {pipe index} {
+    variable ended
+    variable output
+    variable wake
+    append output($index) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {set status [string trim $message]}
+        }
+    }
+    lappend ended [list $index $status 1]
+    set wake 1
+}
+
 # A SPICE number such as 0.13u, 130n or 1meg, in SI.
 proc ::solvind::spice_number {text what} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
