@@ -9,7 +9,7 @@ SWEEP = 300u 375u 450u 525u
 CONFIG = signoff/$(CELL).toml
 CROSSINGS = signoff/$(CELL)_crossings.toml
 LUT = build/lut
-LUT_CORNERS = mos_tt mos_ss mos_ff mos_fs
+LUT_CORNERS = mos_tt mos_ss mos_ff mos_fs mos_sf
 LUT_HBT = hbt_typ hbt_bcs hbt_wcs
 LUT_TEMPS = 27 -40 85
 

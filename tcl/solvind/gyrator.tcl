@@ -1,8 +1,9 @@
 namespace eval ::solvind::gyrator {
-    variable topologies {basic wengkuo}
+    variable topologies {basic wengkuo wengkuo_replica}
 }
 namespace eval ::solvind::gyrator::basic {}
 namespace eval ::solvind::gyrator::wengkuo {}
+namespace eval ::solvind::gyrator::wengkuo_replica {}
 
 # CLOSED FORMS
 # Basic: M1 converts the port voltage into a current that charges X, and M2 follows X back into the port.
@@ -56,6 +57,16 @@ proc ::solvind::gyrator::wengkuo::quality_thesis {f cgs2 gm3 go1 go2} {
 
 proc ::solvind::gyrator::wengkuo::quality_series {f cgs2 gm3 go1 go3} {
     return [expr {2 * acos(-1) * $f * $cgs2 * $gm3 / ($go1 * $go3)}]
+}
+
+# The replica-biased cell has Weng-Kuo's signal path, so its closed forms are the same.
+foreach form {inductance series_resistance parallel_resistance parallel_capacitance self_resonance quality_thesis quality_series} {
+    interp alias {} ::solvind::gyrator::wengkuo_replica::$form {} ::solvind::gyrator::wengkuo::$form
+}
+
+# Topologies with the cascode M3 and J3 into n.
+proc ::solvind::gyrator::cascoded {topology} {
+    return [expr {$topology in {wengkuo wengkuo_replica}}]
 }
 
 # FULL RLC EQUIVALENT
@@ -113,7 +124,7 @@ namespace eval ::solvind::gyrator {
             cascode_bias {mb3 {w 2.2 l 0.13 ng 1} mr {w 4 l 0.5 ng 1} mt {w 0.5 l 1.2 ng 1} cb3 {w 12 l 12} units 16}
             decoupling {cpb {w 12 l 12}}
             well {pitch 0.756 margin 0.174}
-            fractions {wengkuo {j1 0.34 j2 0.16 j3 0.50} basic {j1 0.45 j2 0.55}}
+            fractions {wengkuo {j1 0.34 j2 0.16 j3 0.50} basic {j1 0.45 j2 0.55} wengkuo_replica {j1 0.34 j2 0.16 j3 0.50}}
             density {m1 25 m3 12.5}
             w2_range {10 200} w2_start 60
             points {
@@ -124,8 +135,34 @@ namespace eval ::solvind::gyrator {
                 feed {mos fs res bcs cap bcs dio tt temp 85 vdd 1.26}
             }
             feed_floor 0.045
+            variants {
+                wengkuo_replica {
+                    pmos_unit {w 2.8 l 0.3}
+                    density {m1 25 m3 6.25}
+                    md_widths {2.0 4.0 6.0 8.0 12.0}
+                    replica {m1r_ratio 1.5 m3r {w 0.7 l 0.13 ng 1} source {w 1.4 l 0.3 units 16}}
+                    points {j2 {mos sf res bcs cap bcs dio tt temp 85 vdd 1.14}}
+                }
+            }
         }
     }
+}
+
+# The kit's template with a topology's own choices over it. Its points are added to the kit's.
+proc ::solvind::gyrator::template_for {template topology} {
+    if {![dict exists $template variants $topology]} {
+        return [dict remove $template variants]
+    }
+    set variant [dict get $template variants $topology]
+    set merged [dict remove $template variants]
+    dict for {key value} $variant {
+        if {$key eq "points"} {
+            dict set merged points [dict merge [dict get $merged points] $value]
+        } else {
+            dict set merged $key $value
+        }
+    }
+    return $merged
 }
 
 # OPERATING POINT FROM THE TABLES
@@ -212,6 +249,37 @@ proc ::solvind::gyrator::cascode_bias {point stack current} {
     return $bias
 }
 
+# The replica stack of wengkuo_replica: M1d, a diode at M1's density, sets the gate of M1r, which is
+# wider than M1d and so sits in triode at nr, and the diode M3r above it gives vb3. nr follows M1's
+# saturation voltage and M3r's overdrive that of M3, so n moves with the current density as X does.
+proc ::solvind::gyrator::replica_bias {point design current} {
+    variable replicas
+    set length [dict get $design template signal_length]
+    set key [list $point [dict get $design w1d] [dict get $design w1r] [dict get $design w3r] $current]
+    if {[info exists replicas] && [dict exists $replicas $key]} {
+        return [dict get $replicas $key]
+    }
+    set pd [gate_voltage $point nmos $current [dict get $design w1d] {} 0 $length]
+    set density [expr {$current / [dict get $design w1r]}]
+    set low 0.0
+    set high $pd
+    if {[table $point nmos id $pd $pd 0 $length] < $density} {
+        ::solvind::fail "the replica's M1r of [format %g [dict get $design w1r]] um does not reach triode at [dict get $point label]"
+    }
+    for {set step 0} {$step < 26} {incr step} {
+        set nr [expr {0.5 * ($low + $high)}]
+        if {[table $point nmos id $pd $nr 0 $length] < $density} {
+            set low $nr
+        } else {
+            set high $nr
+        }
+    }
+    set vgs3r [gate_voltage $point nmos $current [dict get $design w3r] {} $nr [dict get $design template replica m3r l]]
+    set bias [dict create pd $pd nr $nr vgs3r $vgs3r vb3 [expr {$nr + $vgs3r}]]
+    dict set replicas $key $bias
+    return $bias
+}
+
 # Node voltages and device biases of a design at a point. The mirror outputs carry their units'
 # current at their own drain voltage, read from the tables, so J2 falls as X rises.
 proc ::solvind::gyrator::operating_point {design point} {
@@ -219,6 +287,9 @@ proc ::solvind::gyrator::operating_point {design point} {
     set topology [dict get $design topology]
     set vdd [dict get $point vdd]
     set unit [dict get $template unit_current]
+    if {[dict exists $point bias]} {
+        set unit [expr {$unit * [dict get $point bias]}]
+    }
     set length [dict get $template signal_length]
     set pw [dict get $template pmos_unit w]
     set pl [dict get $template pmos_unit l]
@@ -236,6 +307,10 @@ proc ::solvind::gyrator::operating_point {design point} {
         set bias [cascode_bias $point $stack $unit]
         set n [dict get $bias vr]
         set vb3 [dict get $bias vb3]
+    } elseif {$topology eq "wengkuo_replica"} {
+        set bias [replica_bias $point $design $unit]
+        set n [dict get $bias nr]
+        set vb3 [dict get $bias vb3]
     }
 
     # loop: currents, then the stack from the port down and back up through the shifter
@@ -246,12 +321,12 @@ proc ::solvind::gyrator::operating_point {design point} {
         set j1 [expr {[dict get $design n1] * $pw * [table $point pmos id $vsgp [expr {$vdd - $p}] 0 $pl]}]
         set j2 [expr {[dict get $design n2] * $pw * [table $point pmos id $vsgp [expr {$vdd - $x}] 0 $pl]}]
         set j3 0.0
-        if {$topology eq "wengkuo"} {
+        if {[cascoded $topology]} {
             set j3 [expr {[dict get $design n3] * $pw * [table $point pmos id $vsgp [expr {$vdd - $n}] 0 $pl]}]
         }
         set i3 [expr {$j2 - $id}]
         set i1 [expr {$i3 + $j3}]
-        if {$topology eq "wengkuo"} {
+        if {[cascoded $topology]} {
             for {set inner 0} {$inner < 3} {incr inner} {
                 set n [expr {$vb3 - [gate_voltage $point nmos $i3 [dict get $design w3] [expr {$x - $n}] $n $length]}]
             }
@@ -272,18 +347,28 @@ proc ::solvind::gyrator::operating_point {design point} {
 
     # devices at their bias
     set devices [dict create]
-    set drain1 [expr {$topology eq "wengkuo" ? $n : $x}]
+    set drain1 [expr {[cascoded $topology] ? $n : $x}]
     dict set devices m1 [device $point nmos [dict get $design w1] $p $drain1 0 $length]
     dict set devices m2 [device $point pmos [dict get $design w2] [expr {$p - $g}] $p 0 $length]
     dict set devices md [device $point pmos [dict get $md w] [expr {$x - $g}] [expr {$x - $g}] [expr {$vdd - $x}] [dict get $md l]]
     dict set devices j1 [device $point pmos [expr {[dict get $design n1] * $pw}] $vsgp [expr {$vdd - $p}] 0 $pl]
     dict set devices j2 [device $point pmos [expr {[dict get $design n2] * $pw}] $vsgp [expr {$vdd - $x}] 0 $pl]
     dict set devices mp0 [device $point pmos [expr {[dict get $design n0] * $pw}] $vsgp $vsgp 0 $pl]
+    if {$topology eq "wengkuo_replica"} {
+        set nr [dict get $bias nr]
+        set pd [dict get $bias pd]
+        set vgs3r [dict get $bias vgs3r]
+        dict set devices m1d [device $point nmos [dict get $design w1d] $pd $pd 0 $length]
+        dict set devices m1r [device $point nmos [dict get $design w1r] $pd $nr 0 $length]
+        dict set devices m3r [device $point nmos [dict get $design w3r] $vgs3r $vgs3r $nr [dict get $template replica m3r l]]
+    }
     if {$topology eq "wengkuo"} {
         set vr [dict get $bias vr]
         dict set devices mb3 [device $point nmos [dict get $stack mb3 w] [dict get $bias vgsb] [dict get $bias vgsb] $vr [dict get $stack mb3 l]]
         dict set devices mr [device $point nmos [dict get $stack mr w] $vr $vr 0 [dict get $stack mr l]]
         dict set devices mt [device $point nmos [dict get $stack mt w] $vb3 $vr 0 [dict get $stack mt l]]
+    }
+    if {[cascoded $topology]} {
         dict set devices m3 [device $point nmos [dict get $design w3] [expr {$vb3 - $n}] [expr {$x - $n}] $n $length]
         dict set devices j3 [device $point pmos [expr {[dict get $design n3] * $pw}] $vsgp [expr {$vdd - $n}] 0 $pl]
     }
@@ -317,7 +402,7 @@ proc ::solvind::gyrator::lumped {design point op} {
 
     # node X, and n for Weng-Kuo
     set cx [expr {[dict get $j2 cgd] + [dict get $j2 cdb] + [dict get $md csb]}]
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         set cx [expr {$cx + [dict get $m3 cgd] + [dict get $m3 cdb]}]
         set gn [expr {[dict get $m1 go] + [dict get $j3 go]}]
         set cn [expr {[dict get $m1 cdb] + [dict get $m3 cgs] + [dict get $m3 csb] + [dict get $j3 cdb] + [dict get $j3 cgd]}]
@@ -351,6 +436,14 @@ proc ::solvind::gyrator::lumped {design point op} {
         set gdiode [expr {[dict get $mb3 gm] + [dict get $mb3 go]}]
         set gb3 [expr {$gdiode * $gvr / ($gdiode + $gvr)}]
         set cb3 [expr {[dict get $point cb3] + [dict get $m3 cgs] + $cgd3 + [dict get $mb3 cgg] + [dict get $mt cgg]}]
+    } elseif {$topology eq "wengkuo_replica"} {
+        set cpb [expr {$cpb + [dict get $j3 cgg] + [dict get $j2 cgg] / [dict get $design n2]}]
+        set cgd3 [dict get $m3 cgd]
+        set gm3 [dict get $m3 gm]
+        set gvr [dict get $m1r go]
+        set gdiode [expr {[dict get $m3r gm] + [dict get $m3r gmb] + [dict get $m3r go]}]
+        set gb3 [expr {$gdiode * $gvr / ($gdiode + $gvr)}]
+        set cb3 [expr {[dict get $point cb3] + [dict get $m3 cgs] + $cgd3 + [dict get $m3r cgg]}]
     }
     set gmd [expr {[dict get $md gm] + [dict get $md go]}]
 
@@ -365,8 +458,8 @@ proc ::solvind::gyrator::lumped {design point op} {
         division $division shift $shift coupling $coupling cpx $cpx cgd1 $cgd1 cgs1 [dict get $m1 cgs] cgs2 $cgs2 \
         gm1_device [dict get $m1 gm] gm2_device [dict get $m2 gm] go1 [dict get $m1 go] go2 [dict get $m2 go] \
         cx $cx gx0 $gx0 gmd $gmd cls $cls grls $conductance cg0 [expr {$cg - $cgs2}] c2_port $c2 \
-        cpb $cpb gpb $gpb gmj2 [dict get $j2 gm] cgdj2 [dict get $j2 cgd] cb3 $cb3 gb3 $gb3 gm3_device $gm3 cgd3 $cgd3 cgs3 [expr {$topology eq {wengkuo} ? [dict get $m3 cgs] : 0.0}]]
-    if {$topology eq "wengkuo"} {
+        cpb $cpb gpb $gpb gmj2 [dict get $j2 gm] cgdj2 [dict get $j2 cgd] cb3 $cb3 gb3 $gb3 gm3_device $gm3 cgd3 $cgd3 cgs3 [expr {[cascoded $topology] ? [dict get $m3 cgs] : 0.0}]]
+    if {[cascoded $topology]} {
         dict set lumped gm3 [dict get $m3 gm]
         dict set lumped go3 [dict get $m3 go]
     }
@@ -387,7 +480,7 @@ proc ::solvind::gyrator::lumped {design point op} {
     dict set lumped c2_textbook [dict get $m1 cgs]
     dict set lumped l_textbook [${forms}::inductance $cgs2 $gm1d $gm2d]
     dict set lumped fsr_textbook [${forms}::self_resonance $gm1d $gm2d $cgs2 [dict get $m1 cgs]]
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         dict set lumped rs_textbook [${forms}::series_resistance [dict get $m1 go] [dict get $m3 go] $gm1d $gm2d [dict get $m3 gm]]
     } else {
         dict set lumped rs_textbook [${forms}::series_resistance [dict get $m1 go] $gm1d $gm2d]
@@ -524,7 +617,7 @@ proc ::solvind::gyrator::design {topology template units w2} {
     set fractions [dict get $template fractions $topology]
     set n2 [expr {max(1, int(round([dict get $fractions j2] * $units)))}]
     set n3 0
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         set n3 [expr {max(1, int(round([dict get $fractions j3] * $units)))}]
     }
     set n1 [expr {$units - $n2 - $n3}]
@@ -535,11 +628,20 @@ proc ::solvind::gyrator::design {topology template units w2} {
     lassign [fingers [expr {($n2 + $n3) * $unit * 1e6 / [dict get $template density m1]}] [dict get $widest m1]] w1 ng1
     lassign [fingers $w2 [dict get $widest m2]] w2 ng2
     set design [dict create topology $topology template $template units $units \
-        n0 [expr {$topology eq "wengkuo" ? 3 : 2}] n1 $n1 n2 $n2 n3 $n3 w1 $w1 ng1 $ng1 w2 $w2 ng2 $ng2]
-    if {$topology eq "wengkuo"} {
+        n0 [expr {[cascoded $topology] ? 3 : 2}] n1 $n1 n2 $n2 n3 $n3 w1 $w1 ng1 $ng1 w2 $w2 ng2 $ng2]
+    if {[cascoded $topology]} {
         lassign [fingers [expr {$n2 * $unit * 1e6 / [dict get $template density m3]}] [dict get $widest m3]] w3 ng3
         dict set design w3 $w3
         dict set design ng3 $ng3
+    }
+
+    # replica stack: M1d carries one unit at M1's density
+    if {$topology eq "wengkuo_replica"} {
+        set replica [dict get $template replica]
+        set w1d [expr {max(0.15, round($w1 / ($n2 + $n3) * 100) / 100.0)}]
+        dict set design w1d $w1d
+        dict set design w1r [expr {round($w1d * [dict get $replica m1r_ratio] * 100) / 100.0}]
+        dict set design w3r [dict get $replica m3r w]
     }
     return $design
 }
@@ -550,6 +652,8 @@ proc ::solvind::gyrator::supply {design op} {
     set overhead [expr {(1 + [dict get $design n0]) * $unit}]
     if {[dict get $design topology] eq "wengkuo"} {
         set overhead [expr {$overhead + 2 * $unit}]
+    } elseif {[dict get $design topology] eq "wengkuo_replica"} {
+        set overhead [expr {$overhead + 3 * $unit}]
     }
     return [expr {[dict get $op i_j1] + [dict get $op i_j2] + [dict get $op i_j3] + $overhead}]
 }
@@ -697,6 +801,12 @@ proc ::solvind::gyrator::shortfalls {candidate window qmin scale} {
             lappend found [format "X only %.0f mV above J2's saturation voltage at %s, under 50 mV" [expr {1000 * $margin}] $where]
         }
     }
+    if {[dict exists $candidate j2]} {
+        set margin [dict get $candidate j2 j2_margin]
+        if {$margin < 0.05} {
+            lappend found [format "X only %.0f mV above J2's saturation voltage at %s, under 50 mV" [expr {1000 * $margin}] [dict get $candidate j2_at]]
+        }
+    }
     return $found
 }
 
@@ -744,6 +854,15 @@ proc ::solvind::gyrator::compare {first second} {
     return 0
 }
 
+# A point as text, with its bias when it has one.
+proc ::solvind::gyrator::point_text {point} {
+    set text "[dict get $point mos], [dict get $point res] passives, [format %g [dict get $point temp]] C, [format %g [dict get $point vdd]] V"
+    if {[dict exists $point bias]} {
+        append text [format " with the bias at %g times" [dict get $point bias]]
+    }
+    return $text
+}
+
 # One unit count at its M2 width, with its figures at every point.
 proc ::solvind::gyrator::candidate {topology template units points f centre} {
     lassign [centre_w2 $topology $template $units $points $f $centre] verdict w2
@@ -756,7 +875,14 @@ proc ::solvind::gyrator::candidate {topology template units points f centre} {
     dict set candidate design $design
     set point [dict get $points headroom]
     dict set candidate headroom_at "[dict get $point mos], [dict get $point temp] C, [dict get $point vdd] V"
-    foreach name {slow fast typ headroom feed} {
+    if {[dict exists $points j2]} {
+        dict set candidate j2_at [point_text [dict get $points j2]]
+    }
+    set names {slow fast typ headroom feed}
+    if {[dict exists $points j2]} {
+        lappend names j2
+    }
+    foreach name $names {
         if {[catch {evaluate $design [dict get $points $name] $f} result caught]} {
             if {[dict get $caught -errorcode] ne "SOLVIND"} {
                 return -options $caught $result
@@ -764,7 +890,7 @@ proc ::solvind::gyrator::candidate {topology template units points f centre} {
             dict set candidate trouble $result
             break
         }
-        if {$name in {headroom feed}} {
+        if {$name in {headroom feed j2}} {
             dict set candidate $name $result
         } else {
             dict set candidate figures $name $result
@@ -777,7 +903,30 @@ proc ::solvind::gyrator::candidate {topology template units points f centre} {
     return $candidate
 }
 
+# With md_widths in the template, the narrowest md whose design holds J2 at the j2 point is taken:
+# a wider md runs at a lower density, so X sits lower. A refusal names the widest tried.
 proc ::solvind::gyrator::solve {topology target f qmin options} {
+    set template [dict get $options template]
+    if {![dict exists $template md_widths]} {
+        return [solve_shifter $topology $target $f $qmin $options]
+    }
+    set widths [dict get $template md_widths]
+    if {[dict exists $options md_from]} {
+        set widths [lrange $widths [lsearch -exact -real $widths [dict get $options md_from]] end]
+    }
+    foreach width $widths {
+        dict set options template shifter md w $width
+        if {![catch {solve_shifter $topology $target $f $qmin $options} design caught]} {
+            return $design
+        }
+        if {[dict get $caught -errorcode] ne "SOLVIND"} {
+            return -options $caught $design
+        }
+    }
+    ::solvind::fail "$design, with md at $width um, the widest of [join $widths {, }] um"
+}
+
+proc ::solvind::gyrator::solve_shifter {topology target f qmin options} {
     set template [dict get $options template]
     set points [dict get $options points]
     set scale [dict get $options scale]
@@ -830,6 +979,10 @@ proc ::solvind::gyrator::solve {topology target f qmin options} {
         dict set design headroom [dict get $headroom j2_margin]
         dict set design x_headroom [dict get $headroom op x]
         dict set design feed [dict get $chosen feed op g]
+        if {[dict exists $chosen j2]} {
+            dict set design j2_point [dict get $chosen j2 j2_margin]
+            dict set design x_j2 [dict get $chosen j2 op x]
+        }
         return $design
     }
     set requested [expr {[dict exists $options requested] ? [dict get $options requested] : [dict get $options idd]}]
@@ -886,8 +1039,11 @@ proc ::solvind::gyrator::sizes {design cell kit} {
 
     set currents [list ibias [format %g $unit] j1 [format %g [expr {$n1 * $unit}]] j2 [format %g [expr {$n2 * $unit}]]]
     set devices [dict create]
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         lappend currents j3 [format %g [expr {$n3 * $unit}]] jb3 [format %g $unit]
+        if {$topology eq "wengkuo_replica"} {
+            lappend currents jd [format %g $unit]
+        }
         dict set devices m1 [list type nmos pins {n P VSS VSS} w [dict get $design w1] l $length ng [dict get $design ng1]]
         dict set devices m3 [list type nmos pins {x vb3 n VSS} w [dict get $design w3] l $length ng [dict get $design ng3]]
     } else {
@@ -903,10 +1059,16 @@ proc ::solvind::gyrator::sizes {design cell kit} {
         dict set devices mr [list type nmos pins {vr vr VSS VSS} {*}[dict get $stack mr]]
         dict set devices mt [list type nmos pins {vr vb3 VSS VSS} {*}[dict get $stack mt]]
         dict set devices cb3 [list type mim pins {vb3 VSS} {*}[dict get $stack cb3]]
+    } elseif {$topology eq "wengkuo_replica"} {
+        set replica [dict get $template replica]
+        dict set devices m1d [list type nmos pins {pd pd VSS VSS} w [dict get $design w1d] l $length ng 1]
+        dict set devices m1r [list type nmos pins {nr pd VSS VSS} w [dict get $design w1r] l $length ng 1]
+        dict set devices m3r [list type nmos pins {vb3 vb3 nr VSS} {*}[dict get $replica m3r]]
+        dict set devices cb3 [list type mim pins {vb3 VSS} {*}[dict get $template cascode_bias cb3]]
     }
     dict set devices mn0 [units nmos {IBIAS IBIAS VSS VSS} 1 $nunit]
     dict set devices mn1 [units nmos {pb IBIAS VSS VSS} $n0 $nunit]
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         dict set devices mn2 [units nmos {p4 IBIAS VSS VSS} 1 $nunit]
     }
     dict set devices mp0 [units pmos {pb pb VDD VDD} $n0 $punit]
@@ -917,6 +1079,13 @@ proc ::solvind::gyrator::sizes {design cell kit} {
         dict set devices mpj3 [units pmos {n pb VDD VDD} $n3 $punit]
         dict set devices mp4 [units pmos {p4 p4 VDD VDD} $count $punit]
         dict set devices mpj4 [units pmos {vb3 p4 VDD VDD} $count $punit]
+    } elseif {$topology eq "wengkuo_replica"} {
+        set source [dict get $replica source]
+        set count [dict get $source units]
+        dict set devices mpj3 [units pmos {n pb VDD VDD} $n3 $punit]
+        dict set devices mpjd [units pmos {pd pb VDD VDD} 1 $punit]
+        dict set devices mp4 [units pmos {p4 p4 VDD VDD} $count $source]
+        dict set devices mpj4 [units pmos {vb3 p4 VDD VDD} $count $source]
     }
     dict set devices cpb [list type mim pins {pb VDD} {*}[dict get $template decoupling cpb]]
 
@@ -927,6 +1096,13 @@ proc ::solvind::gyrator::sizes {design cell kit} {
             bbias [list reference mp4 outputs {mpj4} unit_w [dict get $punit w] unit_l [dict get $punit l]]]
         set arrays [dict create pbias_x [list mp0 1 mpj2 $n2] pbias_n [list mp0 1 mpj3 $n3] pbias_p [list mp0 1 mpj1 $n1] \
             pbias_b [list mp4 $count mpj4 $count] nbias [list mn0 1 mn1 $n0 mn2 1]]
+    } elseif {$topology eq "wengkuo_replica"} {
+        set mirrors [dict create \
+            nbias [list reference mn0 outputs {mn1 mn2} unit_w [dict get $nunit w] unit_l [dict get $nunit l]] \
+            pbias [list reference mp0 outputs {mpj1 mpj2 mpj3 mpjd} unit_w [dict get $punit w] unit_l [dict get $punit l]] \
+            bbias [list reference mp4 outputs {mpj4} unit_w [dict get $source w] unit_l [dict get $source l]]]
+        set arrays [dict create pbias_x [list mp0 1 mpj2 $n2] pbias_n [list mp0 1 mpj3 $n3] pbias_p [list mp0 1 mpj1 $n1] \
+            pbias_d [list mp0 1 mpjd 1] pbias_b [list mp4 $count mpj4 $count] nbias [list mn0 1 mn1 $n0 mn2 1]]
     } else {
         set mirrors [dict create \
             nbias [list reference mn0 outputs {mn1} unit_w [dict get $nunit w] unit_l [dict get $nunit l]] \
@@ -1028,6 +1204,34 @@ print l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms re_min_ms re_min_g
 }]
 }
 
+# J2's margin at the cell's operating point, from the model's own saturation voltage.
+proc ::solvind::gyrator::j2_text {cell current} {
+    return [string map [list @CELL@ $cell @IBIAS@ [format %g $current]] {@CELL@ J2 headroom, written by solvind size gyrator
+
+* FIXTURE
+.param ibias = @IBIAS@
+vdd vdd 0 {vdd}
+iref vdd ibias {ibias}
+
+* CELL
+xdut p vdd 0 ibias @CELL@
+xwell p vdd 0 ibias @CELL@_well
+
+.control
+op
+let j2_margin_mv = 1000 * (v(vdd) - v(xdut.x) - @n.xdut.xmpj2.nsg13_lv_pmos[vdss])
+print j2_margin_mv
+.endc
+.end
+}]
+}
+
+proc ::solvind::gyrator::simulate_j2 {deck netlist well point kit runs} {
+    set corner [dict create mos [dict get $point mos] res [dict get $point res] cap [dict get $point cap] dio [dict get $point dio]]
+    return [::solvind::bench::run $deck $netlist $runs -kit $kit -corner $corner -vdd [dict get $point vdd] \
+        -temp [dict get $point temp] -include [list $well] -require {j2_margin_mv}]
+}
+
 # Runs the bench on a netlist at a point and returns its figures.
 proc ::solvind::gyrator::simulate {bench netlist well point kit runs} {
     set corner [dict create mos [dict get $point mos] res [dict get $point res] cap [dict get $point cap] dio [dict get $point dio]]
@@ -1082,7 +1286,7 @@ proc ::solvind::gyrator::csv_line {values} {
 # OPTIONS
 
 namespace eval ::solvind::gyrator {
-    variable defaults {-topology {} -L {} -f {} -Qmin {} -out {} -name {} -kit ihp-sg13g2 -lut build/lut -tol 0.3 -idd 1.5m -sweep {}}
+    variable defaults {-topology {} -L {} -f {} -Qmin {} -out {} -name {} -kit ihp-sg13g2 -lut build/lut -tol 0.3 -idd 1.5m -sweep {} -bias_high 1.1}
 }
 
 proc ::solvind::gyrator::options {arguments} {
@@ -1128,7 +1332,14 @@ proc ::solvind::gyrator::options {arguments} {
     if {![dict exists $templates $kit]} {
         ::solvind::fail "size gyrator has no template for kit $kit"
     }
-    set template [dict get $templates $kit]
+    set template [template_for [dict get $templates $kit] $topology]
+    set high [dict get $options -bias_high]
+    if {![::solvind::bench::number $high] || $high < 1 || $high > 2} {
+        ::solvind::fail "bias_high must be a number from 1 to 2, the highest bias current over IBIAS, not '$high'"
+    }
+    if {[dict exists $template points j2]} {
+        dict set template points j2 bias $high
+    }
     dict for {name point} [dict get $template points] {
         foreach type {nmos pmos} {
             set path [::solvind::lut::table_path [dict get $options -lut] $kit $type mos_[dict get $point mos] [dict get $point temp]]
@@ -1221,6 +1432,29 @@ proc ::solvind::gyrator::size {args} {
         dict set settings idd [expr {[dict get $options -idd] / $supply}]
         set design [solve $topology $target $f $qmin $settings]
 
+        # J2 at the j2 point in simulation, with md widened until it holds 50 mV
+        if {[dict exists $points j2]} {
+            set widths [dict get $template md_widths]
+            set deck [file join $stage ${cell}_j2.sp]
+            ::solvind::write_file $deck [j2_text $cell [expr {[dict get $template unit_current] * [dict get $points j2 bias]}]]
+            while 1 {
+                set width [dict get $design template shifter md w]
+                lassign [write_netlist $design $cell $kit [file join $runs j2_$width]] netlist well
+                set margin [expr {1e-3 * [dict get [simulate_j2 $deck $netlist $well [dict get $points j2] $kit [file join $runs j2_$width]] j2_margin_mv]}]
+                dict set design j2_simulated $margin
+                if {$margin >= 0.05} {
+                    break
+                }
+                set index [lsearch -exact -real $widths $width]
+                if {$index + 1 >= [llength $widths]} {
+                    ::solvind::fail [format "J2 keeps %.0f mV at %s in simulation with md at %g um, the widest of %s um, under 50 mV" \
+                        [expr {1000 * $margin}] [point_text [dict get $points j2]] $width [join $widths {, }]]
+                }
+                dict set settings md_from [lindex $widths [expr {$index + 1}]]
+                set design [solve $topology $target $f $qmin $settings]
+            }
+        }
+
         # views
         set sizes [sizes $design $cell $kit]
         ::solvind::write_file [file join $stage sizes.tcl] [sizes_text $sizes $command]
@@ -1305,9 +1539,14 @@ proc ::solvind::gyrator::report {design points simulated f options} {
     }
 
     # the design and its closed forms
-    lappend lines "" "Design: [dict get $design units] units of [format %g [dict get $design template unit_current]] A (J1 [dict get $design n1], J2 [dict get $design n2], J3 [dict get $design n3]), M1 [dict get $design w1] um in [dict get $design ng1], M2 [dict get $design w2] um in [dict get $design ng2][expr {$topology eq {wengkuo} ? ", M3 [dict get $design w3] um in [dict get $design ng3]" : {}}]"
+    lappend lines "" "Design: [dict get $design units] units of [format %g [dict get $design template unit_current]] A (J1 [dict get $design n1], J2 [dict get $design n2], J3 [dict get $design n3]), M1 [dict get $design w1] um in [dict get $design ng1], M2 [dict get $design w2] um in [dict get $design ng2][expr {[cascoded $topology] ? ", M3 [dict get $design w3] um in [dict get $design ng3]" : {}}]"
     set point [dict get $points headroom]
     lappend lines [format "X at %s, %g C, %g V: %.3f V, %.0f mV above J2's saturation voltage taken as 2 ID / gm" [dict get $point mos] [dict get $point temp] [dict get $point vdd] [dict get $design x_headroom] [expr {1000 * [dict get $design headroom]}]]
+    if {[dict exists $design j2_simulated]} {
+        set point [dict get $points j2]
+        lappend lines [format "X at %s: %.3f V from the tables, with md at %g um; J2 keeps %.0f mV in the tables' 2 ID / gm and %.0f mV against the model's saturation voltage" \
+            [point_text $point] [dict get $design x_j2] [dict get $design template shifter md w] [expr {1000 * [dict get $design j2_point]}] [expr {1000 * [dict get $design j2_simulated]}]]
+    }
     lappend lines "" [format "%-24s %12s %12s" "closed form at typ" full textbook]
     lappend lines [format "%-24s %12.4g %12.4g" "C1 (fF)" [expr {[dict get $lumped c1] * 1e15}] [expr {[dict get $lumped c1_textbook] * 1e15}]]
     lappend lines [format "%-24s %12.4g %12.4g" "C2 (fF)" [expr {[dict get $lumped cp] * 1e15}] [expr {[dict get $lumped c2_textbook] * 1e15}]]
@@ -1323,7 +1562,7 @@ proc ::solvind::gyrator::report {design points simulated f options} {
     set rp_go2 [expr {1.0 / [dict get $lumped go2]}]
     lappend lines "" [format "Rp at the self-resonance: simulated %.4g ohm, 1/gm2 %.4g ohm, 1/go2 %.4g ohm: the simulation is nearer %s" \
         $rp_sim $rp_gm2 $rp_go2 [nearer $rp_sim $rp_gm2 1/gm2 $rp_go2 1/go2]]
-    if {$topology eq "wengkuo"} {
+    if {[cascoded $topology]} {
         foreach {frequency label} {1e9 1g 2.4e9 2g4} {
             set q_go2 [wengkuo::quality_thesis $frequency [dict get $lumped cgs2] [dict get $lumped gm3] [dict get $lumped go1] [dict get $lumped go2]]
             set q_go3 [wengkuo::quality_series $frequency [dict get $lumped cgs2] [dict get $lumped gm3] [dict get $lumped go1] [dict get $lumped go3]]

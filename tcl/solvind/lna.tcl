@@ -67,6 +67,39 @@ proc ::solvind::lna::point {template name kit lut} {
     return $point
 }
 
+# The TUNE branch's current at a TUNE voltage: mt's gate at TUNE, its source on rt. The switch mts
+# is left out, so the figure is a little high, as a bound should be.
+proc ::solvind::lna::tune_current {point template voltage} {
+    set tune [dict get $template tune]
+    set rt [dict get $tune rt]
+    set low 0.0
+    set high [expr {$voltage / $rt}]
+    for {set step 0} {$step < 40} {incr step} {
+        set current [expr {0.5 * ($low + $high)}]
+        set source [expr {$current * $rt}]
+        if {$current <= 0 || $source >= $voltage} {
+            set high $current
+            continue
+        }
+        set vgs [::solvind::gyrator::gate_voltage $point nmos $current [dict get $tune mt w] [expr {$voltage - $source}] $source [dict get $tune mt l]]
+        if {$vgs + $source > $voltage} {
+            set high $current
+        } else {
+            set low $current
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# The active inductor's highest bias over its design bias: TUNE at its high end, and the
+# reference 10 % high.
+proc ::solvind::lna::bias_high {point template tune} {
+    set fixed [dict get $template ai fixed]
+    lassign $tune low nominal high
+    set ratio [expr {($fixed + [tune_current $point $template $high]) / ($fixed + [tune_current $point $template $nominal])}]
+    return [expr {1.1 * $ratio}]
+}
+
 proc ::solvind::lna::npn {point quantity vbe vce nx} {
     return [::solvind::lut::value npn hbt_[dict get $point hbt] [dict get $point temp] $quantity \
         -vbe $vbe -vce $vce -nx $nx -kit [dict get $point kit] -dir [dict get $point lut]]
@@ -459,7 +492,7 @@ proc ::solvind::lna::report {design spec passives aifolder} {
     lappend lines [format "  %-10s %7.1f" total [expr {1e15 * [dict get $collector c]}]]
     set ai [dict get $design ai]
     lappend lines "" "Peaking: RL [format %.0f [dict get $values rl]] ohm, L = m RL^2 C = [format %.2f [expr {1e9 * [dict get $ai l]}]] nH at m [dict get $ai m], Cc [format %.2f [expr {1e12 * [dict get $values cc]}]] pF, Cf [format %.2f [expr {1e12 * [dict get $values cf]}]] pF"
-    lappend lines "Active inductor sized by solvind size gyrator into $aifolder"
+    lappend lines "Active inductor sized by solvind size gyrator into $aifolder, as wengkuo_replica with J2 held at [format %.3f [dict get $ai bias_high]] times its bias (TUNE at its high end, the reference 10 % high)"
     lappend lines "" "passives per square and ends at 1 um (ohm), MIM (fF/um2)"
     dict for {name figures} $passives {
         lappend lines [format "  %-5s rppd %.1f + %.1f  rsil %.2f + %.2f  mim %.3f" $name [dict get $figures rppd_sq] [dict get $figures rppd_end] \
@@ -553,9 +586,11 @@ proc ::solvind::lna::size {args} {
         # the active inductor for the peaking's L
         set ai [dict get $template ai]
         set aifolder [file join $stage ai]
-        ::solvind::gyrator::size -topology wengkuo -L [dict get $design ai l] -f [dict get $spec frequency] \
+        set high [bias_high [point $template typ $kit $lut] $template [dict get $spec tune]]
+        dict set design ai bias_high $high
+        ::solvind::gyrator::size -topology wengkuo_replica -L [dict get $design ai l] -f [dict get $spec frequency] \
             -Qmin [dict get $ai qmin] -tol [dict get $ai tol] -idd [dict get $ai current] -kit $kit -lut $lut \
-            -out $aifolder -name ${cell}_ai
+            -out $aifolder -name ${cell}_ai -bias_high [format %.3f $high]
         set aisizes [::solvind::sizes::load [file join $aifolder sizes.tcl]]
 
         # views
