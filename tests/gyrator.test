@@ -227,7 +227,12 @@ proc refused {name args} {
 
 test bad-topology {an unknown topology} {
     refused topology -topology ladder -L 4n -f 2.4G -Qmin 3
-} {1 0 {} {solvind: unknown topology 'ladder'; known: basic, wengkuo}}
+} {1 0 {} {solvind: unknown topology 'ladder'; known: basic, wengkuo, wengkuo_replica}}
+
+test bad-bias-high {a highest bias under the design bias, and a garbled one} {
+    list [lindex [refused biaslow -topology wengkuo_replica -L 8n -f 2.4G -Qmin 3 -bias_high 0.9] 3] \
+        [lindex [refused biastext -topology wengkuo_replica -L 8n -f 2.4G -Qmin 3 -bias_high 1.3x] 3]
+} {{solvind: bias_high must be a number from 1 to 2, the highest bias current over IBIAS, not '0.9'} {solvind: bias_high must be a number from 1 to 2, the highest bias current over IBIAS, not '1.3x'}}
 
 test bad-l-zero {zero L} {
     refused lzero -topology wengkuo -L 0 -f 2.4G -Qmin 3
@@ -365,5 +370,43 @@ test e2e-schematic {xschem netlists the written schematic to the written netlist
 test e2e-pending {every prediction miss stands in signoff/pending, and every listed prediction row is a miss} {
     list [lsort -unique $misses] [lsort [pending_rows solvind:prediction:]]
 } [list [lsort [pending_rows solvind:prediction:]] [lsort -unique $misses]]
+
+
+# REPLICA-BIASED TOPOLOGY
+# The LNA's active inductor: wengkuo's signal path with the cascode gate from a replica stack, X
+# placed for J2 at sf, bcs, 85 C, 1.14 V with the bias 1.3 times high.
+
+test replica-template {the topology's own choices lie over the kit's, its j2 point is added, and wengkuo keeps the kit's} {
+    set kit [dict get $::solvind::gyrator::templates ihp-sg13g2]
+    set replica [::solvind::gyrator::template_for $kit wengkuo_replica]
+    set plain [::solvind::gyrator::template_for $kit wengkuo]
+    list [dict get $replica pmos_unit] [dict get $plain pmos_unit] [lsort [dict keys [dict get $replica points]]] \
+        [lsort [dict keys [dict get $plain points]]] [dict exists $plain variants] [dict exists $replica variants]
+} {{w 2.8 l 0.3} {w 1.4 l 0.3} {fast feed headroom j2 slow typ} {fast feed headroom slow typ} 0 0}
+
+test e2e-replica-8n {8 nH, just inside reach at a 1 mA budget, is sized with slow and fast L in the window and J2 held at the j2 point} {
+    set out [end_to_end replica8n -topology wengkuo_replica -L 8n -f 2.4G -Qmin 3 -idd 1.0e-3 -bias_high 1.3]
+    set report [text_of [file join $out prediction.txt]]
+    set sizes [::solvind::sizes::load [file join $out sizes.tcl]]
+    set window [regexp {Window 5.6 nH to 10.4 nH at 2.4e\+09 Hz: slow [0-9.]+ nH, fast [0-9.]+ nH simulated, both inside} $report]
+    regexp {J2 keeps -?\d+ mV in the tables' 2 ID / gm and (-?\d+) mV against the model's saturation voltage} $report -> j2
+    set devices [dict keys [dict get $sizes devices]]
+    list $window [expr {$j2 >= 50}] [lmap name {m1d m1r m3r mpjd mp4 mpj4 mb3 mr mt} {expr {$name in $devices}}] \
+        [dict get $sizes topology] [file exists [file join $out replica8n_j2.sp]]
+} {1 1 {1 1 1 1 1 1 0 0 0} wengkuo_replica 1}
+
+test e2e-replica-past-reach {7 nH, just past reach at a 1 mA budget, is refused with the window and the nearest design, and writes nothing} {
+    lassign [refused replica7n -topology wengkuo_replica -L 7n -f 2.4G -Qmin 3 -idd 1.0e-3 -bias_high 1.3] status exists stage output
+    list $status $exists $stage [regexp {^solvind: no wengkuo_replica design puts L at 2.4e\+09 Hz inside the window of 4.9 nH to 9.1 nH for 7e-09 H with Qmin 3 at a supply budget of 0.001 A: the nearest, \d+ units with M2 at [0-9.]+ um, .* puts slow at [0-9.]+ nH and fast at [0-9.]+ nH, .* and is stopped by slow L [0-9.]+ nH above the window's top of 9.1 nH; .*, with md at 12.0 um, the widest of 2.0, 4.0, 6.0, 8.0, 12.0 um$} $output]
+} {1 0 {} 1}
+
+test replica-bias {the replica's M1r sits in triode below M1d's gate, and vb3 is one diode above nr} {
+    set point [dict create mos tt temp 27 kit ihp-sg13g2 lut $lut label typ]
+    set design [::solvind::gyrator::design wengkuo_replica [::solvind::gyrator::template_for [dict get $::solvind::gyrator::templates ihp-sg13g2] wengkuo_replica] 22 27]
+    set bias [::solvind::gyrator::replica_bias $point $design 25e-6]
+    list [expr {[dict get $bias nr] > 0.05 && [dict get $bias nr] < [dict get $bias pd] - 0.2}] \
+        [expr {abs([dict get $bias vb3] - [dict get $bias nr] - [dict get $bias vgs3r]) < 1e-9}] \
+        [expr {[dict get $design w1r] > [dict get $design w1d]}]
+} {1 1 1}
 
 cleanupTests
