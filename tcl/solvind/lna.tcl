@@ -595,3 +595,51 @@ proc ::solvind::lna::size {args} {
     puts [::solvind::read_file [file join $out report.txt]]
     return $out
 }
+
+# L WINDOW
+# POINTS are pairs of a swept L and pass or fail, in any order. Gives low and high, the least and
+# greatest passing L, and below and above, the failing L just outside them, each empty where the
+# passing run reaches the end of the sweep. Passing points that are not one run are refused,
+# because an L between them fails and the window would hide it.
+proc ::solvind::lna::l_window {points} {
+    if {[catch {llength $points} count]} {
+        ::solvind::fail "the L window's points are not a list: '$points'"
+    }
+    if {$count == 0} {
+        ::solvind::fail "the L window has no swept points"
+    }
+    set verdicts [dict create]
+    foreach point $points {
+        if {[catch {llength $point} size] || $size != 2} {
+            ::solvind::fail "an L window point must be an L and pass or fail, not '$point'"
+        }
+        lassign $point value verdict
+        if {![::solvind::bench::number $value] || $value <= 0} {
+            ::solvind::fail "L '$value' of the L window is not a positive number"
+        }
+        if {$verdict ni {pass fail}} {
+            ::solvind::fail "L $value: '$verdict' is neither pass nor fail"
+        }
+        set key [expr {double($value)}]
+        if {[dict exists $verdicts $key]} {
+            ::solvind::fail "L $value is given twice in the L window"
+        }
+        dict set verdicts $key [list $value $verdict]
+    }
+
+    set sorted [lmap key [lsort -real [dict keys $verdicts]] {dict get $verdicts $key}]
+    set passing [lsearch -all -index 1 -exact $sorted pass]
+    if {[llength $passing] == 0} {
+        ::solvind::fail "no swept L passes, from [lindex $sorted 0 0] to [lindex $sorted end 0]: there is no window"
+    }
+    set first [lindex $passing 0]
+    set last [lindex $passing end]
+    if {$last - $first + 1 != [llength $passing]} {
+        set gaps [lsearch -all -inline -index 1 -exact [lrange $sorted $first $last] fail]
+        ::solvind::fail "the passing L are not one run: [join [lmap gap $gaps {lindex $gap 0}] {, }] fail between\
+            [lindex $sorted $first 0] and [lindex $sorted $last 0]"
+    }
+    return [dict create low [lindex $sorted $first 0] high [lindex $sorted $last 0] \
+        below [expr {$first > 0 ? [lindex $sorted $first-1 0] : ""}] \
+        above [expr {$last < [llength $sorted] - 1 ? [lindex $sorted $last+1 0] : ""}]]
+}

@@ -178,6 +178,33 @@ With ngspice's defaults, the first Newton pass of the operating point drove an n
 
 The AI is the wengkuo template at 11.4 nH, sized at one headroom point (ss, -40 C, 1.14 V) and its feed point, and TUNE moves its bias by -15 % and +17 %. Every LNA row still holds at these crossings (`tclsh studies/lna_crossings.tcl`). The AI's own L and Q inside the LNA there have not been measured. The misses stand in signoff/pending until the AI's cascode bias follows X (DR13).
 
+### L window of the active inductor
+
+`tclsh studies/lna_l_window.tcl` replaces xai in a copy of the LNA netlist by an ideal lossy inductor and runs the sp bench at typ, slow and fast over 157 values of L from 1 nH to 2000 nH, each 1.05 times the last. The figures below come from that run on the schematic of commit fe4b751.
+
+The element is R and L in series with C across both. At each corner it takes the AI's Q at 2.4 GHz and its self-resonance from the ai bench at that corner, so C falls as L rises. The swept L is the one the ai bench reads (l_f_nh), which is 1.18 to 1.26 times the element's own inductance, so the window compares directly with the AI's row. The ai bench run on the element at the AI's L reads the AI's figures back within 0.1 %. The inductor returns to a source at P's operating point (0.622 V to 0.639 V), so Cc and RL keep their bias and every node of the LNA that the study prints holds within 10 uV. The supply current falls by the AI's own 0.57 mA to 0.80 mA.
+
+| corner | AI L (nH) | AI Q | AI self-resonance (GHz) | element read by the ai bench |
+|---|---|---|---|---|
+| typ | 10.99 | 4.94 | 6.17 | 10.99 nH, 4.94, 6.17 GHz |
+| slow | 13.78 | 4.58 | 5.67 | 13.78 nH, 4.58, 5.66 GHz |
+| fast | 8.67 | 5.18 | 6.75 | 8.68 nH, 5.18, 6.76 GHz |
+
+Each edge is the last passing L, with the first failing L beyond it and the row that fails there:
+
+| corner | low edge | fails below at | high edge | fails above at |
+|---|---|---|---|---|
+| typ | 2.29 nH | 2.18 nH, bandwidth 2.957 GHz | 2000 nH, the sweep end | |
+| slow | 2.65 nH | 2.52 nH, bandwidth 2.993 GHz | 2000 nH, the sweep end | |
+| fast | 1.98 nH | 1.88 nH, bandwidth 2.981 GHz | 592 nH | 621 nH, S11 -9.999 dB |
+| all three | 2.65 nH | bandwidth at slow | 592 nH | S11 at fast |
+
+The AI's L is 3.3 times the low edge at fast and 5.2 times at slow. S21 at slow falls close to its row near the bottom as well (10.10 dB at 2.65 nH, under 10 dB from 1.88 nH down). The low edge is held on the AI cell by the row ai_l_window of signoff/lna_wlan24.toml, with a min of 2.65 nH on ai.l_f_nh. `signoff sim signoff/lna_wlan24.toml ai --corner typ,slow,fast --schematic -j 1` meets it with 8.67 nH at fast.
+
+The top is soft. At fast, S11 stays within 0.5 dB of its -10 dB row from 80 nH up (-10.52 dB at 80 nH, -9.87 dB at 2000 nH), so a small change of the design moves the top edge by hundreds of nH. It is not bound, because no fault of the AI reaches it (DR23). DR23 quotes a low end of about 3 nH (bandwidth 3.09 GHz at 3 nH at slow) for an element with 60 fF across it at every L. Here C follows L and the axis is l_f_nh, so the edges differ.
+
+The three sweeps took 160 s, two signoff sim runs at a time.
+
 ## Faults on the schematic
 
 `make wlan24-faults` (studies/lna_faults.tcl) applies each patch of tests/faults/ to a copy of the project, rebuilds the netlist from the patched sizes without the sizer, and runs the sp bench at the three corners.
