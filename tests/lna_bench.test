@@ -2,9 +2,11 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder lna_bench]
 set wlan24 {CELL lna_wlan24 F 2.4e9 BAND_LOW 0.5e9 BAND_HIGH 3e9 SWEEP_LOW 0.1e9 SWEEP_HIGH 20e9 Z0 50 CLOAD 1e-12 TUNE 0.6
-    TUNE_LOW 0.3 TUNE_HIGH 0.9 AI_CELL ai_rlc IBIAS 25e-6}
+    TUNE_LOW 0.3 TUNE_HIGH 0.9 F1 2.4e9 F2 2.41e9 AI_CELL ai_rlc IBIAS 25e-6
+    AI_INSTANCE xai AI_P_NET ai AI_IBIAS_NET ibias AI_WELL ai_stand_in_well}
 set figures {
     op {idd_ma idd_pd_ua}
+    iip3 {p1db_dbm pin_dbm iip3_low_dbm iip3_high_dbm iip3_dbm im3_slope_low im3_slope_high}
     sp {s21_db bw_ghz s11_max_db s12_max_db s22_max_db mu_min s21_ac_diff_db}
     noise {nf_db}
     wake {t_on_us}
@@ -22,10 +24,13 @@ proc values_for {bench {changes {}}} {
     dict filter [dict merge $::wlan24 $changes] script {name value} {expr {$name in $names}}
 }
 
+# The kit's MOS and diode models for the stand-in of the active inductor that every test cell holds
+set stand_in [list -corner {mos tt dio tt} -include [list [file join $cases lna_ai_stand_in.sp]]]
+
 # The figures of BENCH, filled with the wlan24 values and CHANGES, on the cell in NETLIST
 proc lna {bench netlist {changes {}} args} {
     set deck [::solvind::decks::fill [template $bench] [values_for $bench $changes] [file join $::work lna_$bench.sp]]
-    ::solvind::bench::run $deck $netlist $::work -corner {} -require [dict get $::figures $bench] {*}$args
+    ::solvind::bench::run $deck $netlist $::work {*}$::stand_in -require [dict get $::figures $bench] {*}$args
 }
 
 proc case {name} {
@@ -436,7 +441,7 @@ test lna-wake-1.5 {an overshoot: the last time outside 5 % counts} -body {
 # FILLING THE TEMPLATES
 test lna-fill-1.1 {placeholders of each template} -body {
     lmap bench {op sp noise iip3 tune wake ai} {lsort [::solvind::decks::placeholders [text_of [template $bench]]]}
-} -result {{CELL TUNE} {BAND_HIGH BAND_LOW CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {CELL CLOAD F1 F2 TUNE Z0} {CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {CELL CLOAD TUNE} {AI_CELL F IBIAS SWEEP_HIGH SWEEP_LOW}}
+} -result {{AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL TUNE} {AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL BAND_HIGH BAND_LOW CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE Z0} {AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL CLOAD F1 F2 TUNE Z0} {AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL CLOAD TUNE} {AI_CELL F IBIAS SWEEP_HIGH SWEEP_LOW}}
 
 test lna-fill-1.2 {a filled deck keeps its title line first and holds no placeholder} -body {
     lmap bench {op sp noise wake} {
@@ -470,7 +475,7 @@ test lna-fill-2.3 {a placeholder without a value fails} -body {
 
 test lna-fill-2.4 {a value for a placeholder the template does not hold fails} -body {
     fill_leaves [template op] [dict merge [values_for op] {F 2.4e9}]
-} -match glob -result {{*lna_op.sp holds no placeholder F; it holds CELL, TUNE} 0 {}}
+} -match glob -result {{*lna_op.sp holds no placeholder F; it holds AI_IBIAS_NET, AI_INSTANCE, AI_P_NET, AI_WELL, CELL, TUNE} 0 {}}
 
 test lna-fill-2.5 {a misspelt placeholder name fails} -body {
     fill_leaves [template op] [dict merge [dict remove [values_for op] TUNE] {TUNING 0.6}]
@@ -481,7 +486,7 @@ test lna-fill-2.6 {values that are not pairs fail} -body {
 } -match glob -result {{values for */lna_op.sp must be pairs of name and value, not *} 0 {}}
 
 test lna-fill-2.7 {a value of two words fails} -body {
-    fill_leaves [template op] {CELL lna_wlan24 TUNE {0.6 0.9}}
+    fill_leaves [template op] [dict merge [values_for op] {TUNE {0.6 0.9}}]
 } -match glob -result {{value of TUNE for */lna_op.sp must be a plain number or a name, not '0.6 0.9'} 0 {}}
 
 test lna-fill-2.8 {a garbled number fails} -body {
@@ -491,7 +496,7 @@ test lna-fill-2.8 {a garbled number fails} -body {
 test lna-fill-2.9 {a failed fill leaves an older deck untouched} -body {
     set out [file join $work older.sp]
     ::solvind::write_file $out "older deck\n"
-    set message [failure {::solvind::decks::fill [template op] {CELL lna_wlan24} $out}]
+    set message [failure {::solvind::decks::fill [template op] [dict remove [values_for op] TUNE] $out}]
     list $message [text_of $out]
 } -match glob -result {{no value for TUNE in */lna_op.sp} {older deck
 }}
@@ -502,7 +507,7 @@ proc tune {name netlist {changes {}}} {
     set parent [file join $::work $name]
     file mkdir $parent
     set deck [::solvind::decks::fill [template tune] [values_for tune $changes] [file join $parent lna_tune.sp]]
-    ::solvind::bench::run $deck $netlist $parent -corner {} -require [dict get $::figures tune]
+    ::solvind::bench::run $deck $netlist $parent {*}$::stand_in -require [dict get $::figures tune]
 }
 
 proc tune_file {name file} {
@@ -691,7 +696,7 @@ test lna-tune-1.15 {the tune template's placeholders and its filled title line} 
     set lines [split [text_of $out] \n]
     list [lsort [::solvind::decks::placeholders [text_of [template tune]]]] [lindex $lines 0] [lindex $lines 1] \
         [regexp {@[A-Z]} [text_of $out]]
-} -result {{CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {lna_wlan24 tuning bench} {.param vtune = 0.3} 0}
+} -result {{AI_IBIAS_NET AI_INSTANCE AI_P_NET AI_WELL CELL CLOAD F SWEEP_HIGH SWEEP_LOW TUNE_HIGH TUNE_LOW Z0} {lna_wlan24 tuning bench} {.param vtune = 0.3} 0}
 
 test lna-tune-1.16 {a garbled or missing TUNE end fails in the fill and writes nothing} -body {
     list [fill_leaves [template tune] [dict merge [values_for tune] {TUNE_HIGH 0.9V}]] \
@@ -723,5 +728,103 @@ test lna-ai-1.2 {no self-resonance in the sweep gives the sweep end} -body {
 test lna-ai-1.3 {a cell missing from the netlist fails} -body {
     failure {lna ai [case lna_ai_rlc.sp] {AI_CELL ai_none}}
 } -match glob -result {ngspice on *lna_ai.sp*}
+
+# WELL DIODE ON THE ACTIVE INDUCTOR
+# The line that the well check echoed before it quit, read from the run log that MESSAGE names
+proc well_error {message} {
+    if {![regexp {see (\S+/run\.log)} $message -> log]} {
+        return "no run log in '$message'"
+    }
+    set lines [lsearch -all -inline -regexp [split [text_of $log] \n] {^Error: (the well diode|M1 of the active inductor) }]
+    if {[llength $lines] != 1} {
+        return "[llength $lines] well errors in $log"
+    }
+    return [lindex $lines 0]
+}
+
+proc offset_case {offset} {
+    variant lna_well_offset.sp $::work lna_well_offset_$offset.sp [list @OFFSET@ $offset]
+}
+
+set lna_benches {op sp noise iip3 tune wake}
+
+test lna-well-1.1 {every LNA deck places the well on the P of the AI and checks that node against M1} -body {
+    lmap bench $lna_benches {
+        set text [text_of [::solvind::decks::fill [template $bench] [values_for $bench] [file join $work well_$bench.sp]]]
+        list [regexp -line {^xwell xdut\.ai vdd 0 xdut\.ibias ai_stand_in_well$} $text] \
+            [expr {[string first {v(xdut.ai)} $text] >= 0}] [expr {[string first {@n.xdut.xai.xm1.nsg13_lv_nmos[vgs]} $text] >= 0}]
+    }
+} -result [lrepeat 6 {1 1 1}]
+
+# The kit's diode holds a node that nothing else reaches at 0 V, about 0.6 V from VGS.
+test lna-well-1.2 {the diode on a misspelt P floats, and every LNA deck fails} -body {
+    lmap bench $lna_benches {
+        set message [well_error [failure {lna $bench [case lna_pad.sp] {AI_P_NET aj}}]]
+        if {![regexp {^Error: the well diode node xdut\.aj sits at (\S+) V and not within 0\.0005 V of the VGS of M1 of (\S+) V$} $message -> node vgs]} {
+            set message
+        } else {
+            list [expr {abs($node) < 1e-6}] [expr {$vgs > 0.5 && $vgs < 0.7}]
+        }
+    }
+} -result [lrepeat 6 {1 1}]
+
+test lna-well-1.3 {a misspelt P on a well without its diode is in no element, and every LNA deck fails} -body {
+    lmap bench $lna_benches {
+        set message [failure {lna $bench [case lna_pad.sp] {AI_P_NET aj AI_WELL ai_bare_well}}]
+        list [string match "ngspice on *lna_$bench.sp: *" $message] [well_error $message]
+    }
+} -result [lrepeat 6 {1 {Error: the well diode node xdut.aj is not in the circuit}}]
+
+test lna-well-1.4 {a misspelt instance of the AI leaves no M1 to check against} -body {
+    well_error [failure {lna op [case lna_pad.sp] {AI_INSTANCE xaj}}]
+} -result {Error: M1 of the active inductor xdut.xaj.xm1 is not in the circuit}
+
+test lna-well-2.1 {P 0.49 mV above or below the gate of M1 passes} -body {
+    list [misses [lna op [offset_case 0.49m]] {idd_ma 0 idd_pd_ua 0} 0] [misses [lna op [offset_case -0.49m]] {idd_ma 0 idd_pd_ua 0} 0] \
+        [near [dict get [lna sp [offset_case 0.49m]] s21_db] [dict get [lna sp [case lna_pad.sp]] s21_db] 1e-6]
+} -result {{} {} ok}
+
+# The difference read back from the error line is the offset, so the case lies just past 0.5 mV.
+test lna-well-2.2 {P 0.51 mV above the gate of M1 fails in every LNA deck, and 0.51 mV below in op} -body {
+    set found {}
+    foreach {bench offset} [concat {op -0.51m} [concat {*}[lmap bench $lna_benches {list $bench 0.51m}]]] {
+        set message [well_error [failure {lna $bench [offset_case $offset]}]]
+        if {![regexp {sits at (\S+) V and not within (\S+) V of the VGS of M1 of (\S+) V$} $message -> node tolerance vgs]} {
+            lappend found $message
+            continue
+        }
+        lappend found [near [expr {$node - $vgs}] [string map {m e-3} $offset] 2e-6] $tolerance
+    }
+    set found
+} -result [lrepeat 7 ok 0.0005]
+
+# THE WELL VALUES OF THE FILL
+proc block_sizes {instances} {
+    ::solvind::sizes::load [variant sizes_lna_ai.tcl $::work sizes_lna_ai_[incr ::blocks].tcl [list @INSTANCES@ $instances]]
+}
+set blocks 0
+set ai_instance {ai {cell block_ai ports {P VDD VSS IBIAS} pins {ai VDD VSS ibias}}}
+
+test lna-well-3.1 {the values from the one instance of the AI} -body {
+    ::solvind::lna::well_values [block_sizes $ai_instance] block_ai
+} -result {AI_INSTANCE xai AI_P_NET ai AI_IBIAS_NET ibias AI_WELL block_ai_well}
+
+test lna-well-3.2 {a block without the AI fails} -body {
+    failure {::solvind::lna::well_values [block_sizes {load {cell block_load ports {P VDD VSS IBIAS} pins {ai VDD VSS ibias}}}] block_ai}
+} -result {block holds 0 instances of block_ai, and its benches need exactly one for the well diode}
+
+test lna-well-3.3 {a block with two instances of the AI fails} -body {
+    failure {::solvind::lna::well_values [block_sizes [concat $ai_instance {ai2 {cell block_ai ports {P VDD VSS IBIAS} pins {ai VDD VSS ibias}}}]] block_ai}
+} -result {block holds 2 instances of block_ai, and its benches need exactly one for the well diode}
+
+test lna-well-3.4 {an AI off the block's VDD or VSS fails} -body {
+    lmap pins {{ai vr VSS ibias} {ai VDD gnd ibias}} {
+        failure {::solvind::lna::well_values [block_sizes [list ai [list cell block_ai ports {P VDD VSS IBIAS} pins $pins]]] block_ai}
+    }
+} -result {{instance ai of block_ai in block has its VDD on vr, not on the block's VDD} {instance ai of block_ai in block has its VSS on gnd, not on the block's VSS}}
+
+test lna-well-3.5 {an AI without an IBIAS port fails} -body {
+    failure {::solvind::lna::well_values [block_sizes {ai {cell block_ai ports {P VDD VSS} pins {ai VDD VSS}}}] block_ai}
+} -result {instance ai of block_ai in block has no port IBIAS for the well diode}
 
 cleanupTests

@@ -1,14 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set work [work_folder lna_iip3]
-set tones {CELL lna_wlan24 F1 2.4e9 F2 2.41e9 Z0 50 CLOAD 1e-12 TUNE 0.6}
+set tones {CELL lna_wlan24 F1 2.4e9 F2 2.41e9 Z0 50 CLOAD 1e-12 TUNE 0.6
+    AI_INSTANCE xai AI_P_NET ai AI_IBIAS_NET ibias AI_WELL ai_stand_in_well}
 set required {p1db_dbm pin_dbm iip3_low_dbm iip3_high_dbm iip3_dbm im3_slope_low im3_slope_high}
 
 # The iip3 bench on the cell in CASE, with CHANGES over the 2.40 and 2.41 GHz tones
 proc iip3 {case {changes {}} args} {
     set deck [::solvind::decks::fill [file join $::root benches lna_iip3.sp] [dict merge $::tones $changes] \
         [file join $::work lna_iip3.sp]]
-    ::solvind::bench::run $deck [file join $::cases $case] $::work -corner {} -require $::required {*}$args
+    ::solvind::bench::run $deck [file join $::cases $case] $::work -corner {mos tt dio tt} \
+        -include [list [file join $::cases lna_ai_stand_in.sp]] -require $::required {*}$args
 }
 
 proc near {value expected tolerance} {

@@ -522,6 +522,42 @@ proc ::solvind::lna::compare_schematic {sizes folder netlist} {
     }
 }
 
+# WELL DIODE
+# The bench values that place AICELL's well diode on its instance in SIZES: the instance's netlist name,
+# the nets on its P and IBIAS, and the well's subcircuit. The decks tie the well's VDD and VSS to the
+# block's own, so the instance must sit on them.
+proc ::solvind::lna::well_values {sizes aicell} {
+    set cell [dict get $sizes cell]
+    set found {}
+    if {[dict exists $sizes instances]} {
+        dict for {name instance} [dict get $sizes instances] {
+            if {[dict get $instance cell] eq $aicell} {
+                lappend found $name
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        ::solvind::fail "$cell holds [llength $found] instances of $aicell, and its benches need exactly one for the well diode"
+    }
+    set name [lindex $found 0]
+    set instance [dict get $sizes instances $name]
+    set pins [dict create]
+    foreach port [dict get $instance ports] net [dict get $instance pins] {
+        dict set pins $port $net
+    }
+    foreach port {P VDD VSS IBIAS} {
+        if {![dict exists $pins $port]} {
+            ::solvind::fail "instance $name of $aicell in $cell has no port $port for the well diode"
+        }
+    }
+    foreach port {VDD VSS} {
+        if {[dict get $pins $port] ne $port} {
+            ::solvind::fail "instance $name of $aicell in $cell has its $port on [dict get $pins $port], not on the block's $port"
+        }
+    }
+    dict create AI_INSTANCE x$name AI_P_NET [dict get $pins P] AI_IBIAS_NET [dict get $pins IBIAS] AI_WELL ${aicell}_well
+}
+
 # COMMAND
 
 proc ::solvind::lna::size {args} {
@@ -579,6 +615,7 @@ proc ::solvind::lna::size {args} {
         dict set values TUNE_HIGH [lindex [dict get $spec tune] end]
         dict set values AI_CELL ${cell}_ai
         dict set values IBIAS [dict get $aisizes currents ibias]
+        set values [dict merge $values [well_values $sizes ${cell}_ai]]
 
         foreach bench {op sp noise iip3 tune wake ai} {
             set template_path [file join $::solvind::root benches lna_$bench.sp]

@@ -3,4 +3,5 @@
 rin RFIN VSS 50
 bcubic drive VSS v = 4 * v(RFIN, VSS) - 533.333 * v(RFIN, VSS) * v(RFIN, VSS) * v(RFIN, VSS)
 rout drive RFOUT 1m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -9,4 +9,5 @@ tdelay square VSS late VSS z0=50 td=12.5n rel=10 abs=10
 rterm late VSS 50
 bcubic drive VSS v = 4 * v(RFIN, VSS) - 2000 * v(RFIN, VSS) * v(RFIN, VSS) * v(RFIN, VSS) + 1700 * v(RFIN, VSS) * v(late, VSS)
 rout drive RFOUT 1m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

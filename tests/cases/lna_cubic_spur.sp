@@ -5,4 +5,5 @@ rin RFIN VSS 50
 bcubic drive VSS v = 4 * v(RFIN, VSS) - 533.333 * v(RFIN, VSS) * v(RFIN, VSS) * v(RFIN, VSS)
 vspur spurred drive dc 0 sin(0 {spur} 2.39g)
 rout spurred RFOUT 1m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

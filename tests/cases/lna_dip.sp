@@ -13,4 +13,5 @@ elow drive sum low VSS 6
 eband sum VSS band_b VSS 4.5
 rout drive RFOUT 1m
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

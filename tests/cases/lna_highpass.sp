@@ -7,4 +7,5 @@ rfilter filter_out VSS 1k
 egain drive VSS filter_out VSS 4
 rout drive RFOUT 1m
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -7,4 +7,5 @@ cfilter filter_out VSS 31.831f
 egain drive VSS filter_out VSS 8
 rout drive RFOUT 1m
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

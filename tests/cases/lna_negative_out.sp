@@ -6,4 +6,5 @@ rfeedback RFIN RFOUT 1k
 gforward RFOUT VSS RFIN VSS 50m
 gout RFOUT VSS RFOUT VSS @GOUT@
 lout RFOUT VSS @LOUT@
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -3,4 +3,5 @@
 rin RFIN VSS 50
 egain drive VSS RFIN VSS 10
 rout drive RFOUT 1m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -3,4 +3,5 @@
 rshunt_in RFIN VSS 150
 rseries RFIN RFOUT 37.5
 rshunt_out RFOUT VSS 150
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

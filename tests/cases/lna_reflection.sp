@@ -7,6 +7,7 @@ egain drive VSS RFIN VSS 2
 rdrive drive RFOUT 50
 xoutput RFOUT VSS @OUTPUT@
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24
 
 .subckt capacitor_2p a b

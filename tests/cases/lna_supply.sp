@@ -5,4 +5,5 @@ rout RFOUT VSS 10k
 rleak VDD VSS 240k
 genable VDD VSS VDD PD 5m
 btune VDD VSS i = 1m * v(TUNE) * (v(VDD) - v(PD)) / v(VDD)
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -3,4 +3,5 @@
 rseries RFIN middle 25
 rshunt middle VSS 200
 lseries middle RFOUT 2n
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

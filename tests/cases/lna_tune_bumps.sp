@@ -14,4 +14,5 @@ elow flat upper low_b VSS @LOW@
 ehigh upper VSS high_b VSS @HIGH@
 rout drive RFOUT 1m
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

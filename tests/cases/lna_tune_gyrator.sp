@@ -14,4 +14,5 @@ rgyrate gyrate VSS 1t
 ebuffer drive VSS tank VSS 1
 rout drive RFOUT 1m
 rreverse RFOUT RFIN 1g
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

@@ -6,4 +6,5 @@ eenable enable VSS VDD PD 1
 rdelay enable delayed 1k
 cdelay delayed VSS @CAP@
 gsupply VDD VSS delayed VSS 4m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24

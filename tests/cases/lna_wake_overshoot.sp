@@ -10,4 +10,5 @@ rslow enable slow 1k
 cslow slow VSS 400p
 gsupply VDD VSS fast VSS 4m
 govershoot VDD VSS enable slow 0.8m
+xai ai VDD VSS ibias ai_stand_in
 .ends lna_wlan24
