@@ -13,7 +13,7 @@ LUT_CORNERS = mos_tt mos_ss mos_ff mos_fs mos_sf
 LUT_HBT = hbt_typ hbt_bcs hbt_wcs
 LUT_TEMPS = 27 -40 85
 
-.PHONY: all lut bench-lut $(CELL) crossings wlan24 wlan24-views wlan24-bench wlan24-faults test
+.PHONY: all lut bench-lut $(CELL) crossings wlan24 wlan24-views wlan24-bench wlan24-faults wlan24-headroom test
 
 all: lut $(CELL) crossings wlan24
 	signoff sim $(CONFIG) y11 --corner typ
@@ -51,6 +51,11 @@ wlan24-bench:
 wlan24-faults:
 	tclsh studies/lna_faults.tcl
 
+# The AI's saturation margins inside the sized LNA at the DR13 and DR24 cases. The suite needs build/wlan24, so it is not among tests/*.test.
+wlan24-headroom:
+	@tclsh tests/built/lna_headroom.test 2>&1 | tee build/lna_headroom.txt; \
+	grep -Eq 'Failed[[:space:]]+0$$' build/lna_headroom.txt
+
 # The schematic half, then the extracted half. Both run even when the first fails, and the target fails if either did.
 crossings:
 	@status=0; \
@@ -68,6 +73,7 @@ test:
 	$(MAKE) --no-print-directory crossings || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory wlan24 || status=1; \
+	$(MAKE) --no-print-directory wlan24-headroom || status=1; \
 	signoff run signoff/$(LNA).toml || status=1; \
 	$(MAKE) --no-print-directory wlan24-faults || status=1; \
 	exit $$status

@@ -171,4 +171,29 @@ test lna-5.3 {an instance whose ports differ from its cell's fails} -body {
     failure {::solvind::lna::views [views_case views-3 {Q P}]}
 } -match glob -result {*: instance ai gives sub the ports P Q, its sizes have Q P}
 
+# ACTIVE INDUCTOR'S BIAS AND L WINDOW
+# TUNE from 0.6 V to 0.9 V raises the AI's bias by at most 0.3 V over rt, 7.5 uA on 25 uA, so with the
+# reference 10 % high the bound lies between 1.1 and 1.43 times; TUNE at its nominal gives 1.1.
+
+test lna-6.1 {the AI's highest bias from the TUNE branch at typ, and 1.1 times with TUNE held at its nominal} -body {
+    set point [::solvind::lna::point $template typ ihp-sg13g2 $lut]
+    set high [::solvind::lna::bias_high $point $template {0.3 0.6 0.9}]
+    set flat [::solvind::lna::bias_high $point $template {0.3 0.6 0.6}]
+    list [expr {$high > 1.1 && $high < 1.43}] [format %.6f $flat]
+} -result {1 1.100000}
+
+test lna-6.2 {the TUNE branch's current rises with TUNE and stays under TUNE over rt} -body {
+    set point [::solvind::lna::point $template typ ihp-sg13g2 $lut]
+    set rt [dict get $template tune rt]
+    set currents [lmap voltage {0.6 0.9} {::solvind::lna::tune_current $point $template $voltage}]
+    list [expr {[lindex $currents 1] > [lindex $currents 0]}] [expr {[lindex $currents 1] < 0.9 / $rt}] \
+        [expr {[lindex $currents 1] - [lindex $currents 0] < 0.3 / $rt}]
+} -result {1 1 1}
+
+test lna-6.3 {the template's l_min is the ai_l_window row's min of signoff/lna_wlan24.toml} -body {
+    set text [text_of [file join $root signoff lna_wlan24.toml]]
+    regexp {name = "ai_l_window"\nfigure = "ai.l_f_nh"\ncell = "lna_wlan24_ai"\nmin = ([0-9.]+)\n} $text -> row
+    expr {abs($row * 1e-9 - [dict get $template ai l_min]) < 1e-15}
+} -result 1
+
 cleanupTests

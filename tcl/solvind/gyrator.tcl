@@ -1487,7 +1487,8 @@ proc ::solvind::gyrator::size {args} {
     if {$sweep ne ""} {
         puts [dict get $sweep text]
     }
-    return [dict create misses [concat [dict get $report misses] [expr {$sweep eq "" ? {} : [dict get $sweep misses]}]] out $out]
+    return [dict create misses [concat [dict get $report misses] [expr {$sweep eq "" ? {} : [dict get $sweep misses]}]] out $out \
+        simulated $simulated]
 }
 
 # The design's netlist and well estimate in FOLDER, as {netlist well}.

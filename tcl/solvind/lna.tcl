@@ -8,7 +8,8 @@ namespace eval ::solvind::lna {
 # core feeds Mb through rppd, and the flat core feeds the MOS branches through rsil, whose
 # temperature coefficient cancels most of VT's, so that its current moves with the resistor corner
 # alone (about 14 %). Cc is a quarter of RL's reactance at the band's low edge, so the peaking branch
-# holds down to the band. Densities are uA/um, lengths and widths um.
+# holds down to the band. Densities are uA/um, lengths and widths um. The AI's l_min is the low end
+# of its L window (studies/lna_l_window.tcl), the same figure as the ai_l_window row.
 namespace eval ::solvind::lna {
     variable templates {
         ihp-sg13g2 {
@@ -27,7 +28,7 @@ namespace eval ::solvind::lna {
             rfb {w 0.5 l 20 b 0}
             rf_w 1
             rl_w 2
-            ai {current 1.0e-3 qmin 3 tol 0.3 unit 25e-6 fixed 20e-6}
+            ai {current 1.0e-3 qmin 3 tol 0.3 unit 25e-6 fixed 20e-6 l_min 2.65e-9}
             tune {rt 40e3 mt {w 2 l 1} mts {w 2 l 0.13} mp {w 4 l 1}}
             reference {
                 ptat {model rppd r1 2700 w 1}
@@ -624,9 +625,14 @@ proc ::solvind::lna::size {args} {
         set aifolder [file join $stage ai]
         set high [bias_high [point $template typ $kit $lut] $template [dict get $spec tune]]
         dict set design ai bias_high $high
-        ::solvind::gyrator::size -topology wengkuo_replica -L [dict get $design ai l] -f [dict get $spec frequency] \
+        set sized [::solvind::gyrator::size -topology wengkuo_replica -L [dict get $design ai l] -f [dict get $spec frequency] \
             -Qmin [dict get $ai qmin] -tol [dict get $ai tol] -idd [dict get $ai current] -kit $kit -lut $lut \
-            -out $aifolder -name ${cell}_ai -bias_high [format %.3f $high]
+            -out $aifolder -name ${cell}_ai -bias_high [format %.3f $high]]
+        set fast [expr {[dict get $sized simulated fast l_f_nh] * 1e-9}]
+        if {$fast < [dict get $ai l_min]} {
+            ::solvind::fail [format "the active inductor's fast L of %.3g nH is under the %.3g nH at which the LNA loses its bandwidth at slow" \
+                [expr {$fast * 1e9}] [expr {[dict get $ai l_min] * 1e9}]]
+        }
         set aisizes [::solvind::sizes::load [file join $aifolder sizes.tcl]]
 
         # views
