@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, a review of the built cell raised DR11 to DR14, and a review of the layout plan raised DR15 to DR22. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, a review of the built cell raised DR11 to DR14, and a review of the layout plan raised DR15 to DR22, and a review of the LNA's own active inductor and its linearity raised DR23 to DR27. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
 
 First review
 ------------
@@ -48,8 +48,8 @@ First review
    * - DR7
      - J2 and J3 fix M1's current, so halving M1's width cuts gm1 by only 20 % to 30 %, and in a shunt-peaked load the larger L widens the band.
      - critical for the flow
-     - None to the design. The fault stays in the configuration, and if it is not caught it stays listed with this analysis.
-     - `make wlan24-faults` runs tests/faults/gm1_half.patch on the schematic at typ, slow and fast. gm1 falls by about 28 % and the AI's L rises by 36 % to 43 %, but the band's upper edge follows the AI's self-resonance, which moves by under 3 %, so bw_ghz stays at 4.33 GHz or more. Not caught, and listed in signoff/pending with this analysis (doc/lna_wlan24.md). The [[fault]] entry comes with the layout.
+     - None to the design. The fault stays in the configuration, and if it is not caught it stays listed with this analysis. It gets no second entry against the L window row (DR23).
+     - `make wlan24-faults` runs tests/faults/gm1_half.patch on the schematic at typ, slow and fast. Not caught with either AI, and listed in signoff/pending with the analysis (doc/lna_wlan24.md, Faults on the schematic). The [[fault]] entry comes with the layout.
    * - DR8
      - Doubled Rf gives Rin of 88 ohm to 92 ohm, so S11 fails only at the slow corner.
      - minor
@@ -123,8 +123,8 @@ The cell as built changed the plan's active inductor, and a second review looked
    * - DR13
      - In the LNA, vb3 as an IR drop of the tuned current moves n by about 30 mV for each 10 % of bias while X moves 3 mV, so M3 and M1 leave saturation at the fs crossings and L spreads by about 2.2 times.
      - major
-     - The LNA's AI references its cascode bias to X, and the sizer checks L and headroom at the reference's extreme currents and at both TUNE ends. The standalone cell takes a fixed IBIAS, and its vb3 no longer depends on an IR drop.
-     - Open for the LNA. The LNA's AI is the wengkuo template's topology, whose cascode stack is fed from the AI's bias current, and TUNE moves that current by -15 % and +17 % at typ. Written into the supply-current, stability and tune rows of signoff/pending.
+     - The LNA's AI is a topology of its own, wengkuo_replica (`solvind size gyrator -topology wengkuo_replica`). Its cascode gate comes from a replica stack: M1d at M1's density drives M1r in triode, and the diode M3r stacks vb3 on it, fed by its own low-density mirror. n then follows the density of the stack that TUNE and the reference move. The standalone gyrator_wk4n keeps its own stack and stays byte for byte.
+     - `tclsh studies/lna_ai_headroom.tcl` over 36 crossings, TUNE 0.3, 0.6 and 0.9 V and the reference at 0.9, 1.0 and 1.1 times: no margin under 50 mV, M1 at least 69.6 mV and M3 at least 77.7 mV, against 71 margins under 50 mV with the first AI (doc/lna_wlan24.md). `make wlan24-headroom` (tests/built/lna_headroom.test, in `make test`) holds every margin at 50 mV at fs, wcs, 85 C, 1.26 V with 1.1 times the reference and at fs, bcs, 85 C, 1.14 V with 0.7 times. The LNA's rows at the TUNE ends run in `signoff run signoff/lna_wlan24.toml`. The sp rows at 0.9 and 1.1 times the reference are not run.
    * - DR14
      - With PD high, Rf and Rdc keep Q1 on as a diode: 1.13 mA at typ, 1.59 mA at bcs, 1.26 V, 85 C, against the 10 uA power-down row.
      - critical
@@ -145,6 +145,11 @@ The layout plan changed to one generator that reads a floorplan for each topolog
      - Severity
      - Fix
      - Covered by
+   * - DR16
+     - With the AI as a sub-cell, the well report reads labels in the top cell only and the well netlist is written for the top cell's ports, and no LNA bench carries M2's well diode.
+     - major
+     - Partly done. Every LNA deck (op, sp, noise, iip3, tune, wake) places the AI's well subcircuit on the AI's P by its flattened name (xdut.ai), filled from sizes.tcl, so the LNA's netlist that LVS compares holds no diode. Each deck stops with an error when that node is not within 0.5 mV of M1's VGS. The well report by instance path belongs to the layout (issue 16).
+     - `tclsh studies/well_node.tcl` shows the top-level line joins the inner node, and a misspelt node floats at 0 V. Tests of tests/lna_bench.test fail every deck on a floating P, on a missing node and on P 0.51 mV from VGS, and pass at 0.49 mV. The extracted naming is open.
    * - DR17
      - The kit's npn13G2 device generator draws 1 to 10 emitters, and its model card gives Nx = 1 to 10 and IC under 3 mA per emitter as the valid range. The plan gave Q1 10 to 20 emitters, and the HBT tables held points at 12, 16 and 20 emitters. The model's substrate capacitance is 23 fF less 1.5 fF per emitter, so it is -1 fF at 16 emitters, and ngspice takes it without a warning.
      - major
@@ -158,8 +163,41 @@ The layout plan changed to one generator that reads a floorplan for each topolog
    * - DR19
      - The LNA's AI is the X-referenced topology in the plan, but the built floorplan and the LNA's benches (op, sp, noise, iip3, tune, wake) measure none of its own figures, so the AI inside the LNA is never held to L, Q or headroom, and its area line was borrowed from the 4 nH cell.
      - major
-     - Partly done. The AI is a second cell of signoff/lna_wlan24.toml (lna_wlan24_ai, no layout yet), and its ai bench runs it alone at its design bias with M2's well on P and prints L and Q at 2.4 GHz and the self-resonance as measured rows. The X-referenced topology, its headroom bench, the TUNE ends and the reference's extreme currents are not built.
-     - The ai bench in `signoff run signoff/lna_wlan24.toml` on the schematic: 10.99 nH and Q of 4.94 at typ, L from 8.67 nH to 13.78 nH over the four corners. The headroom and the other bias points are open (signoff/pending).
+     - Partly done. The AI is wengkuo_replica, sized by `size gyrator` by topology name, and a second cell of signoff/lna_wlan24.toml (lna_wlan24_ai, no layout yet). Its ai bench runs it alone at its design bias with M2's well on P, prints L, Q and the self-resonance, and holds L to the L window's low end (DR23). The headroom is held inside the LNA by a study and a test after `make wlan24`. The AI's own headroom and y11 benches at the TUNE ends and at 0.9 and 1.1 times the reference, its floorplan and its layout come with issues 16 and 17.
+     - The ai bench in `signoff run signoff/lna_wlan24.toml` on the schematic: 10.65 nH and Q of 4.42 at typ, L from 8.22 nH to 13.46 nH over the four corners. The headroom as under DR13. Test e2e-replica-8n of tests/gyrator.test sizes the topology at 8 nH with both corners in its window, and e2e-replica-past-reach refuses 7 nH.
+
+Review of the LNA's active inductor and its linearity
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - An ideal lossy inductor in place of the AI keeps S21, bandwidth and S11 from about 3 nH to several hundred nH, while gm1_half raises L by 36 % to 43 %, so a window row cannot catch that fault.
+     - major, for the flow
+     - The L window's low end is a row of our own on the lna_wlan24_ai cell (ai_l_window, ai.l_f_nh at least 2.65 nH), and `solvind size lna` refuses an AI whose simulated fast L is under it. gm1_half gets no second entry.
+     - `tclsh studies/lna_l_window.tcl` sweeps an ideal L with the AI's Q and self-resonance at typ, slow and fast: 2.65 nH (bandwidth at slow) to 592 nH (S11 at fast). tests/lna_window.test checks the finder on a made-up window in three orders and refuses a response with no window. Test lna-6.3 of tests/lna.test holds the sizer's figure to the row. The AI meets the row at every corner (8.22 nH at fast).
+   * - DR24
+     - At sf, bcs, 85 C, 1.14 V and TUNE 0.9 V, J2 has -25 mV, and forcing vb3 moves X by only 37 mV, because the loop sets X = VGS1 - VSG2 + VSGd.
+     - major
+     - X is placed for J2. The mirror units are twice as wide (2.8/0.3 um), so every mirror's saturation voltage falls, and the sizer takes the narrowest md for which J2 keeps 50 mV at sf, bcs, 85 C, 1.14 V with the bias 1.335 times high (TUNE at 0.9 V by the tables, and the reference 10 % high), first in the tables and then in one simulated operating point. vb3 comes from the replica stack (DR13).
+     - J2 keeps 56.3 mV at that crossing with TUNE at 0.9 V and 1.1 times the reference (`tclsh studies/lna_ai_headroom.tcl`), and test headroom-1.3 of tests/built/lna_headroom.test holds it at 50 mV. vb3 sits 63 mV to 244 mV above X, lower than the 0.21 V to 0.26 V that the first AI needed, because M3 runs at half the density. The sizer's simulated J2 check is exercised by e2e-replica-8n of tests/gyrator.test.
+   * - DR25
+     - Magic renames clock, and the process pool calls `clock milliseconds`, so `lut build` and `bench` fail inside Magic. The package defines no `solvind` command.
+     - major
+     - Open. The Tcl commands in tclsh, xschem and Magic are issue 23.
+     - None yet.
+   * - DR26
+     - 20 % of tuning needs about 1.8:1 in the AI's current, and J2 fails at 1.4:1, and S21 loses margin at the TUNE high end.
+     - minor, stretch row
+     - TUNE is not widened. The AI's highest bias is TUNE's high end with the reference 10 % high, and J2 is held there, which caps TUNE where J2 keeps 50 mV. The tuning row stays printed and unmet.
+     - The tune bench at the four corners in `signoff run signoff/lna_wlan24.toml`: 4.6 % at slow (2.298 GHz to 2.393 GHz), and no peak of 0.1 dB at the high end at typ, fast and ff, bcs, 85 C, 1.26 V. S21 at TUNE 0.9 V is 11.48 dB at slow. The crossings at TUNE 0.3 and 0.9 V are in doc/lna_wlan24.md.
 
 Found while building the lookup tables
 --------------------------------------

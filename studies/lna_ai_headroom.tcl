@@ -61,7 +61,7 @@ if {[lindex $argv 0] eq "-worker"} {
     file mkdir $folder
     ::solvind::write_file [file join $folder lna.spice] [scaled $text $scale]
     set lines [list "lna_wlan24 active-inductor headroom" "vdd vdd 0 {vdd}" "vpd pd 0 0" "vtune tune 0 0.6" \
-        "xdut rfin rfout vdd 0 pd tune lna_wlan24" ".option method=gear gmin=1e-15 rshunt=1e12" ".control" \
+        "xdut rfin rfout vdd 0 pd tune lna_wlan24" ".option method=gear gmin=1e-14 rshunt=1e12" ".control" \
         "foreach setting $::tunes" "  alter vtune dc = \$setting" "  op"]
     set figures {}
     foreach {name type} $devices {

@@ -12,6 +12,9 @@ file mkdir $work
 set typ {mos tt res typ cap typ hbt typ dio tt}
 
 # The configuration's own simulator options, as signoff gives them
+set sizes [::solvind::sizes::load [file join $root build wlan24 sizes.tcl]]
+set well [::solvind::lna::well_values $sizes lna_wlan24_ai]
+set diode [file join $root build wlan24 ai lna_wlan24_ai_well.spice]
 set options [file join $work options.spice]
 ::solvind::write_file $options ".option method=gear gmin=1e-15\n"
 
@@ -21,8 +24,8 @@ set rows {}
 foreach spacing {10e6 50e6 100e6} {
     set deck [file join $work iip3_[expr {int($spacing / 1e6)}]mhz.sp]
     ::solvind::decks::fill [file join $root benches lna_iip3.sp] \
-        [dict create CELL lna_wlan24 F1 2.4e9 F2 [expr {2.4e9 + $spacing}] Z0 50 CLOAD 1e-12 TUNE 0.6] $deck
-    set figures [::solvind::bench::run $deck $netlist $work -corner $typ -vdd 1.2 -temp 27 -include [list $options] \
+        [dict merge $well [dict create CELL lna_wlan24 F1 2.4e9 F2 [expr {2.4e9 + $spacing}] Z0 50 CLOAD 1e-12 TUNE 0.6]] $deck
+    set figures [::solvind::bench::run $deck $netlist $work -corner $typ -vdd 1.2 -temp 27 -include [list $options $diode] \
         -require {iip3_dbm p1db_dbm}]
     lappend rows [format "%5.0f MHz  P1dB %6.2f dBm  IIP3 lower %6.2f upper %6.2f dBm  slopes %.2f %.2f" [expr {$spacing / 1e6}] \
         [dict get $figures p1db_dbm] [dict get $figures iip3_low_dbm] [dict get $figures iip3_high_dbm] \

@@ -34,5 +34,6 @@ puts [exec grep -h {^TUNE} {*}[glob $work/op.*/run.log]]
 set text [::solvind::read_file [file join $root build wlan24 benches sp.sp]]
 set text [string map [list "print s21_db bw_ghz" "let k_mu = vecmax((mu eq mu_min) * index)\nlet mu_min_ghz = hz\[k_mu\] / 1e9\nprint mu_min_ghz\nprint s21_db bw_ghz"] $text]
 ::solvind::write_file [file join $work sp.sp] $text
-set figures [::solvind::bench::run [file join $work sp.sp] $netlist $work -corner {mos tt res typ cap typ hbt typ dio tt} -vdd 1.2 -temp 27 -require {mu_min mu_min_ghz}]
+set figures [::solvind::bench::run [file join $work sp.sp] $netlist $work -corner {mos tt res typ cap typ hbt typ dio tt} -vdd 1.2 -temp 27 \
+    -include [list [file join $root build wlan24 ai lna_wlan24_ai_well.spice]] -require {mu_min mu_min_ghz}]
 puts [format "mu_min %.4f at %.2f GHz" [dict get $figures mu_min] [dict get $figures mu_min_ghz]]

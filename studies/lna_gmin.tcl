@@ -1,0 +1,34 @@
+# The op bench at slow over 40 mismatch samples, and the sp bench at slow over the configuration's
+# samples, with signoff/lna_wlan24.toml's [spice] options replaced by each candidate below.
+# Run from the project root after make wlan24: tclsh studies/lna_gmin.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+set work build/studies/lna_gmin
+file delete -force $work
+file mkdir $work
+set candidates {
+    "method=gear gmin=1e-15"
+    "method=gear gmin=1e-14"
+    "method=gear gmin=1e-13"
+    "method=gear gmin=1e-12"
+    "method=gear gmin=1e-14 rshunt=1e12"
+    "method=gear gmin=1e-13 rshunt=1e12"
+    "method=gear gmin=1e-12 rshunt=1e12"
+}
+set text [read [set channel [open signoff/lna_wlan24.toml]]][close $channel]
+foreach options $candidates {
+    set name [regsub -all {[^a-z0-9]+} $options _]
+    set config [file join $work $name.toml]
+    if {![regsub -line {^options = .*$} $text "options = \"$options\"" copy]} {
+        error "no options line in signoff/lna_wlan24.toml"
+    }
+    set channel [open $config w]
+    puts -nonewline $channel $copy
+    close $channel
+    foreach {bench samples} {op 40 sp 20} {
+        set status [catch {exec signoff sim $config $bench --corner slow --schematic --samples $samples -j 2 --out [file join $work ${name}_$bench] 2>@1} output]
+        set count [expr {[regexp -line {runs? gave no value: .*} $output line] ? [lindex [regexp -inline {(\d+) of (\d+) runs} $line] 0] : "none"}]
+        puts [format "%-40s %-3s %2d samples: failed runs %s" $options $bench $samples $count]
+    }
+}

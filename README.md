@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` builds the device lookup tables into build/lut/ (doc/lut.md), sizes gyrator_wk4n from them into build/gyrator_wk4n/ with `solvind size gyrator` (sizes, netlist, schematic, bench and prediction report), draws its layout from those sizes with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. It then sizes lna_wlan24 into build/wlan24/ and runs every one of its benches on the schematic at the typical corner with `solvind bench build/wlan24 -corners typ`. `make test` builds the lookup tables, runs every test under tests/, resizes and redraws the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, runs every sign-off run, resizes lna_wlan24, and runs its two sizes faults on the schematic (`make wlan24-faults`).
+`make` builds the device lookup tables into build/lut/ (doc/lut.md), sizes gyrator_wk4n from them into build/gyrator_wk4n/ with `solvind size gyrator` (sizes, netlist, schematic, bench and prediction report), draws its layout from those sizes with the layout's well report and the well diodes that the benches add, runs the crossings on the schematic and on the extraction, and runs its y11 bench at the typical corner. It then sizes lna_wlan24 into build/wlan24/ and runs every one of its benches on the schematic at the typical corner with `solvind bench build/wlan24 -corners typ`. `make test` builds the lookup tables, runs every test under tests/, resizes and redraws the cell from source, runs the crossings, which fail when a headroom margin or a y11 row is missed at any crossing, runs every sign-off run, resizes lna_wlan24, checks its active inductor's headroom (`make wlan24-headroom`), and runs its two sizes faults on the schematic (`make wlan24-faults`).
 
 The project needs `signoff`, ngspice, magic, klayout, netgen and xschem on PATH, tclsh with tcllib, md5sum and nproc from coreutils, gnuplot with its pngcairo terminal (Debian's gnuplot-nox), and PDK_ROOT naming a folder that holds ihp-sg13g2. .ci/run installs the Debian packages and checks that the rest is there.
 
@@ -39,7 +39,7 @@ The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2
 | PD | input | power-down, active high |
 | TUNE | input | active-inductor bias trim, 0.3 V to 0.9 V |
 
-`solvind size lna -spec specs/wlan24.spec -out build/wlan24` (`make wlan24`) writes sizes.tcl, the netlist and schematic of lna_wlan24 with its active inductor in build/wlan24/ai/, the op, sp, noise and wake benches filled from the spec file's band, and report.txt with the sizing steps. `solvind views build/wlan24` (`make wlan24-views`) rebuilds the netlist and schematic from the sizes files alone. The block has no layout yet.
+`solvind size lna -spec specs/wlan24.spec -out build/wlan24` (`make wlan24`) writes sizes.tcl, the netlist and schematic of lna_wlan24 with its active inductor in build/wlan24/ai/, the benches filled from the spec file's band, and report.txt with the sizing steps. The active inductor is sized by `solvind size gyrator -topology wengkuo_replica`, the Weng-Kuo cell with its cascode gate from a replica stack and X placed for J2 at the highest bias that TUNE and the reference give (`-bias_high`, doc/lna_wlan24.md). Every LNA bench places M2's well diode on the AI's port and stops when that node is not at M1's VGS. `make wlan24-headroom` checks the AI's saturation margins inside the sized LNA at the worst cases of its bias, and `tclsh studies/lna_ai_headroom.tcl` prints them over 36 crossings, three TUNE settings and the reference's spread. `solvind views build/wlan24` (`make wlan24-views`) rebuilds the netlist and schematic from the sizes files alone. The block has no layout yet.
 
 The benches are op, sp, noise, iip3, tune, wake and ai. iip3 finds the 1 dB compression point with one tone, then puts two tones 10 MHz apart 26 dB and 32 dB below it and prints IIP3 from each third-order product, refusing a product whose slope is not between 2.5 and 3.5. tune repeats the S-parameter sweep at seven TUNE settings and prints the span of the S21 peak against its centre, refusing a response whose peak stands less than 0.1 dB. ai runs the active inductor alone at its design bias, with M2's well, for its L, Q and self-resonance.
 

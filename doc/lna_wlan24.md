@@ -25,7 +25,7 @@ The sizer works from the shunt-feedback equations with figures read from the tab
 4. Q1 is the fewest devices of ten emitters whose terminal gm at the slow point matches Rf with a load under 0.6 of Rdc beside Mb's output resistance (DR1, DR17). Each device count is taken with its own collector voltage. One device gives 71.5 mS at slow and needs 210 ohm against a share of 160 ohm, and two give 85.3 mS and need 166 ohm against 175 ohm, so Q1 is two devices of ten emitters.
 5. The collector capacitance counts Q1's Cbc and Ccs, Mb's Cdb and Cgd, and the follower's gate through Cf (DR4). RL and L then meet the matched load in parallel with Rdc and Mb, with L = m RL^2 C at m = 1.414.
 6. Cc is a quarter of RL's reactance at the band's low edge, so the peaking branch holds down to 0.5 GHz.
-7. `solvind size gyrator -topology wengkuo` sizes the AI for that L at 1 mA, into build/wlan24/ai.
+7. `solvind size gyrator -topology wengkuo_replica` sizes the AI for that L at 1 mA, into build/wlan24/ai, with J2 held at the AI's highest bias: TUNE at 0.9 V and the reference 10 % high, 1.335 times the design bias by the tables at typ.
 
 Resistors are drawn from their sheet resistance and the resistance of their two ends, both measured by the sizer at the point. On rppd the ends are 70 ohm um, which is a fifth of RL.
 
@@ -48,12 +48,20 @@ The second simulation is test lna-3.1 of tests/lna.test, which simulates the siz
 | Mb | PMOS 185 um, L 0.3 um | 2.4 mA, gate decoupled by 0.94 pF |
 | Cc | MIM 71.2 um square | 7.65 pF |
 | RL | rppd 2 x 1.02 um | 166 ohm |
-| AI | lna_wlan24_ai, 20 units of 25 uA | 11.4 nH target, 10.99 nH simulated at typ |
+| AI | lna_wlan24_ai, 22 units of 25 uA | 11.4 nH target, 10.65 nH simulated at typ |
 | Cf | MIM 26 um square | 1.02 pF |
 | Mf | NMOS 100 um, L 0.13 um | 2.2 mA |
 | Ms | NMOS 78.6 um, L 0.3 um | sink, gate from its own diode |
 
-The AI is the gyrator_wk4n topology at its own size. Its one-port bench gives 10.99 nH and Q 4.94 at typ, 13.78 nH at slow and 8.68 nH at fast (build/wlan24/ai/prediction.txt).
+### The active inductor
+
+The AI is wengkuo_replica, the Weng-Kuo signal path of gyrator_wk4n with a bias of its own (DR13, DR24):
+
+- The cascode gate comes from a replica stack. M1d, a diode at M1's current density, drives the gate of M1r, which is 1.5 times wider and so sits in triode. The diode M3r, 0.7 um wide, stacks vb3 on M1r's drain. The stack's current comes from its own low-density mirror (mp4 and mpj4, 16 units of 1.4/0.3 um), so mpj4 keeps its margin under vb3. n then follows M1's saturation voltage and M3's overdrive as TUNE and the reference move the current, instead of following an IR drop.
+- X is placed for J2. The loop sets X = VGS1 - VSG2 + VSGd, so vb3 hardly moves it. The mirror units are 2.8/0.3 um, twice the width of gyrator_wk4n's, which lowers every mirror's saturation voltage. The sizer takes the narrowest md of 2, 4, 6, 8 and 12 um for which J2 keeps 50 mV at sf, bcs, 85 C, 1.14 V with the bias 1.335 times high. It checks this first in the tables and then with one simulated operating point, against the model's own saturation voltage, because the tables' 2 ID / gm reads low.
+- M3 runs at 6.25 uA/um, half the density of gyrator_wk4n's, to bring VGS3 and so vb3 down.
+
+J2's capacitance at X is part of C1, so L carries it. The AI's one-port bench gives 10.65 nH and Q 4.42 at typ, 13.46 nH at slow and 8.22 nH at fast (build/wlan24/ai/prediction.txt). md is 2 um, and J2 keeps 76 mV at the sizer's point in simulation. The extra branch and the wider units add 25 uA to the AI's current.
 
 ## Bias and power-down
 
@@ -80,32 +88,34 @@ Q1's collector current is 3.34 mA at typ, against the 3.4 mA that the sizer sets
 
 ## Results on the schematic
 
-From `signoff run signoff/lna_wlan24.toml` on the sizes of this commit (build/signoff/lna_wlan24/spec/values.csv). The verdict is SIGNOFF OPEN, because no layout exists and every row stands in signoff/pending until it does.
+From `signoff run signoff/lna_wlan24.toml` on the sizes of this commit, with the wengkuo_replica AI and the well diode in every deck (build/signoff/lna_wlan24/spec/values.csv). The verdict is SIGNOFF OPEN, because no layout exists and every row stands in signoff/pending until it does.
 
 | row | limit | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|---|
-| s21 (dB) | at least 10 | 12.45 | 11.76 | 13.05 | 12.44 |
-| bandwidth (GHz) | at least 3 | 4.74 | 4.43 | 4.98 | 4.84 |
-| s11 (dB) | at most -10 | -18.25 | -14.63 | -15.19 | -15.82 |
+| s21 (dB) | at least 10 | 12.44 | 11.78 | 13.03 | 12.39 |
+| bandwidth (GHz) | at least 3 | 4.72 | 4.37 | 5.00 | 4.84 |
+| s11 (dB) | at most -10 | -18.50 | -14.67 | -15.40 | -16.05 |
 | nf (dB) | at most 5 | 2.18 | 2.84 | 1.54 | 2.28 |
-| supply current at TUNE 0.3, 0.6, 0.9 V (mA) | at most 10 | 6.60, 6.70, 6.82 | 6.12, 6.20, 6.29 | 6.98, 7.11, 7.26 | 8.53, 8.64, 8.77 |
+| supply current at TUNE 0.3, 0.6, 0.9 V (mA) | at most 10 | 6.69, 6.81, 6.94 | 6.20, 6.29, 6.40 | 7.08, 7.23, 7.40 | 8.64, 8.77, 8.92 |
 | stability (mu_min) | at least 1 | 1.050 | 1.045 | 1.057 | 1.051 |
-| s21 cross-check (dB) | at most 0.2 | 5.7e-6 | 1.4e-5 | 1.7e-6 | 4.2e-6 |
-| power-down current (uA) | at most 10 | 0.033 | 0.084 | 0.0062 | 1.839 |
-| wake time (us) | at most 1 | 0.117 | 0.139 | 0.095 | 0.085 |
-| s12 (dB), stretch | at most -30 | -46.48 | -45.19 | -48.07 | -47.49 |
-| s22 (dB), measured | | -7.73 | -7.69 | -7.50 | -7.67 |
+| s21 cross-check (dB) | at most 0.2 | 4.7e-6 | 1.4e-5 | 9.6e-7 | 3.2e-6 |
+| power-down current (uA) | at most 10 | 0.035 | 0.092 | 0.0068 | 1.960 |
+| wake time (us) | at most 1 | 0.116 | 0.138 | 0.094 | 0.085 |
+| s12 (dB), stretch | at most -30 | -46.47 | -45.16 | -48.09 | -47.53 |
+| s22 (dB), measured | | -7.73 | -7.69 | -7.50 | -7.66 |
 
 TUNE moves the AI's bias, so our configuration holds S21, bandwidth, S11 and stability at TUNE 0.3 V and 0.9 V as rows of its own (the limits file holds only the supply current over TUNE):
 
 | row | TUNE | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|---|
-| s21 (dB) | 0.3 V, 0.9 V | 12.76, 12.18 | 12.05, 11.48 | 13.30, 12.86 | 12.67, 12.23 |
-| bandwidth (GHz) | 0.3 V, 0.9 V | 4.73, 4.69 | 4.39, 4.44 | 5.06, 4.76 | 4.87, 4.76 |
-| s11 (dB) | 0.3 V, 0.9 V | -17.91, -18.55 | -14.84, -14.49 | -14.00, -16.40 | -15.03, -16.68 |
-| stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.044, 1.044 | 1.056, 1.056 | 1.051, 1.051 |
+| s21 (dB) | 0.3 V, 0.9 V | 12.76, 12.18 | 12.08, 11.48 | 13.27, 12.85 | 12.62, 12.19 |
+| bandwidth (GHz) | 0.3 V, 0.9 V | 4.68, 4.70 | 4.32, 4.41 | 5.04, 4.80 | 4.84, 4.77 |
+| s11 (dB) | 0.3 V, 0.9 V | -18.13, -18.82 | -14.88, -14.52 | -14.17, -16.64 | -15.20, -16.96 |
+| stability | 0.3 V, 0.9 V | 1.050, 1.050 | 1.045, 1.045 | 1.057, 1.057 | 1.051, 1.051 |
 
-Over 20 mismatch samples at typ, S21 lies between 11.97 dB and 12.81 dB and the supply current between 6.08 mA and 7.06 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V.
+Every deck places M2's n-well diode on the AI's P by its flattened name and stops when that node is not within 0.5 mV of M1's VGS, so a diode on a floating node cannot pass (DR16, `tclsh studies/well_node.tcl`). The diode raises S21 by 0.02 dB to 0.06 dB.
+
+Over 20 mismatch samples at typ, S21 lies between 11.96 dB and 12.74 dB and the supply current between 6.17 mA and 7.17 mA. `tclsh studies/lna_mismatch.tcl` ran the same samples at the other corners with the first AI (commit fe4b751): the least S21 was 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V. It has not been rerun with wengkuo_replica.
 
 The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
 
@@ -115,15 +125,15 @@ The iip3 bench finds the input 1 dB compression point with one tone at 2.40 GHz,
 
 | figure | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|
-| iip3 (dBm), stretch, at least -10 | -21.19 | -21.33 | -19.98 | -19.17 |
-| P1dB (dBm) | -20.74 | -22.02 | -19.83 | -18.63 |
-| tuning (%), stretch, at least 20 | no peak at 0.9 V | 3.6 | no peak at 0.5 V | no peak at 0.7 V |
-| S21 peak at TUNE 0.3 V and 0.9 V (GHz) | 2.556, 2.282 (0.05 dB) | 2.253, 2.311 | 2.805, none | 2.540, 2.067 (0.02 dB) |
-| AI L at 2.4 GHz (nH) | 10.99 | 13.78 | 8.67 | 13.04 |
-| AI Q at 2.4 GHz | 4.94 | 4.58 | 5.18 | 3.30 |
-| AI self-resonance (GHz) | 6.17 | 5.67 | 6.75 | 5.82 |
+| iip3 (dBm), stretch, at least -10 | -20.63 | -20.81 | -19.36 | -18.69 |
+| P1dB (dBm) | -20.77 | -22.15 | -19.89 | -18.57 |
+| tuning (%), stretch, at least 20 | no peak at 0.8 V | 4.6 | no peak at 0.5 V | no peak at 0.7 V |
+| S21 peak at TUNE 0.3 V and 0.9 V (GHz) | 2.625, 2.310 (0.03 dB) | 2.298, 2.393 | 2.901, none | 2.627, none |
+| AI L at 2.4 GHz (nH) | 10.65 | 13.46 | 8.22 | 12.13 |
+| AI Q at 2.4 GHz | 4.42 | 4.26 | 4.55 | 3.18 |
+| AI self-resonance (GHz) | 5.93 | 5.42 | 6.53 | 5.71 |
 
-The iip3 and P1dB figures come from `signoff run signoff/lna_wlan24.toml` in the clean-clone CI run at commit 522ec15. The peaks come from the same run's tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log), and so do the AI figures.
+These figures come from the same `signoff run` as the tables above, and the peaks from its tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log). With the first AI (commit fe4b751) IIP3 was -21.19, -21.33, -19.98 and -19.17 dBm and the tuning 3.6 % at slow.
 
 Both stretch rows are missed, and both stand in signoff/pending. IIP3 sits at P1dB rather than about 10 dB above it. It does not move with the tone spacing (-21.19 dBm at 10 MHz, -21.20 dBm at 50 MHz and -21.04 dBm at 100 MHz at typ, `tclsh studies/lna_iip3_spacing.tcl`), so the products come from the RF swing and not from the difference tone, although the active inductor presents about 126 nH at 0.1 GHz. The stage that limits it has not been isolated yet. The AI's stack, with under 50 mV of headroom at several crossings, is the first suspect. The peaking is weak. The S21 bump near 2.5 GHz stands 0.51 dB at TUNE 0.3 V and shrinks to 0.05 dB at 0.9 V at typ, and the peak moves by only 3.6 % at slow, where the bump survives at every setting. TUNE moves the AI's bias by -15 % to +17 %, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
 
@@ -167,16 +177,22 @@ With ngspice's defaults, the first Newton pass of the operating point drove an n
 
 ### Active inductor headroom
 
-`tclsh studies/lna_ai_headroom.tcl` prints the saturation margins of J2, M3, M1 and the cascode-bias mirror mpj4 inside the LNA at 36 crossings and the three TUNE settings. 16 margins lie under the 50 mV that the sizer holds for gyrator_wk4n:
+`tclsh studies/lna_ai_headroom.tcl` prints the saturation margin of every MOS of the AI and its bias inside the LNA, against the model's own saturation voltage. It runs 36 crossings (mos ss, ff, sf and fs against bcs and wcs passives at both supply and temperature ends, and tt with typical passives at the four ends), TUNE at 0.3, 0.6 and 0.9 V, and the reference at 0.9, 1.0 and 1.1 times, which is 324 points. The reference's spread is applied by scaling mai and mto, the two mirror outputs that feed IBIAS. Diodes are left out, and so are M1r and the older stack's mt, which work in triode by design.
 
-| device | least margin | where |
-|---|---|---|
-| J2 | -25.0 mV | sf, bcs, 85 C, 1.14 V, TUNE 0.9 V (0.7 mV at TUNE 0.6 V) |
-| mpj4 | -9.6 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V |
-| M1 | 32.5 mV | fs, wcs, -40 C, 1.14 V, TUNE 0.3 V |
-| M3 | 106.9 mV | fs, wcs, 85 C, 1.14 V, TUNE 0.9 V |
+| device | first AI (wengkuo, fe4b751) | where | wengkuo_replica | where |
+|---|---|---|---|---|
+| J2 (mpj2) | -40.7 mV | sf, bcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times | 56.3 mV | the same |
+| cascode-bias source (mpj4) | -26.4 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times | 62.4 mV | the same |
+| mn1 | -47.6 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times | 74.4 mV | the same |
+| M1 | 26.3 mV | fs, wcs, -40 C, 1.14 V, TUNE 0.3 V, 0.9 times | 69.6 mV | fs, wcs, -40 C, 1.14 V, TUNE 0.9 V, 1.1 times |
+| M3 | 100.0 mV | fs, wcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times | 77.7 mV | the same |
+| mpj1 | 76.0 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times | 146.3 mV | the same |
+| mpjd | | | 140.2 mV | ss, bcs, 85 C, 1.14 V, TUNE 0.9 V, 1.1 times |
+| margins under 50 mV | 71 of 324 points | | none | |
 
-The AI is the wengkuo template at 11.4 nH, sized at one headroom point (ss, -40 C, 1.14 V) and its feed point, and TUNE moves its bias by -15 % and +17 %. Every LNA row still holds at these crossings (`tclsh studies/lna_crossings.tcl`). The AI's own L and Q inside the LNA there have not been measured. The misses stand in signoff/pending until the AI's cascode bias follows X (DR13).
+The first AI's column comes from the same study run on the schematic of commit fe4b751. The shifter's feed g is at least 25.9 mV with wengkuo_replica (fs, wcs, -40 C, 1.14 V, TUNE 0.3 V, 0.9 times), above the 20 mV that the crossings hold for gyrator_wk4n, and 39.3 mV with the first AI. vb3 sits 63 mV to 244 mV above X. That is lower than the 0.21 V to 0.26 V that DR24 gave for the first AI, because M3 now runs at half the density and X sits lower.
+
+`make wlan24-headroom` runs tests/built/lna_headroom.test after `make wlan24`, with the DR13 and DR24 cases: fs, wcs, 85 C, 1.26 V with 1.1 times the reference, fs, bcs, 85 C, 1.14 V with 0.7 times, and sf, bcs, 85 C, 1.14 V at TUNE 0.9 V with 1.1 times. Every margin holds 50 mV in each case.
 
 ### L window of the active inductor
 
