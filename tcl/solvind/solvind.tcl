@@ -3,7 +3,7 @@ namespace eval ::solvind {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {util kit sizes netlist schematic layout wells bench decks config spec crossings values lut gyrator lna datasheet} {
+foreach part {util kit sizes netlist schematic layout wells bench decks config spec crossings values lut gyrator lna datasheet linearity} {
     source [file join $::solvind::home $part.tcl]
 }
 
