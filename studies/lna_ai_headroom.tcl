@@ -61,7 +61,7 @@ if {[lindex $argv 0] eq "-worker"} {
     file mkdir $folder
     ::solvind::write_file [file join $folder lna.spice] [scaled $text $scale]
     set lines [list "lna_wlan24 active-inductor headroom" "vdd vdd 0 {vdd}" "vpd pd 0 0" "vtune tune 0 0.6" \
-        "xdut rfin rfout vdd 0 pd tune lna_wlan24" ".option method=gear gmin=1e-14 rshunt=1e12" ".control" \
+        "xdut rfin rfout vdd 0 pd tune lna_wlan24" ".option method=gear gmin=1e-14 rshunt=1e12 noopiter" ".control" \
         "foreach setting $::tunes" "  alter vtune dc = \$setting" "  op"]
     set figures {}
     foreach {name type} $devices {
@@ -170,7 +170,7 @@ puts "least margin over [llength $crossings] crossings, TUNE [join $tunes {, }] 
 foreach name [lsort [dict keys $least]] {
     puts [format "  %-5s %7.1f  at %s" $name {*}[dict get $least $name]]
 }
-puts "  ([join $triode {, }] works in triode by design and is not held to the floor)"
+puts "  ([join $triode { and }] work in triode by design and are not held to the floor)"
 puts [format "vb3 above X: %.0f mV to %.0f mV" [tcl::mathfunc::min {*}$rises] [tcl::mathfunc::max {*}$rises]]
 puts "[llength $misses] margins under $floor mV"
 foreach miss $misses {

@@ -1,5 +1,6 @@
 # The op bench at slow over 40 mismatch samples, and the sp bench at slow over the configuration's
-# samples, with signoff/lna_wlan24.toml's [spice] options replaced by each candidate below.
+# 20, with signoff/lna_wlan24.toml's [spice] options replaced by each candidate below. Prints the
+# failed runs of each.
 # Run from the project root after make wlan24: tclsh studies/lna_gmin.tcl
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -12,11 +13,16 @@ set candidates {
     "method=gear gmin=1e-14"
     "method=gear gmin=1e-13"
     "method=gear gmin=1e-12"
+    "method=gear gmin=1e-15 rshunt=1e12"
     "method=gear gmin=1e-14 rshunt=1e12"
     "method=gear gmin=1e-13 rshunt=1e12"
     "method=gear gmin=1e-12 rshunt=1e12"
+    "method=gear gmin=1e-15 noopiter"
+    "method=gear gmin=1e-14 rshunt=1e12 noopiter"
 }
-set text [read [set channel [open signoff/lna_wlan24.toml]]][close $channel]
+set channel [open signoff/lna_wlan24.toml]
+set text [read $channel]
+close $channel
 foreach options $candidates {
     set name [regsub -all {[^a-z0-9]+} $options _]
     set config [file join $work $name.toml]

@@ -56,14 +56,16 @@ proc measure_corner {name} {
 
     # as built, with P's swing and M1's bias, then the linear AI on P's and IBIAS's own DC
     set m1 @n.xdut.xai.xm1.nsg13_lv_nmos
-    set built [::solvind::linearity::measure $netlist [file join $work built] {*}$common -probes ai \
+    # M2's well diode goes on P as built; the linear AI was fitted to the ai bench, which holds it already
+    set well [list -well ${::solvind::linearity::cell}_well]
+    set built [::solvind::linearity::measure $netlist [file join $work built] {*}$common {*}$well -probes ai \
         -op [list p "v(xdut.ai)" ibias "v(xdut.ibias)" m1_vth "$m1\[vth\]" m1_vdsat "$m1\[vdss\]"]]
     set text [::solvind::linearity::replace_ai [::solvind::read_file $netlist] \
         [::solvind::linearity::ai_cell $equivalent [dict get $built op_p] [dict get $built op_ibias]] $netlist]
     set linearnetlist [file join $work lna_wlan24_linear_ai.spice]
     ::solvind::write_file $linearnetlist $text
     set linear [::solvind::linearity::measure $linearnetlist [file join $work linear] {*}$common]
-    set cap [::solvind::linearity::measure $netlist [file join $work cap] {*}$common -load cap]
+    set cap [::solvind::linearity::measure $netlist [file join $work cap] {*}$common {*}$well -load cap]
 
     return [dict create ai [dict merge $aifigures $equivalent [dict filter $built key op_*] [dict filter $built key probes]] \
         built [dict filter $built key rfout c] linear $linear cap $cap]

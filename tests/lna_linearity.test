@@ -75,6 +75,13 @@ test lna-linearity-1.8 {an unknown load fails} -body {
     failure {linearity lna_linearity_cubic.sp load -load open}
 } -result {the load must be port or cap, not 'open'}
 
+test lna-linearity-1.9 {the well diode goes on P when asked, and a garbled well cell fails} -body {
+    set options [dict merge $::solvind::linearity::defaults [dict create -well lna_wlan24_ai_well]]
+    set with [regexp -line {^xwell xdut.ai vdd 0 xdut.ibias lna_wlan24_ai_well$} [::solvind::linearity::deck $options]]
+    set without [regexp -line {^xwell } [::solvind::linearity::deck $::solvind::linearity::defaults]]
+    list $with $without [failure {linearity lna_linearity_cubic.sp wellname -well {a b}}]
+} -result {1 0 {'a b' is not a plain cell name for the well diode}}
+
 # SLOPE-1 AND SLOPE-3 LINES
 # Made-up levels of an intercept I at each side: the tone at pin + 10 and the product at 3 pin + 10 - 2 I, with
 # the lower product's steps above TOP bent to SLOPE dB a dB and its level at -50 dBm raised by FLOOR dB

@@ -1,6 +1,6 @@
 namespace eval ::solvind::linearity {
     variable defaults {-tones {2.4e9 2.41e9} -powers {-50 -47.5 -45 -42.5 -40 -37.5 -35 -32.5 -30} -load port -tune 0.6 -z0 50 -cload 1e-12 \
-        -corner {} -vdd 1.2 -temp 27 -include {} -params {} -op {} -probes {}}
+        -corner {} -vdd 1.2 -temp 27 -include {} -params {} -op {} -probes {} -well {}}
     variable nodes {rfout c}
     variable slopes {2.5 3.5}
     variable cell lna_wlan24_ai
@@ -183,9 +183,11 @@ proc ::solvind::linearity::deck {options} {
     if {[dict get $options -load] eq "port"} {
         lappend lines "cblock2 rfout port2 1m" "rload port2 0 $z0"
     }
-    lappend lines "cload rfout 0 [dict get $options -cload]" \
-        "xdut rfin rfout vdd 0 pd tune lna_wlan24" \
-        ".control"
+    lappend lines "cload rfout 0 [dict get $options -cload]" "xdut rfin rfout vdd 0 pd tune lna_wlan24"
+    if {[dict get $options -well] ne ""} {
+        lappend lines "xwell xdut.ai vdd 0 xdut.ibias [dict get $options -well]"
+    }
+    lappend lines ".control"
 
     # operating point
     if {[dict size [dict get $options -op]] > 0} {
@@ -415,6 +417,9 @@ proc ::solvind::linearity::measure {netlist parent args} {
     set harmonic [expr {$f1 / ($f2 - $f1)}]
     if {abs($harmonic - round($harmonic)) > 1e-6} {
         ::solvind::fail "the tones $f1 and $f2 Hz must be whole multiples of their spacing"
+    }
+    if {[dict get $options -well] ne "" && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $options -well]]} {
+        ::solvind::fail "'[dict get $options -well]' is not a plain cell name for the well diode"
     }
     foreach node [dict get $options -probes] {
         if {![regexp {^[a-z][a-z0-9_]*$} $node] || $node in {rfout c}} {
