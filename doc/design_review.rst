@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, a review of the built cell raised DR11 to DR14, and a review of the layout plan raised DR15 to DR22, and a review of the LNA's own active inductor and its linearity raised DR23 to DR27. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
+The design review of the architecture raised ten findings before design work started, a second set of cases came later from reading the plan and the specification, a review of the built cell raised DR11 to DR14, a review of the layout plan raised DR15 to DR22, and a review of the LNA's own active inductor and its linearity raised DR23 to DR27. This table keeps each finding with its failing case, its severity, what was done about it, and the test or run that covers it. A finding is marked open where the part it concerns is not built yet, and the matching rows stand in signoff/pending.
 
 First review
 ------------
@@ -198,6 +198,11 @@ Review of the LNA's active inductor and its linearity
      - minor, stretch row
      - TUNE is not widened. The AI's highest bias is TUNE's high end with the reference 10 % high, and J2 is held there, which caps TUNE where J2 keeps 50 mV. The tuning row stays printed and unmet.
      - The tune bench at the four corners in `signoff run signoff/lna_wlan24.toml`: 4.6 % at slow (2.298 GHz to 2.393 GHz), and no peak of 0.1 dB at the high end at typ, fast and ff, bcs, 85 C, 1.26 V. S21 at TUNE 0.9 V is 11.48 dB at slow. The crossings at TUNE 0.3 and 0.9 V are in doc/lna_wlan24.md.
+   * - DR27
+     - Input intercepts add as 1/IIP3 = sum over the stages. With the CE stage alone at -9 dBm, -10 dBm leaves the AI and the follower -3.1 dBm together, the follower alone is about -12.6 dBm, and a complementary follower needs 1.17 V to 1.35 V, above the 1.14 V supply.
+     - minor, stretch row
+     - The budget is stated over the stages and the complementary follower is dropped. The AI's share was cut by holding its headroom (wengkuo_replica), and two further variants were tried and not kept. The IIP3 row stays printed and unmet with this analysis.
+     - `tclsh studies/lna_linearity.tcl` at typ and slow: CE stage -8.98 dBm, AI -21.06 dBm, follower -12.77 dBm, sum -21.89 dBm, RFOUT -20.87 dBm at typ (the first AI's AI share was -21.66 dBm). Test lna-linearity-1.1 of tests/lna_linearity.test holds the collector intercept of a known cubic to its hand figure of -10.00 dBm within 0.2 dB, and 4.1 and 4.2 hold the budget sum to a hand sum in both orders. The attempts are `tclsh studies/lna_attempts.tcl` (doc/lna_wlan24.md).
 
 Found while building the lookup tables
 --------------------------------------

@@ -34,7 +34,14 @@ foreach options $candidates {
     close $channel
     foreach {bench samples} {op 40 sp 20} {
         set status [catch {exec signoff sim $config $bench --corner slow --schematic --samples $samples -j 2 --out [file join $work ${name}_$bench] 2>@1} output]
-        set count [expr {[regexp -line {runs? gave no value: .*} $output line] ? [lindex [regexp -inline {(\d+) of (\d+) runs} $line] 0] : "none"}]
-        puts [format "%-40s %-3s %2d samples: failed runs %s" $options $bench $samples $count]
+        set failed [regexp -all -inline -line {^.*\d+ of \d+ runs (?:failed|gave no value).*$} $output]
+        if {$status && [llength $failed] == 0 && ![regexp -line {^row \S+, missed} $output]} {
+            error "signoff sim with $options on $bench ended with no result: $output"
+        }
+        set summary none
+        if {![regexp {\d+ of \d+ runs gave no value: at [^,]*} $output summary] && [llength $failed]} {
+            regexp {\d+ of \d+ runs failed} [lindex $failed 0] summary
+        }
+        puts [format "%-44s %-3s %2d samples: %s" $options $bench $samples $summary]
     }
 }

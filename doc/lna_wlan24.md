@@ -125,8 +125,8 @@ The iip3 bench finds the input 1 dB compression point with one tone at 2.40 GHz,
 
 | figure | typ | slow | fast | ff, bcs, 85 C, 1.26 V |
 |---|---|---|---|---|
-| iip3 (dBm), stretch, at least -10 | -20.63 | -20.81 | -19.36 | -18.69 |
-| P1dB (dBm) | -20.77 | -22.15 | -19.89 | -18.57 |
+| iip3 (dBm), stretch, at least -10 | -20.69 | -20.84 | -19.34 | -18.66 |
+| P1dB (dBm) | -20.77 | -22.21 | -19.89 | -18.54 |
 | tuning (%), stretch, at least 20 | no peak at 0.8 V | 4.6 | no peak at 0.5 V | no peak at 0.7 V |
 | S21 peak at TUNE 0.3 V and 0.9 V (GHz) | 2.625, 2.310 (0.03 dB) | 2.298, 2.393 | 2.901, none | 2.627, none |
 | AI L at 2.4 GHz (nH) | 10.65 | 13.46 | 8.22 | 12.13 |
@@ -135,7 +135,31 @@ The iip3 bench finds the input 1 dB compression point with one tone at 2.40 GHz,
 
 These figures come from the same `signoff run` as the tables above, and the peaks from its tune logs (build/signoff/lna_wlan24/spec/tune/*/run.log). With the first AI (commit fe4b751) IIP3 was -21.19, -21.33, -19.98 and -19.17 dBm and the tuning 3.6 % at slow.
 
-Both stretch rows are missed, and both stand in signoff/pending. IIP3 sits at P1dB rather than about 10 dB above it. It does not move with the tone spacing (-21.19 dBm at 10 MHz, -21.20 dBm at 50 MHz and -21.04 dBm at 100 MHz at typ, `tclsh studies/lna_iip3_spacing.tcl`), so the products come from the RF swing and not from the difference tone, although the active inductor presents about 126 nH at 0.1 GHz. The stage that limits it has not been isolated yet. The AI's stack, with under 50 mV of headroom at several crossings, is the first suspect. The peaking is weak. The S21 bump near 2.5 GHz stands 0.51 dB at TUNE 0.3 V and shrinks to 0.05 dB at 0.9 V at typ, and the peak moves by only 3.6 % at slow, where the bump survives at every setting. TUNE moves the AI's bias by -15 % to +17 %, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
+Both stretch rows are missed, and both stand in signoff/pending.
+
+`tclsh studies/lna_linearity.tcl` splits IIP3 over the stages with two-tone sweeps from -50 dBm to -30 dBm, 10 MHz apart, at typ and slow. Each product is fitted over its longest run of 2.5 dB steps whose slope lies between 2.5 and 3.5, because the as-built product stops rising as a cube above about -40 dBm. The linear AI is a series R and L with C across both, fitted to the ai bench's Y11 at 2.4 GHz and its self-resonance. Input-referred intercepts add as 1/IIP3 = sum of 1/IIP3 over the stages, in mW.
+
+| stage or run (dBm) | first AI, typ | first AI, slow | wengkuo_replica, typ | wengkuo_replica, slow |
+|---|---|---|---|---|
+| CE stage (collector, linear AI) | -8.89 | -9.10 | -8.98 | -9.18 |
+| AI (collector as built, less the CE stage) | -21.66 | -21.67 | -21.06 | -21.19 |
+| follower into 50 ohm and 1 pF (RFOUT less collector, linear AI) | -12.82 | -13.05 | -12.77 | -13.05 |
+| sum of the stages | -22.39 | -22.43 | -21.89 | -22.04 |
+| RFOUT as built | -21.43 | -21.60 | -20.87 | -21.16 |
+| RFOUT with 1 pF only | -21.76 | -21.94 | -21.29 | -21.53 |
+
+The first AI's columns come from the study on the schematic of commit fe4b751, without the well diode, and the others from this commit. The sum lies about 1 dB under the RFOUT figure because the stages' products do not add fully in phase. The AI sets the figure. P carries 63 % to 75 % of the collector swing, so M1's gate sees most of it, and at -30 dBm a tone's peak at P reaches M1's overdrive (about 180 mV). The CE stage alone leaves -3.5 dBm at typ for the AI and the follower together, which is 18 dB above the AI's share today, and the follower alone is already -12.8 dBm. A complementary follower does not fit the 1.14 V supply (DR27).
+
+`tclsh studies/lna_attempts.tcl` sizes two variants of this design in copies of the tree:
+
+| attempt | iip3 typ, slow (dBm) | tuning at slow | what it cost |
+|---|---|---|---|
+| first AI, wengkuo (fe4b751) | -21.19, -21.33 | 3.6 % | 71 headroom margins under 50 mV |
+| wengkuo_replica, this design | -20.69, -20.84 | 4.6 % | |
+| M1 at 35 uA/um in place of 25 | -20.00, -19.92 | no peak at typ from 0.8 V | Q 2.82 at ff, bcs, 85 C, 1.26 V, under the sizer's Qmin of 3, and the headroom study and the fast ai bench do not converge |
+| peaking factor 1.2 in place of 1.414 | -19.98, -20.27 | 3.3 % | 0.06 GHz of bandwidth at slow, and no peak at typ from 0.7 V |
+
+Neither variant is kept, because each gains under 1 dB against a 10 dB gap and costs margin elsewhere. The tuning row needs about 1.8:1 in the AI's current for 20 %, and TUNE gives about 1.35:1 with J2 held at its top, so TUNE is not widened (DR26). At typ, fast and ff, bcs, 85 C, 1.26 V the S21 bump falls under the tune bench's 0.1 dB towards the high TUNE end, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
 
 S21 is highest at the bottom of the sweep, 13.9 dB at 0.1 GHz, and NF rises to 10.0 dB there, because the AI's L grows below 1 GHz and its Q falls to 0.3. The bandwidth row takes the band around 2.4 GHz only, so neither counts against a row.
 
@@ -227,26 +251,24 @@ The three sweeps took 160 s, two signoff sim runs at a time.
 
 | fault | corner | s11_max_db | bw_ghz | row it must fail | result |
 |---|---|---|---|---|---|
-| none | typ | -18.25 | 4.74 | | |
-| none | slow | -14.63 | 4.43 | | |
-| none | fast | -15.19 | 4.98 | | |
-| rf_doubled | typ | -8.63 | 4.00 | s11 | caught |
-| rf_doubled | slow | -6.80 | 3.85 | s11 | caught |
-| rf_doubled | fast | -11.67 | 3.88 | s11 | missed |
-| gm1_half | typ | -18.96 | 4.67 | bandwidth | missed |
-| gm1_half | slow | -15.57 | 4.34 | bandwidth | missed |
-| gm1_half | fast | -14.32 | 4.95 | bandwidth | missed |
+| none | typ | -18.50 | 4.72 | | |
+| none | slow | -14.67 | 4.38 | | |
+| none | fast | -15.40 | 5.00 | | |
+| rf_doubled | typ | -8.67 | 4.00 | s11 | caught |
+| rf_doubled | slow | -6.82 | 3.82 | s11 | caught |
+| rf_doubled | fast | -11.77 | 3.90 | s11 | missed |
+| gm1_half | typ | -19.13 | 4.64 | bandwidth | missed |
+| gm1_half | slow | -15.41 | 4.29 | bandwidth | missed |
+| gm1_half | fast | -14.45 | 4.95 | bandwidth | missed |
 
 rf_doubled doubles Rf's resistance. The match comes from the feedback, so Rin rises with Rf and S11 passes -10 dB at typ and slow. At fast, Rf is lowest and the gain highest, so S11 stays at -11.7 dB. The fault is therefore caught at typ and slow, one corner more than DR8 expected.
 
-gm1_half halves M1's width and keeps its four fingers. J2 and J3 fix M1's current, so gm1 falls by 27.5 % to 28.9 % and the AI's L rises by 36 % to 43 % (the AI's own bench, studies/lna_fault_probe.tcl). The upper band edge follows the AI's self-resonance, which moves by under 3 %, and not L, so the bandwidth changes by about -2 % to +0 % and stays 1.3 GHz above the row. The fault cannot be caught on this design, as DR7 expected. It stays in signoff/pending with this analysis, and the design is not reshaped for it.
+gm1_half halves M1's width, from 15.0 um to 7.5 um, and keeps its four fingers. J2 and J3 fix M1's current, so gm1 falls by 27.5 % to 29.2 % and the AI's L rises by 36 % to 43 %, to 19.2 nH at slow (the AI's own bench, `tclsh studies/lna_fault_probe.tcl`). The upper band edge follows the AI's self-resonance, which moves by 1.5 % to 4.4 %, and not L, so the bandwidth falls by 1.0 % to 1.9 % and stays 1.3 GHz above the row. The fault cannot be caught on this design, as DR7 expected, and the L window row guards only the low end of L (DR23), so it gets no second entry. It stays in signoff/pending with this analysis, and the design is not reshaped for it. The figures are those of wengkuo_replica; the first AI gave the same picture.
 
 ## Open items
 
-- No layout. The area row, DRC, LVS, extraction and the five [[fault]] entries come with it.
-- The AI's cascode bias is the wengkuo template's stack fed from the AI's own bias current, which TUNE moves, and is not referenced to X (DR13). Its headroom misses 50 mV at 16 crossing and TUNE settings, and L at 0.9 and 1.1 times the reference current is not yet checked.
-- NF, power-down current and wake time are judged at TUNE 0.6 V only, and the crossings run at 0.6 V except for the supply current.
-- The benches do not carry M2's well diode on the AI's P, which lies inside the block (DR16).
+- No layout. The area row, DRC, LVS, extraction and the five [[fault]] entries come with it, and so do the AI's own headroom and y11 benches in the sign-off at the TUNE ends and at 0.9 and 1.1 times the reference (DR19).
+- The sp, noise and wake rows are not run at 0.9 and 1.1 times the reference. Only the AI's headroom is.
+- The well diode check proves that the diode sits on a node at M1's VGS, not that the node is P (cc1 sits at P's voltage through RL).
 - The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
-- IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of six, for reasons not yet isolated.
-- The op bench's operating point fails at 1 of 40 mismatch samples at slow.
+- IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of four.
