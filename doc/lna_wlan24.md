@@ -115,7 +115,7 @@ TUNE moves the AI's bias, so our configuration holds S21, bandwidth, S11 and sta
 
 Every deck places M2's n-well diode on the AI's P by its flattened name and stops when that node is not within 0.5 mV of M1's VGS, so a diode on a floating node cannot pass (DR16, `tclsh studies/well_node.tcl`). The diode raises S21 by 0.02 dB to 0.06 dB.
 
-Over 20 mismatch samples at typ, S21 lies between 11.96 dB and 12.74 dB and the supply current between 6.17 mA and 7.17 mA. `tclsh studies/lna_mismatch.tcl` ran the same samples at the other corners with the first AI (commit fe4b751): the least S21 was 11.34 dB at slow, and the largest supply current 9.10 mA at ff, bcs, 85 C, 1.26 V. It has not been rerun with wengkuo_replica.
+Over 20 mismatch samples at typ, S21 lies between 11.96 dB and 12.74 dB and the supply current between 6.17 mA and 7.17 mA. `tclsh studies/lna_mismatch.tcl` runs the same samples at the other corners: the least S21 is 11.37 dB at slow, the largest supply current 9.24 mA at ff, bcs, 85 C, 1.26 V, and the longest wake 0.30 us there. With the first AI (commit fe4b751) these were 11.34 dB and 9.10 mA.
 
 The stability margin is small everywhere. At typ the least mu lies on the last point of the sweep, 20.18 GHz, where the output port is nearly lossless and mu tends to 1 (`tclsh studies/lna_operating_point.tcl`).
 
