@@ -2,16 +2,25 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tcl]
 package require solvind
+source [file join $here spice_options.tcl]
 
 # signoff reads every path of the configuration against the project root
 cd $root
+set arguments [::solvind::options {-benches {op sp noise wake} -options {} -out build/lna_crossings} $argv lna_crossings.tcl]
+set benches [dict get $arguments -benches]
+foreach bench $benches {
+    if {$bench ni {op sp noise wake}} {
+        ::solvind::fail "-benches: $bench is not one of op, sp, noise and wake"
+    }
+}
+set out [dict get $arguments -out]
 set source signoff/lna_wlan24.toml
-set limits signoff/lna_wlan24.limits.toml
-set out build/lna_crossings
+set spec [::solvind::spec::load specs/wlan24.spec]
+set limits [dict get $spec limits]
+set tunes [dict get $spec tune]
 set config $out/lna_wlan24_crossings.toml
 set runs $out/runs
-set benches {op sp noise wake}
-set parallel 6
+set parallel 2
 set signoff [::solvind::program signoff "the crossings run through signoff sim"]
 
 file delete -force $runs $config $out/crossings.csv
@@ -79,6 +88,9 @@ if {$section ni {"" corner fault spec}} {
 }
 
 set text "include = \"$limits\"\n\n[join $kept \n\n]\n\n# CROSSINGS\n"
+if {[dict get $arguments -options] ne ""} {
+    set text [with_spice_options $text [dict get $arguments -options] $source]
+}
 foreach corner $corners {
     append text "\[\[corner\]\]\nname = \"[dict get $corner name]\"\nprocess = \"[dict get $corner process]\"\n"
     if {[dict get $corner passive] ne "typ"} {
@@ -90,11 +102,13 @@ foreach corner $corners {
 if {[catch {exec $signoff validate $config 2>@1} message options]} {
     ::solvind::fail "signoff validate refused $config: $message"
 }
-puts "[llength $corners] crossings in $config"
+set options [spice_options $config]
+puts "[llength $corners] crossings in $config at TUNE [join $tunes {, }] V, spice options \"$options\""
 
 # BOUND ROWS
 # Mismatch and stretch rows are left out. A row on a figure of the cell, not of a bench, has no
-# crossing to run on the schematic and is listed as such.
+# crossing to run on the schematic and is listed as such. Every row is judged at each TUNE setting,
+# because signoff's --at takes the place of a row's own at.
 set rows {}
 set unrun {}
 foreach row [dict get [::solvind::config::read $limits $root] spec] {
@@ -108,8 +122,12 @@ foreach row [dict get [::solvind::config::read $limits $root] spec] {
     if {![regexp {^([^.]+)\.(\w+)$} [dict get $row figure] -> bench figure]} {
         ::solvind::fail "row $name: figure [dict get $row figure] is not BENCH.NAME"
     }
+    if {$bench ni {op sp noise wake}} {
+        lappend unrun "$name ([dict get $row figure]), a figure of the layout and not of a bench"
+        continue
+    }
     if {$bench ni $benches} {
-        lappend unrun "$name ([dict get $row figure])"
+        lappend unrun "$name ([dict get $row figure]), its bench left out by -benches"
         continue
     }
     foreach key {corners statistic} {
@@ -117,27 +135,31 @@ foreach row [dict get [::solvind::config::read $limits $root] spec] {
             ::solvind::fail "row $name has $key, which this study does not read"
         }
     }
-    set points {{}}
     if {[dict exists $row at]} {
-        if {[dict size [dict get $row at]] != 1} {
-            ::solvind::fail "row $name: only an at of one parameter is read here"
-        }
-        set points {}
         dict for {parameter values} [dict get $row at] {
+            if {$parameter ne "vtune"} {
+                ::solvind::fail "row $name: at $parameter is not read here, only vtune"
+            }
             foreach value $values {
-                lappend points [list $parameter $value]
+                if {[lsearch -exact -real $tunes $value] < 0} {
+                    ::solvind::fail "row $name: at vtune $value is not one of the TUNE settings [join $tunes {, }] V"
+                }
             }
         }
     }
-    dict set row bench $bench
-    dict set row name $figure
-    dict set row row $name
-    dict set row points $points
-    if {![dict exists $row unit]} {
-        dict set row unit ""
+    set limit [dict create row $name figure $figure bench $bench unit ""]
+    foreach key {min max unit} {
+        if {[dict exists $row $key]} {
+            dict set limit $key [dict get $row $key]
+        }
     }
-    lappend rows $row
+    lappend rows $limit
 }
+set s21 [lsearch -inline -index 1 -exact [lmap row $rows {list [dict get $row row] $row}] s21]
+if {$s21 eq "" && "sp" in $benches} {
+    ::solvind::fail "$limits has no bound row s21 on the sp bench"
+}
+set s21 [lindex $s21 1]
 
 # INPUTS
 # The netlist and decks are read before and after the runs, because a rebuild of the block during
@@ -151,55 +173,29 @@ foreach path [concat [lmap cell [dict get $configuration cell] {dict get $cell s
 
 # RUNS
 # Two runs into one folder are refused by signoff, so each corner and bench gets its own --out, and
-# runs of one bench can go side by side. Each signoff sim is held to one core.
-proc start {corner bench} {
-    global signoff config runs
-    set command [list $signoff sim $config $bench --corner $corner --schematic --samples 0 -j 1 --out $runs/$corner.$bench]
-    set channel [open |[concat $command {2>@1}] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $corner $bench]
-    incr ::running
-}
-
-proc collect {channel corner bench} {
-    global output status runs
-    append output($corner,$bench) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status($corner,$bench) 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status($corner,$bench) [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
-    }
-    ::solvind::write_file $runs/$corner.$bench.log $output($corner,$bench)
-    incr ::running -1
-    launch
-}
-
-proc launch {} {
-    global queue parallel
-    while {$::running < $parallel && [llength $queue] > 0} {
-        set queue [lassign $queue corner bench]
-        start $corner $bench
-    }
-    if {$::running == 0} {
-        set ::finished 1
-    }
-}
-
-set queue {}
+# runs of one bench can go side by side. Each signoff sim is held to one core and runs the TUNE
+# settings one after another.
+set calls {}
+set commands {}
+set sweep vtune=[join $tunes ,]
 foreach bench $benches {
     foreach corner $corners {
-        lappend queue [dict get $corner name] $bench
+        set name [dict get $corner name]
+        lappend calls [list $name $bench]
+        lappend commands [list $signoff sim $config $bench --corner $name --schematic --samples 0 \
+            --at $sweep -j 1 --out $runs/$name.$bench]
     }
 }
-set total [expr {[llength $queue] / 2}]
-set running 0
+
+proc collect {index status text seconds} {
+    global calls output runs
+    lassign [lindex $calls $index] name bench
+    set output($name,$bench) [list $status $text]
+    ::solvind::write_file $runs/$name.$bench.log $text
+}
+
 set started [clock milliseconds]
-launch
-vwait finished
+::solvind::pool::run $commands $parallel collect
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 set failures {}
@@ -210,15 +206,16 @@ dict for {path text} $inputs {
 }
 
 # FIGURES
-# Lines such as "op NAME vtune=0.3: idd_ma=9.03, idd_pd_ua=1.87". The run without an at point has
-# an empty point, and its vtune is the deck's default.
+# Lines such as "op NAME vtune=0.3: idd_ma=9.03, idd_pd_ua=1.87". The figures of all benches at one
+# crossing and TUNE setting go into one set, so a figure name printed by two benches is a failure.
 set csv [list corner,bench,vtune,figure,value]
-set values [dict create]
+set results [dict create]
 set verdicts [dict create]
+set origin [dict create]
 foreach corner $corners {
     set name [dict get $corner name]
     foreach bench $benches {
-        set log $output($name,$bench)
+        lassign $output($name,$bench) status log
         set found 0
         foreach line [split $log \n] {
             if {[regexp {^row (\w+), (\w+)} $line -> row word]} {
@@ -228,122 +225,148 @@ foreach corner $corners {
                 }
                 continue
             }
-            if {![regexp "^$bench ${name}(?: (\\w+)=(\\S+))?: (.*)\$" $line -> parameter point pairs]} {
+            if {![regexp "^$bench $name vtune=(\\S+): (.*)\$" $line -> point pairs]} {
+                if {[regexp "^$bench $name\[ :\]" $line]} {
+                    lappend failures "$name $bench: not at a TUNE setting: $line"
+                }
                 continue
             }
-            set where [expr {$parameter eq "" ? "" : [list $parameter $point]}]
+            set tune [lsearch -inline -exact -real $tunes $point]
+            if {$tune eq ""} {
+                lappend failures "$name $bench: vtune $point is not a TUNE setting: $line"
+                continue
+            }
+            set place "$name $tune"
             foreach pair [split $pairs ,] {
                 if {![regexp {^\s*(\w+)=(\S+)$} $pair -> figure value] || ![::solvind::bench::number $value]} {
                     lappend failures "$name $bench: $line"
                     break
                 }
-                dict set values $name $bench $where $figure $value
-                lappend csv [join [list $name $bench [expr {$parameter eq "vtune" ? $point : ""}] $figure $value] ,]
+                if {[dict exists $origin $place $figure] && [dict get $origin $place $figure] ne $bench} {
+                    lappend failures "$name: $figure is printed by both [dict get $origin $place $figure] and $bench"
+                }
+                dict set origin $place $figure $bench
+                dict set results $place $figure $value
+                lappend csv [join [list $name $bench $tune $figure $value] ,]
                 incr found
             }
         }
         if {$found == 0} {
-            lappend failures "$name $bench: no figures, exit status $status($name,$bench); see $runs/$name.$bench.log"
-        } elseif {$status($name,$bench) ni {0 1}} {
-            lappend failures "$name $bench: exit status $status($name,$bench); see $runs/$name.$bench.log"
+            lappend failures "$name $bench: no figures, exit status $status; see $runs/$name.$bench.log"
+        } elseif {$status ni {0 1}} {
+            lappend failures "$name $bench: exit status $status; see $runs/$name.$bench.log"
         }
     }
 }
 ::solvind::write_file $out/crossings.csv "[join $csv \n]\n"
 
 # JUDGEMENT
-# Each value is taken as printed by signoff sim, to five significant digits. A row is checked against
-# signoff's own verdict at the same crossing, and a disagreement is a failure.
-proc margin {row value} {
-    set margins {}
-    if {[dict exists $row min]} {
-        lappend margins [expr {$value - [dict get $row min]}]
+# Each value is taken as printed by signoff sim, to five significant digits. A place that gave no
+# value for a row is a miss of that row. A row is checked against signoff's own verdict at the same
+# crossing, and a disagreement is a failure.
+set places {}
+foreach corner $corners {
+    foreach tune $tunes {
+        set place "[dict get $corner name] $tune"
+        if {![dict exists $results $place]} {
+            dict set results $place {}
+        }
+        lappend places $place
     }
-    if {[dict exists $row max]} {
-        lappend margins [expr {[dict get $row max] - $value}]
-    }
-    return [tcl::mathfunc::min {*}$margins]
+}
+set results [dict filter $results script {place figures} {expr {$place in $places}}]
+set verdict [::solvind::crossings::judge $rows $results]
+set settings [dict create]
+foreach tune $tunes {
+    set subset [dict filter $results script {place figures} {expr {[lindex $place end] == $tune}}]
+    dict set settings $tune [dict get [::solvind::crossings::judge $rows $subset] least]
 }
 
-proc place {corner point} {
-    if {$point eq ""} {
-        return $corner
+foreach miss [dict get $verdict misses] {
+    lassign $miss place figure value bounds
+    if {$value eq "missing"} {
+        lappend failures "[lindex $place 0] at TUNE [lindex $place 1] V: no $figure"
     }
-    return "$corner [join $point =]"
 }
-
-set misses {}
-set table {}
-foreach row $rows {
-    set worst ""
-    set unjudged 0
-    foreach corner $corners {
-        set name [dict get $corner name]
+foreach corner $corners {
+    set name [dict get $corner name]
+    foreach row $rows {
         set missed 0
-        foreach point [dict get $row points] {
-            set key [list $name [dict get $row bench] $point [dict get $row name]]
-            if {![dict exists $values {*}$key]} {
-                lappend failures "$name: [dict get $row row] has no [dict get $row bench].[dict get $row name] at '[place $name $point]'"
-                incr unjudged
-                continue
-            }
-            set value [dict get $values {*}$key]
-            set margin [margin $row $value]
-            if {$margin < 0} {
-                lappend misses [list [dict get $row row] [place $name $point] $value [dict get $row unit]]
+        foreach miss [dict get $verdict misses] {
+            if {[lindex $miss 0 0] eq $name && [lindex $miss 1] eq [dict get $row figure]} {
                 set missed 1
             }
-            if {$worst eq "" || $margin < [lindex $worst 2]} {
-                set worst [list [place $name $point] $value $margin]
-            }
         }
-        if {[dict exists $verdicts $name [dict get $row row]]} {
-            set word [dict get $verdicts $name [dict get $row row]]
-            if {$word eq "missed" && !$missed || $word eq "met" && $missed} {
-                lappend failures "$name: [dict get $row row] $word by signoff, [expr {$missed ? "missed" : "met"}] here"
-            }
-        } else {
+        if {![dict exists $verdicts $name [dict get $row row]]} {
             lappend failures "$name: signoff printed no verdict for [dict get $row row]"
+            continue
+        }
+        set word [dict get $verdicts $name [dict get $row row]]
+        if {$word eq "missed" && !$missed || $word eq "met" && $missed} {
+            lappend failures "$name: [dict get $row row] $word by signoff, [expr {$missed ? "missed" : "met"}] here"
         }
     }
-    lappend table [list $row $worst $unjudged]
 }
 
 # REPORT
-# The worst value is over the points that gave one, and the last column counts the points that did not.
-set format "%-18s %-14s %-12s %-28s %-12s %-5s %s"
-puts ""
-puts [format $format row limit worst crossing margin unit "no value"]
-foreach entry $table {
-    lassign $entry row worst unjudged
+proc bounds_text {row} {
     set bounds {}
     foreach side {min max} {
         if {[dict exists $row $side]} {
             lappend bounds "$side [dict get $row $side]"
         }
     }
-    if {$worst eq ""} {
-        puts [format $format [dict get $row row] [join $bounds ", "] - - - [dict get $row unit] $unjudged]
-        continue
-    }
-    lassign $worst where value margin
-    puts [format $format [dict get $row row] [join $bounds ", "] $value $where [format %.5g $margin] [dict get $row unit] $unjudged]
-}
-foreach entry $unrun {
-    puts "not run here: $entry, a figure of the layout and not of a bench"
+    return [join $bounds ", "]
 }
 
+proc shown {least} {
+    if {[dict get $least margin] eq "none"} {
+        return [list [dict get $least value] [lindex [dict get $least crossing] 0] [lindex [dict get $least crossing] 1] -]
+    }
+    return [list [format %.5g [dict get $least value]] {*}[dict get $least crossing] [format %.4g [dict get $least margin]]]
+}
+
+set format "%-18s %-12s %-10s %-26s %-5s %-10s %s"
+puts ""
+puts "Worst of each row over the crossings and TUNE settings"
+puts [format $format row limit worst crossing TUNE margin unit]
+foreach least [dict get $verdict least] {
+    puts [format $format [dict get $least row] [bounds_text $least] {*}[shown $least] [dict get $least unit]]
+}
+foreach entry $unrun {
+    puts "not run here: $entry"
+}
+
+foreach tune $tunes {
+    puts ""
+    puts "Worst of each row at TUNE $tune V"
+    puts [format $format row limit worst crossing TUNE margin unit]
+    foreach least [dict get $settings $tune] {
+        puts [format $format [dict get $least row] [bounds_text $least] {*}[shown $least] [dict get $least unit]]
+    }
+}
+
+if {$s21 ne ""} {
+    set least [lsearch -inline -index 1 -exact [lmap least [dict get $verdict least] {list [dict get $least row] $least}] s21]
+    lassign [shown [lindex $least 1]] value crossing tune margin
+    puts ""
+    puts "least margin of s21: $margin [dict get $s21 unit] at $crossing, TUNE $tune V ($value [dict get $s21 unit], [bounds_text $s21])"
+}
+
+set misses [lsearch -all -inline -not -index 2 -exact [dict get $verdict misses] missing]
 puts ""
 puts "[llength $misses] misses"
 foreach miss $misses {
-    lassign $miss row where value unit
-    puts [string trimright "MISS $row at $where: $value $unit"]
+    lassign $miss place figure value bounds
+    set row [lsearch -inline -index 1 -exact [lmap row $rows {list [dict get $row figure] $row}] $figure]
+    set row [lindex $row 1]
+    puts [string trimright "MISS [dict get $row row] at [lindex $place 0], TUNE [lindex $place 1] V: $value [dict get $row unit] ($bounds)"]
 }
 
 puts ""
 foreach failure $failures {
     puts "FAILED $failure"
 }
-puts [format "%d runs of %d crossings and %d benches, %d at a time, in %.0f s; %d problems" \
-    $total [llength $corners] [llength $benches] $parallel $seconds [llength $failures]]
+puts [format "%d calls of %d crossings and %d benches at %d TUNE settings, %d at a time, in %.0f s; %d problems" \
+    [llength $commands] [llength $corners] [llength $benches] [llength $tunes] $parallel $seconds [llength $failures]]
 exit [expr {[llength $failures] > 0}]

@@ -1,31 +1,118 @@
-# The op bench over 40 mismatch samples at slow, and each run that fails retried with other
-# simulator options. Run from the project root after make wlan24.
-set root [file dirname [file dirname [file normalize [info script]]]]
+# The op bench over 40 mismatch samples at slow, typ and fast with the configuration's simulator
+# options, or with -options in their place, and each run that fails retried with one more option.
+# Run from the project root after make wlan24.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 lappend auto_path [file join $root tcl]
 package require solvind
+source [file join $here spice_options.tcl]
 cd $root
 
-set out [file join build studies lna_op_convergence]
+set arguments [::solvind::options {-options {} -out build/studies/lna_op_convergence -corners {slow typ fast} -samples 40} \
+    $argv lna_op_convergence.tcl]
+set out [dict get $arguments -out]
+set samples [dict get $arguments -samples]
+set corners [dict get $arguments -corners]
+set source signoff/lna_wlan24.toml
+set signoff [::solvind::program signoff "the samples run through signoff sim"]
+set ngspice [::solvind::program ngspice "the failed runs are retried by hand"]
 file delete -force $out
-catch {exec signoff sim signoff/lna_wlan24.toml op --corner slow --schematic --samples 40 --out $out 2>@1} log
-puts [join [lsearch -all -inline -regexp [split $log \n] {mismatch}] \n]
+file mkdir $out
+
+# CONFIGURATION
+# With -options, a copy of the configuration that differs in its [spice] options alone.
+set config $source
+if {[dict get $arguments -options] ne ""} {
+    set config $out/lna_wlan24.toml
+    ::solvind::write_file $config [with_spice_options [::solvind::read_file $source] [dict get $arguments -options] $source]
+}
+set options [spice_options $config]
+puts "op bench over $samples samples at [join $corners {, }], spice options \"$options\""
+
+# RUNS
+# signoff numbers the samples from seed 1 when no --seed is given, as solvind bench calls it.
+set commands {}
+foreach corner $corners {
+    lappend commands [list $signoff sim $config op --corner $corner --schematic --samples $samples -j 1 --out $out/$corner]
+}
+proc collect {index status text seconds} {
+    global corners out output
+    set corner [lindex $corners $index]
+    set output($corner) [list $status $text]
+    ::solvind::write_file $out/$corner.log $text
+}
+::solvind::pool::run $commands 2 collect
+
+# SAMPLES
+# A run converged when its log has no error and both figures are numbers. signoff's own count of
+# the failed runs must agree.
+set csv [list corner,bench,vtune,figure,value]
+set problems {}
+set failed {}
+foreach corner $corners {
+    lassign $output($corner) status text
+    set broken 0
+    set spread [dict create]
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set folder $out/$corner/spec/op/${corner}_sample_$sample
+        if {![file readable $folder/run.log]} {
+            lappend problems "$corner sample $sample: no run.log in $folder"
+            continue
+        }
+        set log [::solvind::read_file $folder/run.log]
+        set figures [dict create]
+        foreach figure {idd_ma idd_pd_ua} {
+            if {[regexp -line "^$figure = (\\S+)\$" $log -> value] && [::solvind::bench::number $value]} {
+                dict set figures $figure $value
+            }
+        }
+        set error [::solvind::bench::log_error $log]
+        if {$error ne "" || [dict size $figures] != 2} {
+            incr broken
+            lappend failed [list $corner $sample $folder]
+            puts [format "%-5s sample %-3s fails: %s" $corner $sample [expr {$error ne "" ? $error : "no figures"}]]
+            continue
+        }
+        dict for {figure value} $figures {
+            lappend csv [join [list ${corner}_sample_$sample op "" $figure $value] ,]
+            dict lappend spread $figure $value
+        }
+    }
+    set counted [expr {[regexp {op \S+ mismatch: (\d+) of \d+ runs failed} $text -> count] ? $count : 0}]
+    if {$counted != $broken} {
+        lappend problems "$corner: signoff counts $counted failed runs, the logs $broken; see $out/$corner.log"
+    }
+    if {$status ni {0 1}} {
+        lappend problems "$corner: signoff sim exited with $status; see $out/$corner.log"
+    }
+    dict for {figure values} $spread {
+        puts [format "%-5s %-10s %d samples from %.5g to %.5g" $corner $figure [llength $values] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+}
+::solvind::write_file $out/samples.csv "[join $csv \n]\n"
 
 # RETRIES
-# Each failing run's own deck, with one more .option line after the configuration's.
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-foreach folder [lsort [glob -nocomplain -type d [file join $out spec op slow_sample_*]]] {
-    set text [::solvind::read_file [file join $folder run.log]]
-    if {![regexp {could not be simulated} $text]} {
-        continue
-    }
+# Each failing run's own deck, with one more .option line after the configuration's, run with the
+# start-up file that signoff wrote for it.
+foreach entry $failed {
+    lassign $entry corner sample folder
     foreach option {{gmin=1e-14} {gmin=1e-13} {rshunt=1e12} {itl1=1000}} {
         set retry [file join $folder retry_[string map {= _} $option]]
         file mkdir $retry
-        file copy -force [file join $folder cells.spice] $spiceinit $retry
+        file copy -force [file join $folder cells.spice] $retry
         set deck [regsub -line {^(\.option seed=.*)$} [::solvind::read_file [file join $folder run.sp]] "\\1\n.option $option"]
         ::solvind::write_file [file join $retry run.sp] $deck
-        set result [exec sh -c "cd $retry && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp 2>&1; true"]
-        set converged [regexp -line {^idd_ma = (\S+)} $result -> idd]
-        puts [format "%-16s %-14s %s" [file tail $folder] $option [expr {$converged ? "idd_ma $idd" : "fails"}]]
+        set environment [list SPICE_USERINIT_DIR=[file normalize $out/$corner/spice] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
+        catch {exec env {*}$environment sh -c "cd [file normalize $retry] && $ngspice -b run.sp" 2>@1} result
+        ::solvind::write_file [file join $retry run.log] $result
+        set converged [expr {[regexp -line {^idd_ma = (\S+)} $result -> idd] && [::solvind::bench::log_error $result] eq ""}]
+        puts [format "%-5s sample %-3s with %-12s %s" $corner $sample $option [expr {$converged ? "idd_ma $idd" : "fails"}]]
     }
 }
+
+foreach problem $problems {
+    puts "FAILED $problem"
+}
+puts "[llength $failed] of [expr {$samples * [llength $corners]}] samples failed; [llength $problems] problems"
+exit [expr {[llength $failed] + [llength $problems] > 0}]
