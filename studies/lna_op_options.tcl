@@ -34,7 +34,7 @@ foreach options $sets {
         }
         set status [catch {exec [info nameofexecutable] [file join $here $study.tcl] {*}$arguments 2>@1} log]
         ::solvind::write_file $folder/$study.txt $log
-        set count [llength [regexp -all -inline -line {^(FAILED .*|\S+ +sample \d+ +fails: .*)$} $log]]
+        set count [regexp -all -line {^(FAILED |\S+ +sample \d+ +fails: )} $log]
         lappend outcome $study [dict create status $status failures $count csv $folder/$study/$csv]
     }
     lappend results $options $outcome

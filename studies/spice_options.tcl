@@ -63,7 +63,7 @@ proc figure_changes {before after} {
     set alone {}
     dict for {key value} $old {
         if {![dict exists $new $key]} {
-            lappend alone "[join $key { }] only in $before"
+            lappend alone "[join [lsearch -all -inline -not -exact $key ""]] only in $before"
             continue
         }
         lassign $key corner bench vtune figure
@@ -77,7 +77,7 @@ proc figure_changes {before after} {
     }
     dict for {key value} $new {
         if {![dict exists $old $key]} {
-            lappend alone "[join $key { }] only in $after"
+            lappend alone "[join [lsearch -all -inline -not -exact $key ""]] only in $after"
         }
     }
     return [list $changes $alone]
