@@ -155,7 +155,7 @@ foreach row [dict get [::solvind::config::read $limits $root] spec] {
     }
     lappend rows $limit
 }
-set s21 [lsearch -inline -index 1 -exact [lmap row $rows {list [dict get $row row] $row}] s21]
+set s21 [lsearch -inline -index 0 -exact [lmap row $rows {list [dict get $row row] $row}] s21]
 if {$s21 eq "" && "sp" in $benches} {
     ::solvind::fail "$limits has no bound row s21 on the sp bench"
 }
@@ -347,7 +347,7 @@ foreach tune $tunes {
 }
 
 if {$s21 ne ""} {
-    set least [lsearch -inline -index 1 -exact [lmap least [dict get $verdict least] {list [dict get $least row] $least}] s21]
+    set least [lsearch -inline -index 0 -exact [lmap least [dict get $verdict least] {list [dict get $least row] $least}] s21]
     lassign [shown [lindex $least 1]] value crossing tune margin
     puts ""
     puts "least margin of s21: $margin [dict get $s21 unit] at $crossing, TUNE $tune V ($value [dict get $s21 unit], [bounds_text $s21])"
@@ -358,7 +358,7 @@ puts ""
 puts "[llength $misses] misses"
 foreach miss $misses {
     lassign $miss place figure value bounds
-    set row [lsearch -inline -index 1 -exact [lmap row $rows {list [dict get $row figure] $row}] $figure]
+    set row [lsearch -inline -index 0 -exact [lmap row $rows {list [dict get $row figure] $row}] $figure]
     set row [lindex $row 1]
     puts [string trimright "MISS [dict get $row row] at [lindex $place 0], TUNE [lindex $place 1] V: $value [dict get $row unit] ($bounds)"]
 }
