@@ -206,54 +206,35 @@ dict for {path text} $inputs {
 }
 
 # FIGURES
-# Lines such as "op NAME vtune=0.3: idd_ma=9.03, idd_pd_ua=1.87". The figures of all benches at one
-# crossing and TUNE setting go into one set, so a figure name printed by two benches is a failure.
+# The figures of all benches at one crossing and TUNE setting go into one set, so a figure name
+# printed by two benches is a failure.
 set csv [list corner,bench,vtune,figure,value]
 set results [dict create]
 set verdicts [dict create]
 set origin [dict create]
 foreach corner $corners {
     set name [dict get $corner name]
+    foreach tune $tunes {
+        dict set results [list $name $tune] {}
+    }
     foreach bench $benches {
         lassign $output($name,$bench) status log
-        set found 0
-        foreach line [split $log \n] {
-            if {[regexp {^row (\w+), (\w+)} $line -> row word]} {
-                dict set verdicts $name $row $word
-                if {$word ni {met missed measured}} {
-                    lappend failures "$name $bench: $line"
+        set read [::solvind::crossings::sim_output $log $bench $name vtune $tunes]
+        lappend failures {*}[dict get $read problems]
+        dict for {row word} [dict get $read verdicts] {
+            dict set verdicts $name $row $word
+        }
+        dict for {tune figures} [dict get $read figures] {
+            dict for {figure value} $figures {
+                if {[dict exists $origin $name $tune $figure]} {
+                    lappend failures "$name: $figure is printed by both [dict get $origin $name $tune $figure] and $bench"
                 }
-                continue
-            }
-            if {![regexp "^$bench $name vtune=(\\S+): (.*)\$" $line -> point pairs]} {
-                if {[regexp "^$bench $name\[ :\]" $line]} {
-                    lappend failures "$name $bench: not at a TUNE setting: $line"
-                }
-                continue
-            }
-            set tune [lsearch -inline -exact -real $tunes $point]
-            if {$tune eq ""} {
-                lappend failures "$name $bench: vtune $point is not a TUNE setting: $line"
-                continue
-            }
-            set place "$name $tune"
-            foreach pair [split $pairs ,] {
-                if {![regexp {^\s*(\w+)=(\S+)$} $pair -> figure value] || ![::solvind::bench::number $value]} {
-                    lappend failures "$name $bench: $line"
-                    break
-                }
-                if {[dict exists $origin $place $figure] && [dict get $origin $place $figure] ne $bench} {
-                    lappend failures "$name: $figure is printed by both [dict get $origin $place $figure] and $bench"
-                }
-                dict set origin $place $figure $bench
-                dict set results $place $figure $value
+                dict set origin $name $tune $figure $bench
+                dict set results [list $name $tune] $figure $value
                 lappend csv [join [list $name $bench $tune $figure $value] ,]
-                incr found
             }
         }
-        if {$found == 0} {
-            lappend failures "$name $bench: no figures, exit status $status; see $runs/$name.$bench.log"
-        } elseif {$status ni {0 1}} {
+        if {$status ni {0 1}} {
             lappend failures "$name $bench: exit status $status; see $runs/$name.$bench.log"
         }
     }
@@ -264,24 +245,7 @@ foreach corner $corners {
 # Each value is taken as printed by signoff sim, to five significant digits. A place that gave no
 # value for a row is a miss of that row. A row is checked against signoff's own verdict at the same
 # crossing, and a disagreement is a failure.
-set places {}
-foreach corner $corners {
-    foreach tune $tunes {
-        set place "[dict get $corner name] $tune"
-        if {![dict exists $results $place]} {
-            dict set results $place {}
-        }
-        lappend places $place
-    }
-}
-set results [dict filter $results script {place figures} {expr {$place in $places}}]
-set verdict [::solvind::crossings::judge $rows $results]
-set settings [dict create]
-foreach tune $tunes {
-    set subset [dict filter $results script {place figures} {expr {[lindex $place end] == $tune}}]
-    dict set settings $tune [dict get [::solvind::crossings::judge $rows $subset] least]
-}
-
+set verdict [::solvind::crossings::judge_settings $rows $results $tunes]
 foreach miss [dict get $verdict misses] {
     lassign $miss place figure value bounds
     if {$value eq "missing"} {
@@ -309,6 +273,7 @@ foreach corner $corners {
 }
 
 # REPORT
+# The worst value is over the points that gave one, and the last column counts the points that did not.
 proc bounds_text {row} {
     set bounds {}
     foreach side {min max} {
@@ -321,36 +286,35 @@ proc bounds_text {row} {
 
 proc shown {least} {
     if {[dict get $least margin] eq "none"} {
-        return [list [dict get $least value] [lindex [dict get $least crossing] 0] [lindex [dict get $least crossing] 1] -]
+        return [list - - - - [dict get $least unit] [dict get $least unvalued]]
     }
-    return [list [format %.5g [dict get $least value]] {*}[dict get $least crossing] [format %.4g [dict get $least margin]]]
+    return [list [format %.5g [dict get $least value]] {*}[dict get $least crossing] \
+        [format %.4g [dict get $least margin]] [dict get $least unit] [dict get $least unvalued]]
 }
 
-set format "%-18s %-12s %-10s %-26s %-5s %-10s %s"
-puts ""
-puts "Worst of each row over the crossings and TUNE settings"
-puts [format $format row limit worst crossing TUNE margin unit]
-foreach least [dict get $verdict least] {
-    puts [format $format [dict get $least row] [bounds_text $least] {*}[shown $least] [dict get $least unit]]
+proc table {title entries} {
+    set format "%-18s %-12s %-10s %-26s %-5s %-10s %-5s %s"
+    puts ""
+    puts $title
+    puts [format $format row limit worst crossing TUNE margin unit "no value"]
+    foreach least $entries {
+        puts [format $format [dict get $least row] [bounds_text $least] {*}[shown $least]]
+    }
 }
+
+table "Worst of each row over the crossings and TUNE settings" [dict get $verdict measured]
 foreach entry $unrun {
     puts "not run here: $entry"
 }
-
 foreach tune $tunes {
-    puts ""
-    puts "Worst of each row at TUNE $tune V"
-    puts [format $format row limit worst crossing TUNE margin unit]
-    foreach least [dict get $settings $tune] {
-        puts [format $format [dict get $least row] [bounds_text $least] {*}[shown $least] [dict get $least unit]]
-    }
+    table "Worst of each row at TUNE $tune V" [dict get $verdict settings $tune]
 }
 
 if {$s21 ne ""} {
-    set least [lsearch -inline -index 0 -exact [lmap least [dict get $verdict least] {list [dict get $least row] $least}] s21]
-    lassign [shown [lindex $least 1]] value crossing tune margin
+    set least [lindex [lsearch -inline -index 0 -exact [lmap least [dict get $verdict measured] {list [dict get $least row] $least}] s21] 1]
+    lassign [shown $least] value crossing tune margin unit unvalued
     puts ""
-    puts "least margin of s21: $margin [dict get $s21 unit] at $crossing, TUNE $tune V ($value [dict get $s21 unit], [bounds_text $s21])"
+    puts "least margin of s21: $margin $unit at $crossing, TUNE $tune V ($value $unit, [bounds_text $s21]); $unvalued points without a value"
 }
 
 set misses [lsearch -all -inline -not -index 2 -exact [dict get $verdict misses] missing]

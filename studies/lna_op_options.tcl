@@ -34,7 +34,7 @@ foreach options $sets {
         }
         set status [catch {exec [info nameofexecutable] [file join $here $study.tcl] {*}$arguments 2>@1} log]
         ::solvind::write_file $folder/$study.txt $log
-        set count [regexp -all -line {^(FAILED |\S+ +sample \d+ +fails: )} $log]
+        set count [regexp -all -line {^(FAILED |.* sample \d+ +fails: )} $log]
         lappend outcome $study [dict create status $status failures $count csv $folder/$study/$csv]
     }
     lappend results $options $outcome
@@ -43,7 +43,7 @@ foreach options $sets {
 # CHANGES AGAINST THE FIRST SET
 set first [lindex $results 1]
 set format "%-36s %-20s %-9s %-12s %s"
-puts [format $format options study failures figure "largest change, relative"]
+puts [format $format options study failures figure "largest change, relative and in the figure's unit"]
 dict for {options outcome} $results {
     dict for {study entry} $outcome {
         set failures [expr {[dict get $entry status] == 0 ? 0 : max(1, [dict get $entry failures])}]
@@ -56,9 +56,7 @@ dict for {options outcome} $results {
             puts [format $format $options $study $failures - "no figure in common"]
         }
         dict for {figure change} $changes {
-            puts [format $format $options $study $failures $figure \
-                [format "%.3g at %s (%.6g to %.6g)" [dict get $change relative] [dict get $change where] \
-                    [dict get $change before] [dict get $change after]]]
+            puts [format $format $options $study $failures $figure [change_text $change]]
         }
         foreach point $alone {
             puts [format $format $options $study $failures - $point]

@@ -36,8 +36,8 @@ proc with_spice_options {text options where} {
 
 # FIGURE CHANGES
 # Each file has the columns corner,bench,vtune,figure,value. Gives, for each bench and figure found in
-# both, the largest change relative to the first file's value and where it is, and the points that
-# only one file has.
+# both, the largest change relative to the first file's value and where it is, the largest change in
+# the figure's own unit and where, and the points that only one file has.
 proc figure_changes {before after} {
     set tables {}
     foreach path [list $before $after] {
@@ -70,9 +70,19 @@ proc figure_changes {before after} {
         set change [expr {[dict get $new $key] - $value}]
         set relative [expr {$value == 0 ? ($change == 0 ? 0.0 : Inf) : abs($change / $value)}]
         set name $bench.$figure
-        if {![dict exists $changes $name] || $relative > [dict get $changes $name relative]} {
-            dict set changes $name [dict create relative $relative change $change before $value \
-                after [dict get $new $key] where [string trim "$corner $vtune"]]
+        set where [string trim "$corner $vtune"]
+        if {![dict exists $changes $name]} {
+            dict set changes $name [dict create relative -1 absolute -1]
+        }
+        if {$relative > [dict get $changes $name relative]} {
+            dict set changes $name relative $relative
+            dict set changes $name where $where
+            dict set changes $name before $value
+            dict set changes $name after [dict get $new $key]
+        }
+        if {abs($change) > [dict get $changes $name absolute]} {
+            dict set changes $name absolute [expr {abs($change)}]
+            dict set changes $name absolute_where $where
         }
     }
     dict for {key value} $new {
@@ -81,4 +91,10 @@ proc figure_changes {before after} {
         }
     }
     return [list $changes $alone]
+}
+
+# One entry of figure_changes in words
+proc change_text {change} {
+    format "%.3g at %s (%.6g to %.6g), %.3g at %s" [dict get $change relative] [dict get $change where] \
+        [dict get $change before] [dict get $change after] [dict get $change absolute] [dict get $change absolute_where]
 }

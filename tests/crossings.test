@@ -358,4 +358,89 @@ foreach {number title row expected} $rows {
     } -result $expected
 }
 
+# Signoff sim output of one crossing swept over TUNE
+set tunes {0.3 0.6 0.9}
+proc sim_case {replacements} {
+    ::solvind::crossings::sim_output [string map $replacements [text_of [file join $::cases crossings_sim_op.txt]]] op hot vtune $::tunes
+}
+
+test crossings-7.1 {figures at each setting and the row verdicts, another crossing's line left out} -body {
+    set read [sim_case {}]
+    list [dict get $read figures] [dict get $read verdicts] [dict get $read problems]
+} -result {{0.3 {idd_ma 8.5256 idd_pd_ua 1.8395} 0.6 {idd_ma 8.6442 idd_pd_ua 1.8402} 0.9 {idd_ma 8.7738 idd_pd_ua 1.8408}} {supply_current met powerdown_current met} {}}
+
+set garbled {
+    7.2 {a value that is not a number}  {idd_ma=8.6442,} {idd_ma=8.6442mA,}
+        {{hot op: op hot vtune=0.6: idd_ma=8.6442mA, idd_pd_ua=1.8402} {hot op: no figures at vtune 0.6}}
+    7.3 {a run that failed}             {idd_ma=8.6442, idd_pd_ua=1.8402} {ngspice: Error: Transient op failed, timestep too small}
+        {{hot op: op hot vtune=0.6: ngspice: Error: Transient op failed, timestep too small} {hot op: no figures at vtune 0.6}}
+    7.4 {a setting that was not asked}  {vtune=0.9} {vtune=0.95}
+        {{hot op: vtune 0.95 is not one of 0.3, 0.6, 0.9: op hot vtune=0.95: idd_ma=8.7738, idd_pd_ua=1.8408} {hot op: no figures at vtune 0.9}}
+    7.5 {a line without the setting}    {op hot vtune=0.3:} {op hot:}
+        {{hot op: not at a vtune setting: op hot: idd_ma=8.5256, idd_pd_ua=1.8395} {hot op: no figures at vtune 0.3}}
+    7.6 {a row that was not measured}   {row powerdown_current, met} {row powerdown_current, not measured}
+        {{hot op: row powerdown_current, not measured on the schematic: 1.8408 uA (at most 10) at hot vtune=0.9; 3 values from 1.8395 to 1.8408}}
+    7.7 {a setting printed twice}       {vtune=0.9} {vtune=0.6}
+        {{hot op: vtune 0.6 printed twice: op hot vtune=0.6: idd_ma=8.7738, idd_pd_ua=1.8408} {hot op: no figures at vtune 0.9}}
+}
+foreach {number title from to expected} $garbled {
+    test crossings-$number "$title is a problem" -body {
+        dict get [sim_case [list $from $to]] problems
+    } -result $expected
+}
+
+test crossings-7.8 {output without figures is a problem at every setting} -body {
+    dict get [::solvind::crossings::sim_output "" op hot vtune $tunes] problems
+} -result {{hot op: no figures at vtune 0.3} {hot op: no figures at vtune 0.6} {hot op: no figures at vtune 0.9}}
+
+# Least margins at each setting
+set rows {{row s21 figure s21_db bench sp unit dB min 10} {row supply_current figure idd_ma bench op unit mA max 10}}
+proc places {} {
+    return {
+        {cold 0.3} {s21_db 12.0 idd_ma 7.0} {hot 0.3} {s21_db 11.0 idd_ma 8.0}
+        {cold 0.9} {s21_db 10.5 idd_ma 8.5} {hot 0.9} {s21_db 11.5 idd_ma 9.0}
+    }
+}
+proc settings_least {verdict} {
+    set found {}
+    foreach key {all 0.3 0.9} {
+        set least [expr {$key eq "all" ? [dict get $verdict measured] : [dict get $verdict settings $key]}]
+        lappend found $key [lmap entry $least {
+            list [dict get $entry figure] [dict get $entry crossing] [format %.3g [dict get $entry margin]] [dict get $entry unvalued]
+        }]
+    }
+    return $found
+}
+
+test crossings-8.1 {the least margin over all places and at each setting} -body {
+    settings_least [::solvind::crossings::judge_settings $rows [places] {0.3 0.9}]
+} -result {all {{s21_db {cold 0.9} 0.5 0} {idd_ma {hot 0.9} 1 0}} 0.3 {{s21_db {hot 0.3} 1 0} {idd_ma {hot 0.3} 2 0}} 0.9 {{s21_db {cold 0.9} 0.5 0} {idd_ma {hot 0.9} 1 0}}}
+
+test crossings-8.2 {the same with the places in the other order} -body {
+    set reversed {}
+    foreach {place figures} [lreverse [places]] {
+        lappend reversed $figures $place
+    }
+    settings_least [::solvind::crossings::judge_settings $rows $reversed {0.3 0.9}]
+} -result {all {{s21_db {cold 0.9} 0.5 0} {idd_ma {hot 0.9} 1 0}} 0.3 {{s21_db {hot 0.3} 1 0} {idd_ma {hot 0.3} 2 0}} 0.9 {{s21_db {cold 0.9} 0.5 0} {idd_ma {hot 0.9} 1 0}}}
+
+test crossings-8.3 {S21 just under its limit at one setting is a miss there alone} -body {
+    dict get [::solvind::crossings::judge_settings $rows [dict replace [places] {hot 0.9} {s21_db 9.9999 idd_ma 9.0}] {0.3 0.9}] misses
+} -result {{{hot 0.9} s21_db 9.9999 {min 10}}}
+
+test crossings-8.4 {a figure missing at one place is a miss there, and the least of the others is kept with the count} -body {
+    set verdict [::solvind::crossings::judge_settings $rows [dict replace [places] {hot 0.9} {s21_db 11.5}] {0.3 0.9}]
+    list [dict get $verdict misses] [lindex [settings_least $verdict] 1 1] [lindex [settings_least $verdict] 5 1]
+} -result {{{{hot 0.9} idd_ma missing {max 10}}} {idd_ma {cold 0.9} 1.5 1} {idd_ma {cold 0.9} 1.5 1}}
+
+test crossings-8.6 {a figure that no place gave has no least} -body {
+    set verdict [::solvind::crossings::judge_settings $rows {{cold 0.3} {s21_db 12.0} {hot 0.3} {s21_db 11.0}} {0.3}]
+    set least [lindex [dict get $verdict measured] 1]
+    list [dict get $least crossing] [dict get $least margin] [dict get $least unvalued]
+} -result {{} none 2}
+
+test crossings-8.5 {a setting with no place fails} -body {
+    failure {::solvind::crossings::judge_settings $rows [places] {0.3 0.6 0.9}}
+} -result {no place at setting 0.6}
+
 cleanupTests

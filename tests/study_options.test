@@ -40,7 +40,8 @@ proc changes {before after} {
     lassign [figure_changes $before $after] changes alone
     set found {}
     dict for {figure change} [lsort -stride 2 $changes] {
-        lappend found $figure [format %.3g [dict get $change relative]] [dict get $change where]
+        lappend found $figure [format %.3g [dict get $change relative]] [dict get $change where] \
+            [format %.3g [dict get $change absolute]] [dict get $change absolute_where]
     }
     list $found $alone
 }
@@ -53,13 +54,13 @@ proc swapped {case name} {
     return $path
 }
 
-test study_options-2.1 {the largest change of each figure and where, and the points of one file alone} -body {
+test study_options-2.1 {the largest relative and absolute change of each figure and where, and the points of one file alone} -body {
     changes [file join $cases figures_before.csv] [file join $cases figures_after.csv]
-} -match glob -result {{op.idd_ma 0.001 {ff_bcs_hot_high 0.3} sp.s21_db 0 {ss_wcs_hot_low 0.9}} {{slow_sample_35 op idd_ma only in */figures_before.csv} {slow_sample_36 op idd_ma only in */figures_after.csv}}}
+} -match glob -result {{op.idd_ma 0.001 {ff_bcs_hot_high 0.3} 0.008 {ff_bcs_hot_high 0.3} sp.s21_db 0.002 {ss_wcs_hot_low 0.9} 0.012 {ff_bcs_hot_high 0.9}} {{slow_sample_35 op idd_ma only in */figures_before.csv} {slow_sample_36 op idd_ma only in */figures_after.csv}}}
 
 test study_options-2.2 {the same in the other order of the points} -body {
     lindex [changes [swapped figures_before.csv before.csv] [swapped figures_after.csv after.csv]] 0
-} -result {op.idd_ma 0.001 {ff_bcs_hot_high 0.3} sp.s21_db 0 {ff_bcs_hot_high 0.9}}
+} -result {op.idd_ma 0.001 {ff_bcs_hot_high 0.3} 0.008 {ff_bcs_hot_high 0.3} sp.s21_db 0.002 {ss_wcs_hot_low 0.9} 0.012 {ff_bcs_hot_high 0.9}}
 
 test study_options-2.3 {the smaller change does not displace the larger, either way round} -body {
     list [lindex [changes [file join $cases figures_after.csv] [file join $cases figures_before.csv]] 0 2] \

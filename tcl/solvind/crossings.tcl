@@ -142,6 +142,101 @@ proc ::solvind::crossings::judge {limits results} {
     return [dict create misses $misses least $least]
 }
 
+# The least margin of each limit over the places that gave it a number, with the count of those that
+# did not. A limit that no place gave a number has the crossing "" and the margin none.
+proc ::solvind::crossings::measured_least {limits results} {
+    set found {}
+    foreach limit $limits {
+        set figure [dict get $limit figure]
+        set valued [dict create]
+        set unvalued 0
+        dict for {place figures} $results {
+            if {[dict exists $figures $figure] && [::solvind::bench::number [dict get $figures $figure]]} {
+                dict set valued $place [dict create $figure [dict get $figures $figure]]
+            } else {
+                incr unvalued
+            }
+        }
+        if {[dict size $valued] == 0} {
+            lappend found [dict merge $limit [dict create crossing "" value missing margin none unvalued $unvalued]]
+            continue
+        }
+        set least [lindex [dict get [judge [list $limit] $valued] least] 0]
+        lappend found [dict merge $least [dict create unvalued $unvalued]]
+    }
+    return $found
+}
+
+# Places are named {crossing setting}. Gives judge's verdict over them all, under measured the least
+# margins over the places that gave a number, and under settings the same at each of SETTINGS.
+proc ::solvind::crossings::judge_settings {limits results settings} {
+    set verdict [judge $limits $results]
+    dict set verdict measured [measured_least $limits $results]
+    dict set verdict settings {}
+    foreach setting $settings {
+        set subset [dict filter $results script {place figures} {expr {[lindex $place 1] == $setting}}]
+        if {[dict size $subset] == 0} {
+            ::solvind::fail "no place at setting $setting"
+        }
+        dict set verdict settings $setting [measured_least $limits $subset]
+    }
+    return $verdict
+}
+
+# SIGNOFF SIM OUTPUT
+
+# The lines of one signoff sim call of BENCH at CORNER swept over PARAMETER, such as
+# "op NAME vtune=0.3: idd_ma=9.03, idd_pd_ua=1.87" and "row s21, met on ...". Gives a dict of
+# figures (each of SETTINGS to its figures), verdicts (row to its first word) and problems.
+proc ::solvind::crossings::sim_output {text bench corner parameter settings} {
+    set figures [dict create]
+    set verdicts [dict create]
+    set problems {}
+    foreach line [split $text \n] {
+        if {[regexp {^row (\w+), (\w+)} $line -> row word]} {
+            dict set verdicts $row $word
+            if {$word ni {met missed measured}} {
+                lappend problems "$corner $bench: $line"
+            }
+            continue
+        }
+        if {![string match "$bench $corner\[ :\]*" $line]} {
+            continue
+        }
+        if {![regexp "^$bench $corner $parameter=(\\S+): (.*)\$" $line -> point pairs]} {
+            lappend problems "$corner $bench: not at a $parameter setting: $line"
+            continue
+        }
+        set setting [lsearch -inline -exact -real $settings $point]
+        if {![::solvind::bench::number $point] || $setting eq ""} {
+            lappend problems "$corner $bench: $parameter $point is not one of [join $settings {, }]: $line"
+            continue
+        }
+        if {[dict exists $figures $setting]} {
+            lappend problems "$corner $bench: $parameter $point printed twice: $line"
+            continue
+        }
+        set found [dict create]
+        foreach pair [split $pairs ,] {
+            if {![regexp {^\s*(\w+)=(\S+)$} $pair -> figure value] || ![::solvind::bench::number $value]} {
+                lappend problems "$corner $bench: $line"
+                set found {}
+                break
+            }
+            dict set found $figure $value
+        }
+        if {[dict size $found] > 0} {
+            dict set figures $setting $found
+        }
+    }
+    foreach setting $settings {
+        if {![dict exists $figures $setting]} {
+            lappend problems "$corner $bench: no figures at $parameter $setting"
+        }
+    }
+    return [dict create figures $figures verdicts $verdicts problems $problems]
+}
+
 # CROSSINGS OF THE CONFIGURATION
 
 # Each corner as {name kind models vdd temp}. The limits file's corners are of the kind corner, the rest crossings.
