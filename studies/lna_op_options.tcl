@@ -15,6 +15,7 @@ set sets {
     "method=gear gmin=1e-13"
     "method=gear gmin=1e-12"
     "method=gear gmin=1e-15 rshunt=1e12"
+    "method=gear gmin=1e-15 noopiter"
 }
 file delete -force $out
 file mkdir $out
