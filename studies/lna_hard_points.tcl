@@ -13,11 +13,11 @@ set sets {
     "method=gear gmin=1e-15"
     "method=gear gmin=1e-15 rshunt=1e12"
     "method=gear gmin=1e-15 noopiter"
-    "method=gear gmin=1e-15 noopiter gminsteps=0"
-    "method=gear gmin=1e-15 noopiter gminsteps=0 srcsteps=20"
-    "method=gear gmin=1e-15 noopiter gminsteps=20"
-    "method=gear gmin=1e-15 klu"
-    "method=gear gmin=1e-15 noopiter klu"
+    "method=gear gmin=1e-15 pivtol=1e-20"
+    "method=gear gmin=1e-15 pivrel=1e-5"
+    "method=gear gmin=1e-15 pivtol=1e-20 pivrel=1e-5"
+    "method=gear gmin=1e-15 rshunt=1e12 noopiter"
+    "method=gear gmin=1e-15 rshunt=1e11"
 }
 set ngspice [::solvind::program ngspice "the failed runs are rerun by hand"]
 file delete -force $out
