@@ -179,25 +179,25 @@ The supply current at slow has no figure. The operating point of sample 35 does 
 
 ### Crossings
 
-`tclsh studies/lna_crossings.tcl` runs op, sp, noise and wake on the schematic at 68 crossings: mos ss, ff, sf and fs against bcs and wcs passives with the HBT on either corner, at both supply ends and both temperatures, and tt with typical passives at the four ends. No bound row is missed. See the table below for the worst crossing of each row.
+`tclsh studies/lna_crossings.tcl` runs op, sp, noise and wake on the schematic at 68 crossings and at TUNE 0.3, 0.6 and 0.9 V, 816 runs in all: mos ss, ff, sf and fs against bcs and wcs passives with the HBT on either corner, at both supply ends and both temperatures, and tt with typical passives at the four ends. No bound row is missed. The worst crossing of each row over the three TUNE settings:
 
-| row | limit | worst | crossing | margin |
-|---|---|---|---|---|
-| s21 | at least 10 dB | 10.92 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 0.92 dB |
-| bandwidth | at least 3 GHz | 4.38 GHz | fs, wcs, 85 C, 1.26 V | 1.38 GHz |
-| s11 | at most -10 dB | -14.63 dB | ss, wcs, 85 C, 1.14 V | 4.63 dB |
-| nf | at most 5 dB | 2.89 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 2.11 dB |
-| supply current | at most 10 mA | 8.77 mA | ff, bcs, 85 C, 1.26 V, TUNE 0.9 V | 1.23 mA |
-| stability | at least 1 | 1.043 | fs, wcs passives, bcs HBT, 85 C, 1.26 V | 0.043 |
-| s21 cross-check | at most 0.2 dB | 1.4e-5 dB | ss, wcs, 85 C, 1.14 V | |
-| power-down current | at most 10 uA | 1.84 uA | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 8.16 uA |
-| wake time | at most 1 us | 0.195 us | sf, wcs passives, bcs HBT, -40 C, 1.14 V | 0.81 us |
+| row | limit | worst | crossing | TUNE | margin |
+|---|---|---|---|---|---|
+| s21 | at least 10 dB | 10.70 dB | fs, bcs passives, wcs HBT, 85 C, 1.14 V | 0.9 V | 0.70 dB |
+| bandwidth | at least 3 GHz | 4.31 GHz | fs, wcs, 85 C, 1.14 V | 0.3 V | 1.31 GHz |
+| s11 | at most -10 dB | -13.74 dB | sf, bcs, -40 C, 1.26 V | 0.3 V | 3.74 dB |
+| nf | at most 5 dB | 2.91 dB | ss, bcs passives, wcs HBT, 85 C, 1.14 V | 0.9 V | 2.09 dB |
+| supply current | at most 10 mA | 8.92 mA | ff, bcs, 85 C, 1.26 V | 0.9 V | 1.08 mA |
+| stability | at least 1 | 1.043 | ff, wcs passives, bcs HBT, 85 C, 1.26 V | all | 0.043 |
+| s21 cross-check | at most 0.2 dB | 2.0e-5 dB | ss, wcs, 85 C, 1.14 V | 0.3 V | |
+| power-down current | at most 10 uA | 1.96 uA | ff, wcs passives, bcs HBT, 85 C, 1.26 V | 0.9 V | 8.04 uA |
+| wake time | at most 1 us | 0.195 us | sf, wcs passives, bcs HBT, -40 C, 1.14 V | 0.3 V | 0.81 us |
 
-All 272 runs took 149 s, six at a time on eight cores.
+S21's least margin is 0.70 dB at its worst crossing and TUNE 0.9 V, against 0.74 dB there with the first AI (DR26), and that is the room left for extraction. At TUNE 0.3 V and 0.6 V its worst is 11.13 dB and 10.89 dB at the same crossing. The sp bench did not converge at two runs, ss, bcs passives, wcs HBT, 85 C, 1.14 V at TUNE 0.9 V and fs, bcs, 85 C, 1.14 V at TUNE 0.6 V. Rerun alone with a neighbouring option set (gmin 1e-13 S or 1e-15 S), they give S21 of 10.80 dB and 11.62 dB and meet every sp row. The 816 runs took 551 s, two at a time.
 
 ### Convergence
 
-With ngspice's defaults, the first Newton pass of the operating point drove an npn13G2's self-heating node to NaN at four crossings and one mismatch sample, and the wake transient stopped on a step too small at ss, bcs, 85 C, 1.14 V. Each of gmin stepping from the start, a 1e12 ohm shunt on every node and gear integration mended some runs and broke others. signoff/lna_wlan24.toml sets gear integration and a gmin of 1e-15 S, with which every crossing and mismatch run converges and no figure moves by more than 1e-6 of its value. A future change of the design may need this revisited.
+The operating point of the LNA fails by a NaN in an npn13G2's self-heating node, at a handful of the crossings and mismatch samples, and which ones fail changes with every small change of the options (`tclsh studies/lna_gmin.tcl`, and studies/lna_hard_points.tcl for the first AI). signoff/lna_wlan24.toml skips the first Newton pass and uses gear integration, gmin at 1e-14 S and a 1e12 ohm shunt on every node. With it every run of `signoff run`, `make wlan24-faults`, the headroom study and 40 mismatch samples at typ, slow, fast and ff, bcs, 85 C, 1.26 V converge, and two crossing runs do not. A 1e11 ohm shunt converged at those two but lengthened the wake at fs, bcs, -40 C, 1.26 V, TUNE 0.3 V to 2.5 us against 0.1 us, so the reference's start-up has little margin against a leakage of about 10 pA on some node. The rows move by under 1e-6 of their value against gmin 1e-15 S alone, but for the power-down current (0.11 nA more at fast, the shunts' own current), IIP3 (0.06 dB) and the wake time (0.1 %).
 
 ### Active inductor headroom
 
