@@ -197,7 +197,7 @@ Review of the LNA's active inductor and its linearity
      - 20 % of tuning needs about 1.8:1 in the AI's current, and J2 fails at 1.4:1, and S21 loses margin at the TUNE high end.
      - minor, stretch row
      - TUNE is not widened. The AI's highest bias is TUNE's high end with the reference 10 % high, and J2 is held there, which caps TUNE where J2 keeps 50 mV. The tuning row stays printed and unmet.
-     - The tune bench at the four corners in `signoff run signoff/lna_wlan24.toml`: 4.6 % at slow (2.298 GHz to 2.393 GHz), and no peak of 0.1 dB at the high end at typ, fast and ff, bcs, 85 C, 1.26 V. S21 at TUNE 0.9 V is 11.48 dB at slow. The crossings at TUNE 0.3 and 0.9 V are in doc/lna_wlan24.md.
+     - The tune bench at the four corners in `signoff run signoff/lna_wlan24.toml`: 4.6 % at slow (2.298 GHz to 2.393 GHz), and no peak of 0.1 dB at the high end at typ, fast and ff, bcs, 85 C, 1.26 V. S21 at TUNE 0.9 V is 11.48 dB at slow. `tclsh studies/lna_crossings.tcl` runs op, sp, noise and wake at TUNE 0.3, 0.6 and 0.9 V at the 68 crossings: no row missed, and S21's least margin is 0.70 dB at fs, bcs passives, wcs HBT, 85 C, 1.14 V, TUNE 0.9 V (10.70 dB). Two of the 816 runs do not converge and are listed (doc/lna_wlan24.md, Convergence).
    * - DR27
      - Input intercepts add as 1/IIP3 = sum over the stages. With the CE stage alone at -9 dBm, -10 dBm leaves the AI and the follower -3.1 dBm together, the follower alone is about -12.6 dBm, and a complementary follower needs 1.17 V to 1.35 V, above the 1.14 V supply.
      - minor, stretch row

@@ -269,6 +269,8 @@ gm1_half halves M1's width, from 15.0 um to 7.5 um, and keeps its four fingers. 
 
 - No layout. The area row, DRC, LVS, extraction and the five [[fault]] entries come with it, and so do the AI's own headroom and y11 benches in the sign-off at the TUNE ends and at 0.9 and 1.1 times the reference (DR19).
 - The sp, noise and wake rows are not run at 0.9 and 1.1 times the reference. Only the AI's headroom is.
+- In `signoff run`, NF, the power-down current and the wake time are judged at TUNE 0.6 V only. The crossings study runs them at the three TUNE settings.
+- Two of the 816 crossing runs do not converge with the configuration's options (Convergence above).
 - The well diode check proves that the diode sits on a node at M1's VGS, not that the node is P (cc1 sits at P's voltage through RL).
 - The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
 - IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of four.
