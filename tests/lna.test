@@ -190,6 +190,11 @@ test lna-6.2 {the TUNE branch's current rises with TUNE and stays under TUNE ove
         [expr {[lindex $currents 1] - [lindex $currents 0] < 0.3 / $rt}]
 } -result {1 1 1}
 
+test lna-6.4 {the AI's fast L just above the window's low end passes, just under it fails, and a garbled one fails} -body {
+    list [::solvind::lna::l_window_low 2.66e-9 2.65e-9] [failure {::solvind::lna::l_window_low 2.64e-9 2.65e-9}] \
+        [failure {::solvind::lna::l_window_low 2.6n 2.65e-9}]
+} -result {2.66e-9 {the active inductor's fast L of 2.64 nH is under the 2.65 nH at which the LNA loses its bandwidth at slow} {the active inductor's fast L must be an inductance above zero, not '2.6n'}}
+
 test lna-6.3 {the template's l_min is the ai_l_window row's min of signoff/lna_wlan24.toml} -body {
     set text [text_of [file join $root signoff lna_wlan24.toml]]
     regexp {name = "ai_l_window"\nfigure = "ai.l_f_nh"\ncell = "lna_wlan24_ai"\nmin = ([0-9.]+)\n} $text -> row

@@ -92,6 +92,18 @@ proc ::solvind::lna::tune_current {point template voltage} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# The AI's simulated fast L against the low end of the LNA's L window (DR23).
+proc ::solvind::lna::l_window_low {fast low} {
+    if {![string is double -strict $fast] || $fast <= 0} {
+        ::solvind::fail "the active inductor's fast L must be an inductance above zero, not '$fast'"
+    }
+    if {$fast < $low} {
+        ::solvind::fail [format "the active inductor's fast L of %.3g nH is under the %.3g nH at which the LNA loses its bandwidth at slow" \
+            [expr {$fast * 1e9}] [expr {$low * 1e9}]]
+    }
+    return $fast
+}
+
 # The active inductor's highest bias over its design bias: TUNE at its high end, and the
 # reference 10 % high.
 proc ::solvind::lna::bias_high {point template tune} {
@@ -628,11 +640,7 @@ proc ::solvind::lna::size {args} {
         set sized [::solvind::gyrator::size -topology wengkuo_replica -L [dict get $design ai l] -f [dict get $spec frequency] \
             -Qmin [dict get $ai qmin] -tol [dict get $ai tol] -idd [dict get $ai current] -kit $kit -lut $lut \
             -out $aifolder -name ${cell}_ai -bias_high [format %.3f $high]]
-        set fast [expr {[dict get $sized simulated fast l_f_nh] * 1e-9}]
-        if {$fast < [dict get $ai l_min]} {
-            ::solvind::fail [format "the active inductor's fast L of %.3g nH is under the %.3g nH at which the LNA loses its bandwidth at slow" \
-                [expr {$fast * 1e9}] [expr {[dict get $ai l_min] * 1e9}]]
-        }
+        l_window_low [expr {[dict get $sized simulated fast l_f_nh] * 1e-9}] [dict get $ai l_min]
         set aisizes [::solvind::sizes::load [file join $aifolder sizes.tcl]]
 
         # views
