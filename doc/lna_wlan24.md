@@ -197,7 +197,21 @@ S21's least margin is 0.70 dB at its worst crossing and TUNE 0.9 V, against 0.74
 
 ### Convergence
 
-The operating point of the LNA fails by a NaN in an npn13G2's self-heating node, at a handful of the crossings and mismatch samples, and which ones fail changes with every small change of the options (`tclsh studies/lna_gmin.tcl`, and studies/lna_hard_points.tcl for the first AI). signoff/lna_wlan24.toml skips the first Newton pass and uses gear integration, gmin at 1e-14 S and a 1e12 ohm shunt on every node. With it every run of `signoff run`, `make wlan24-faults`, the headroom study and 40 mismatch samples at typ, slow, fast and ff, bcs, 85 C, 1.26 V converge, and two crossing runs do not. A 1e11 ohm shunt converged at those two but lengthened the wake at fs, bcs, -40 C, 1.26 V, TUNE 0.3 V to 2.5 us against 0.1 us, so the reference's start-up has little margin against a leakage of about 10 pA on some node. The rows move by under 1e-6 of their value against gmin 1e-15 S alone, but for the power-down current (0.11 nA more at fast, the shunts' own current), IIP3 (0.06 dB) and the wake time (0.1 %).
+The operating point of the LNA fails by a NaN in an npn13G2's self-heating node at a handful of crossings and mismatch samples, and which ones fail changes with every small change of the options. signoff/lna_wlan24.toml skips the first Newton pass and uses gear integration, gmin at 1e-14 S and a 1e12 ohm shunt on every node. With it every run of `signoff run`, `make wlan24-faults`, the headroom study and 40 mismatch samples at typ, slow, fast and ff, bcs, 85 C, 1.26 V converge, and two crossing runs do not.
+
+| options | failed where |
+|---|---|
+| gear, gmin 1e-15 S (the earlier set) | sp at slow sample 5 |
+| gear, gmin 1e-14 S | sp at sample 10 of the rf_doubled fault at slow |
+| gear, gmin 1e-13 S | op at slow samples 16 and one other |
+| gear, gmin 1e-12 S | sp at slow sample 5 |
+| gear, gmin 1e-15 S, 1e12 ohm shunt | op at slow sample 19 |
+| gear, gmin 1e-13 S, 1e12 ohm shunt | wake at fs, bcs passives, wcs HBT, 85 C, 1.14 V, TUNE 0.9 V |
+| gear, gmin 1e-15 S, 1e11 ohm shunt | noise at ss, bcs passives, wcs HBT, 85 C, 1.14 V, TUNE 0.6 V, and the wake at fs, bcs, -40 C, 1.26 V, TUNE 0.3 V took 2.5 us |
+| gear, gmin 1e-15 S, noopiter | op and sp at slow sample 10 |
+| gear, gmin 1e-14 S, 1e12 ohm shunt, noopiter (kept) | sp at two crossings |
+
+The sample rows come from `tclsh studies/lna_gmin.tcl`, the crossing rows from `tclsh studies/lna_crossings.tcl -options ...`, and the rf_doubled row from a run of the fault's copy by hand. The 2.5 us wake says that the reference's start-up has little margin against a leakage of about 10 pA on some node, which is not yet found. Against gmin 1e-15 S alone, the kept set moves the rows by under 1e-6 of their value but for the power-down current (0.11 nA more at fast, the shunts' own current), IIP3 (0.06 dB) and the wake time (0.1 %).
 
 ### Active inductor headroom
 
@@ -271,6 +285,8 @@ gm1_half halves M1's width, from 15.0 um to 7.5 um, and keeps its four fingers. 
 - The sp, noise and wake rows are not run at 0.9 and 1.1 times the reference. Only the AI's headroom is.
 - In `signoff run`, NF, the power-down current and the wake time are judged at TUNE 0.6 V only. The crossings study runs them at the three TUNE settings.
 - Two of the 816 crossing runs do not converge with the configuration's options (Convergence above).
+- The ai bench stops when Im Y11 is exactly zero at a sweep point, because its L curve divides by it. This was seen at fast with M1 at 35 uA/um (studies/lna_attempts.tcl), not on the kept design.
+- When the operating point itself fails, the well-diode check reports the node as not in the circuit, which hides the real cause.
 - The well diode check proves that the diode sits on a node at M1's VGS, not that the node is P (cc1 sits at P's voltage through RL).
 - The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
 - IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of four.
