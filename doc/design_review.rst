@@ -34,7 +34,7 @@ First review
      - Mb and a follower tied to the collector put 0.46 pF to 0.59 pF on the collector, so S11 reaches -9.6 dB.
      - major
      - AC-coupled follower gate biased near 1 V, and a capacitance breakdown from the sizer.
-     - The follower's gate is AC-coupled through Cf and biased at 0.94 V by a replica. `solvind size lna` prints the collector capacitance by device (291.7 fF at typ: Q1 52.4 fF, Mb 153 fF, the follower's gate through Cf 86.4 fF), and test lna-3.1 holds the total within 25 % of a simulation of the sized devices (254.8 fF). S11 on the schematic is -18.2 dB at typ, -14.6 dB at slow and -15.2 dB at fast, and at most -14.6 dB over 68 crossings (`tclsh studies/lna_crossings.tcl`). The row after extraction is open.
+     - The follower's gate is AC-coupled through Cf and biased at 0.94 V by a replica. `solvind size lna` prints the collector capacitance by device (291.7 fF at typ: Q1 52.4 fF, Mb 153 fF, the follower's gate through Cf 86.4 fF), and test lna-3.1 holds the total within 25 % of a simulation of the sized devices (254.8 fF). S11 on the schematic is -18.5 dB at typ, -14.7 dB at slow and -15.4 dB at fast, and at most -13.7 dB over 68 crossings at TUNE 0.3, 0.6 and 0.9 V, at sf, bcs, -40 C, 1.26 V, TUNE 0.3 V (`tclsh studies/lna_crossings.tcl`). The row after extraction is open.
    * - DR5
      - Below the band the load climbs towards Mb's output resistance, so S21 at 0.1 GHz exceeds the in-band gain and the band can start above 1.5 GHz. A measure on a missing edge voids the run.
      - major
