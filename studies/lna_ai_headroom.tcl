@@ -77,6 +77,7 @@ if {[lindex $argv 0] eq "-worker"} {
     ::solvind::bench::run $deck [file join $folder lna.spice] $folder -corner $corner -vdd $vdd -temp $temp -require done
     set run [lindex [lsort -dictionary [glob -directory $folder headroom.lna.*]] end]
     puts "DEVICES [dict keys $devices]"
+    puts "TRIODE $triode"
     foreach line [split [::solvind::read_file [file join $run run.log]] \n] {
         if {[string match "MARGINS *" $line]} {
             puts $line

@@ -875,11 +875,9 @@ proc ::solvind::gyrator::candidate {topology template units points f centre} {
     dict set candidate design $design
     set point [dict get $points headroom]
     dict set candidate headroom_at "[dict get $point mos], [dict get $point temp] C, [dict get $point vdd] V"
-    if {[dict exists $points j2]} {
-        dict set candidate j2_at [point_text [dict get $points j2]]
-    }
     set names {slow fast typ headroom feed}
     if {[dict exists $points j2]} {
+        dict set candidate j2_at [point_text [dict get $points j2]]
         lappend names j2
     }
     foreach name $names {
@@ -1226,17 +1224,12 @@ print j2_margin_mv
 }]
 }
 
-proc ::solvind::gyrator::simulate_j2 {deck netlist well point kit runs} {
-    set corner [dict create mos [dict get $point mos] res [dict get $point res] cap [dict get $point cap] dio [dict get $point dio]]
-    return [::solvind::bench::run $deck $netlist $runs -kit $kit -corner $corner -vdd [dict get $point vdd] \
-        -temp [dict get $point temp] -include [list $well] -require {j2_margin_mv}]
-}
-
-# Runs the bench on a netlist at a point and returns its figures.
-proc ::solvind::gyrator::simulate {bench netlist well point kit runs} {
+# Runs a bench on a netlist at a point and returns its figures, by default those of the y11 bench.
+proc ::solvind::gyrator::simulate {bench netlist well point kit runs \
+    {require {idd_ma l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms re_min_ms re_min_ghz}}} {
     set corner [dict create mos [dict get $point mos] res [dict get $point res] cap [dict get $point cap] dio [dict get $point dio]]
     return [::solvind::bench::run $bench $netlist $runs -kit $kit -corner $corner -vdd [dict get $point vdd] \
-        -temp [dict get $point temp] -include [list $well] -require {idd_ma l_2g4_nh q_2g4 l_1g_nh q_1g l_f_nh q_f fsr_ghz re_sr_ms re_min_ms re_min_ghz}]
+        -temp [dict get $point temp] -include [list $well] -require $require]
 }
 
 # PREDICTION REPORT
@@ -1440,7 +1433,7 @@ proc ::solvind::gyrator::size {args} {
             while 1 {
                 set width [dict get $design template shifter md w]
                 lassign [write_netlist $design $cell $kit [file join $runs j2_$width]] netlist well
-                set margin [expr {1e-3 * [dict get [simulate_j2 $deck $netlist $well [dict get $points j2] $kit [file join $runs j2_$width]] j2_margin_mv]}]
+                set margin [expr {1e-3 * [dict get [simulate $deck $netlist $well [dict get $points j2] $kit [file join $runs j2_$width] j2_margin_mv] j2_margin_mv]}]
                 dict set design j2_simulated $margin
                 if {$margin >= 0.05} {
                     break

@@ -8,13 +8,13 @@ if {![file isfile $netlist]} {
     error "no $netlist: run make wlan24 first"
 }
 
-# The least margin at one crossing over the TUNE settings, as {mV device TUNE}, M1r left out because it
-# works in triode by design.
+# The least margin at one crossing over the TUNE settings, as {mV device TUNE}, leaving out the devices
+# that the study names as working in triode by design.
 proc least {mos passive vdd temp scale {tunes {0.3 0.6 0.9}}} {
     set folder [file join $::work [join [list $mos $passive $vdd $temp $scale] _]]
     set output [exec [info nameofexecutable] $::study -worker $mos $passive $vdd $temp $scale $folder 2>@1]
-    if {![regexp -line {^DEVICES (.*)$} $output -> names]} {
-        error "no DEVICES line from the study: $output"
+    if {![regexp -line {^DEVICES (.*)$} $output -> names] || ![regexp -line {^TRIODE (.*)$} $output -> triode]} {
+        error "no DEVICES or TRIODE line from the study: $output"
     }
     set worst {}
     set found 0
@@ -24,7 +24,7 @@ proc least {mos passive vdd temp scale {tunes {0.3 0.6 0.9}}} {
         }
         incr found
         foreach name $names value $values {
-            if {$name eq "m1r"} {
+            if {$name in $triode} {
                 continue
             }
             if {$worst eq "" || $value < [lindex $worst 0]} {
@@ -44,15 +44,18 @@ proc least {mos passive vdd temp scale {tunes {0.3 0.6 0.9}}} {
 # TUNE at its high end and the reference high.
 
 test headroom-1.1 {fs, wcs, 85 C, 1.26 V with 1.1 times the reference: every margin at 50 mV or more (DR13)} -body {
-    expr {[lindex [least fs wcs 1.26 85 1.1] 0] >= 50}
+    set worst [least fs wcs 1.26 85 1.1]
+    expr {[lindex $worst 0] >= 50 ? 1 : $worst}
 } -result 1
 
 test headroom-1.2 {fs, bcs, 85 C, 1.14 V with 0.7 times the reference: every margin at 50 mV or more (DR13)} -body {
-    expr {[lindex [least fs bcs 1.14 85 0.7] 0] >= 50}
+    set worst [least fs bcs 1.14 85 0.7]
+    expr {[lindex $worst 0] >= 50 ? 1 : $worst}
 } -result 1
 
 test headroom-1.3 {sf, bcs, 85 C, 1.14 V at TUNE 0.9 V with 1.1 times the reference: J2 and every other margin at 50 mV or more (DR24)} -body {
-    expr {[lindex [least sf bcs 1.14 85 1.1 0.9] 0] >= 50}
+    set worst [least sf bcs 1.14 85 1.1 0.9]
+    expr {[lindex $worst 0] >= 50 ? 1 : $worst}
 } -result 1
 
 cleanupTests
