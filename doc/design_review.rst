@@ -82,7 +82,7 @@ These cases came from reading the plan and the specification. Each was checked b
    * - 1
      - The wake bench takes its settled current from the end of its own run, so an LNA whose reference never starts meets the wake-time row, and VDD rising with PD low is never simulated.
      - The wake bench takes its settled value from the healthy enabled operating point, prints a failing t_on unless the run ends within 5 % of it, and adds a run with VDD ramping while PD is low.
-     - Not built yet. Listed in signoff/pending under the wake-time row.
+     - Failing. A power-on with PD held low misses the wake-time row at -40 C, because the start-ups do not fire, and is listed under that row in signoff/pending. The wake bench settles on the enabled operating point and has no ramp run.
    * - 2
      - The stability row is computed only at TUNE = 0.6 V, while the user may set 0.3 V to 0.9 V.
      - mu_min is the least over TUNE of 0.3 V, 0.6 V and 0.9 V, and the wake transient runs at the same values and fails on sustained oscillation at RFOUT or the AI port.

@@ -32,11 +32,11 @@ The sizes are a Tcl dict that `solvind size gyrator -topology wengkuo -L 4n -f 2
 
 | port | direction | description |
 |---|---|---|
-| RFIN | input | RF input, AC-coupled outside the block |
-| RFOUT | output | follower output, drives 1 pF |
+| RFIN | input | RF input, AC-coupled outside the block by 100 pF |
+| RFOUT | output | follower output, drives 1 pF, AC-coupled by 100 pF into the 50 ohm load |
 | VDD | supply | 1.2 V, 1.14 V to 1.26 V |
 | VSS | ground | |
-| PD | input | power-down, active high |
+| PD | input | power-down, active high, driven by a logic gate |
 | TUNE | input | active-inductor bias trim, 0.3 V to 0.9 V |
 
 `solvind size lna -spec specs/wlan24.spec -out build/wlan24` (`make wlan24`) writes sizes.tcl, the netlist and schematic of lna_wlan24 with its active inductor in build/wlan24/ai/, the benches filled from the spec file's band, and report.txt with the sizing steps. The active inductor is sized by `solvind size gyrator -topology wengkuo_replica`, the Weng-Kuo cell with its cascode gate from a replica stack and X placed for J2 at the highest bias that TUNE and the reference give (`-bias_high`, doc/lna_wlan24.md). Every LNA bench places M2's well diode on the AI's port and stops when that node is not at M1's VGS. `make wlan24-headroom` checks the AI's saturation margins inside the sized LNA at the worst cases of its bias, and `tclsh studies/lna_ai_headroom.tcl` prints them over 36 crossings, three TUNE settings and the reference's spread. `solvind views build/wlan24` (`make wlan24-views`) rebuilds the netlist and schematic from the sizes files alone. The block has no layout yet.

@@ -1,6 +1,6 @@
 # lna_wlan24
 
-lna_wlan24 is the wideband LNA for the 2.4 GHz WLAN receiver. Q1 is a common-emitter npn13G2 stage with shunt feedback through Rf, which sets the 50 ohm match and biases the base. Its collector load is Rdc, fed through the power-down switch, beside the PMOS source Mb, and a shunt-peaking branch of Cc, RL and an active inductor (AI). An NMOS follower with an AC-coupled gate drives RFOUT and the 1 pF load. Two reference cores bias the block, and PD shuts every branch off. The schematic meets every bound row of the specification at typ, slow, fast and the supply current's worst crossing, and over 20 mismatch samples. No layout exists yet.
+lna_wlan24 is the wideband LNA for the 2.4 GHz WLAN receiver. Q1 is a common-emitter npn13G2 stage with shunt feedback through Rf, which sets the 50 ohm match and biases the base. Its collector load is Rdc, fed through the power-down switch, beside the PMOS source Mb, and a shunt-peaking branch of Cc, RL and an active inductor (AI). An NMOS follower with an AC-coupled gate drives RFOUT and the 1 pF load. Two reference cores bias the block, and PD shuts every branch off. The schematic meets every bound row of the specification at typ, slow, fast and the supply current's worst crossing, and over 20 mismatch samples. A power-on with PD held low misses the wake-time row at -40 C (Bias and power-down). No layout exists yet.
 
 `solvind size lna -spec specs/wlan24.spec -out build/wlan24` writes every view from the spec file and the lookup tables. The spec file holds every band-specific figure (frequency, band edges, port impedance, load, operating range and the rows), and the sizer checks it against the locked limits file before it writes anything.
 
@@ -8,11 +8,11 @@ lna_wlan24 is the wideband LNA for the 2.4 GHz WLAN receiver. Q1 is a common-emi
 
 | port | direction | description |
 |---|---|---|
-| RFIN | input | RF input, about 0.8 V DC, AC-coupled outside the block |
-| RFOUT | output | follower output, 0.34 V DC at typ, drives 1 pF |
+| RFIN | input | RF input, about 0.8 V DC, AC-coupled outside the block by 100 pF |
+| RFOUT | output | follower output, 0.34 V DC at typ, drives 1 pF, AC-coupled by 100 pF into the 50 ohm load |
 | VDD | supply | 1.2 V, 1.14 V to 1.26 V |
 | VSS | ground | substrate and emitter ground |
-| PD | input | power-down, active high |
+| PD | input | power-down, active high, driven by a logic gate |
 | TUNE | input | AI bias trim, 0.3 V to 0.9 V, 0.6 V nominal |
 
 ## Sizing
@@ -66,6 +66,8 @@ J2's capacitance at X is part of C1, so L carries it. The AI's one-port bench gi
 ## Bias and power-down
 
 The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA feeds the follower's bias and the AI (DR6). It moves with the rsil corner (+/-14 %) and by a few percent over temperature, so it rises by 20 % at bcs and 85 C (the AI's fixed feed is 25.0 uA there against 20.9 uA at typ), twice the 10 % of the plan. The supply current still holds 1.23 mA under its row there. Each core has a start-up that pulls the mirror gate while node a is low.
+
+At -40 C a power-on with PD held low leaves node a above the start-up inverter's threshold, so the start-up does not fire and the cores start on their own subthreshold current, far later than the wake-time row allows. PD must therefore be held high while VDD rises and released after. The wake time holds for a PD edge from a logic gate. A PD that falls slowly (over microseconds) at -40 C also leaves the start-ups unfired, and the block stays off far longer than the wake-time row.
 
 The follower's gate is biased by a replica: Mf at 1/100 stacked on an rppd that drops the 0.3 V of RFOUT, so fb sits one follower VGS above RFOUT. At typ fb is 0.94 V and RFOUT 0.34 V. The sink Ms takes its gate from a diode at 1/100.
 
@@ -161,7 +163,7 @@ The first AI's columns come from the study on the schematic of commit fe4b751, w
 
 Neither variant is kept, because each gains under 1 dB against a 10 dB gap and costs margin elsewhere. The tuning row needs about 1.8:1 in the AI's current for 20 %, and TUNE gives about 1.35:1 with J2 held at its top, so TUNE is not widened (DR26). At typ, fast and ff, bcs, 85 C, 1.26 V the S21 bump falls under the tune bench's 0.1 dB towards the high TUNE end, and the upper band edge follows the AI's self-resonance rather than L (see gm1_half below).
 
-S21 is highest at the bottom of the sweep, 13.9 dB at 0.1 GHz, and NF rises to 10.0 dB there, because the AI's L grows below 1 GHz and its Q falls to 0.3. The bandwidth row takes the band around 2.4 GHz only, so neither counts against a row.
+S21 is highest at the bottom of the sweep, 13.9 dB at 0.1 GHz, and NF rises to 10.0 dB there, because the AI's L grows below 1 GHz and its Q falls to 0.3. S21 rises further below the sweep's 0.1 GHz start, because Cc cuts the peaking branch off and the collector sees Rdc and Mb alone. The bandwidth row takes the band around 2.4 GHz where S21 is within 3 dB of its peak. With couplings much larger than 100 pF at RFIN and RFOUT (such as the benches' 1 mF blocks), S21 below 0.1 GHz stands more than 3 dB above S21 at 2.4 GHz, so the bandwidth row fails.
 
 ### Mismatch over 40 samples
 
@@ -288,5 +290,5 @@ gm1_half halves M1's width, from 15.0 um to 7.5 um, and keeps its four fingers. 
 - The ai bench stops when Im Y11 is exactly zero at a sweep point, because its L curve divides by it. This was seen at fast with M1 at 35 uA/um (studies/lna_attempts.tcl), not on the kept design.
 - When the operating point itself fails, the well-diode check reports the node as not in the circuit, which hides the real cause.
 - The well diode check proves that the diode sits on a node at M1's VGS, not that the node is P (cc1 sits at P's voltage through RL).
-- The wake bench has no run with VDD ramping while PD is low, and no oscillation check at the TUNE ends.
+- A power-on with PD held low fails the wake-time row at -40 C, because the start-ups do not fire (Bias and power-down). The wake bench has no oscillation check at the TUNE ends.
 - IIP3 and the tuning range miss their stretch rows by about 10 dB and a factor of four.
