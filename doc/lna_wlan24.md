@@ -67,7 +67,7 @@ J2's capacitance at X is part of C1, so L carries it. The AI's one-port bench gi
 
 The PTAT core (an npn13G2 of one emitter against one of eight, 2.7 kohm of rppd at the eight's emitter) feeds Mb through an NMOS mirror, so Q1's gm holds over temperature. The flat core has the same drawing with 2.7 kohm of rsil, whose temperature coefficient of about 3000 ppm/K cancels most of VT's. Its 20 uA feeds the follower's bias and the AI (DR6). It moves with the rsil corner (+/-14 %) and by a few percent over temperature, so it rises by 20 % at bcs and 85 C (the AI's fixed feed is 25.0 uA there against 20.9 uA at typ), twice the 10 % of the plan. The supply current still holds 1.23 mA under its row there. Each core has a start-up that pulls the mirror gate while node a is low.
 
-At -40 C a power-on with PD held low leaves node a above the start-up inverter's threshold, so the start-up does not fire and the cores start on their own subthreshold current, far later than the wake-time row allows. PD must therefore be held high while VDD rises and released after. The wake time holds for a PD edge from a logic gate. A PD that falls slowly (over microseconds) at -40 C also leaves the start-ups unfired, and the block stays off far longer than the wake-time row.
+At -40 C a power-on with PD held low leaves node a above the start-up inverter's threshold, so the start-up does not fire and the cores start on their own subthreshold current. A PD that falls slowly (over microseconds) at -40 C leaves the start-ups unfired in the same way. In both cases the block stays off far longer than the wake-time row allows. The wake time holds for a PD edge from a logic gate, with PD held high while VDD rises and released after.
 
 The follower's gate is biased by a replica: Mf at 1/100 stacked on an rppd that drops the 0.3 V of RFOUT, so fb sits one follower VGS above RFOUT. At typ fb is 0.94 V and RFOUT 0.34 V. The sink Ms takes its gate from a diode at 1/100.
 
